@@ -1,0 +1,25 @@
+SHELL := /bin/bash
+PYTHON ?= python3
+XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+CELLS := $(basename $(notdir $(wildcard xschem/dsm_*.sch)))
+NETLISTS := $(CELLS:%=build/%.spice)
+CONFIGS := $(wildcard signoff/*.toml)
+
+.PHONY: all build sim check test clean
+
+all: build
+
+build: $(NETLISTS)
+
+# xschem exits 1 without a netlist when HOME has no .xschem folder
+build/%.spice: xschem/%.sch | build
+	@mkdir -p $(HOME)/.xschem build/xschem
+	cd build/xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $(CURDIR)/$<
+	test -s build/xschem/$*.spice
+	cp build/xschem/$*.spice $@
+
+build:
+	mkdir -p build
+
+clean:
+	rm -rf build

@@ -1,0 +1,357 @@
+import argparse
+import os
+import re
+import subprocess
+import sys
+from dataclasses import dataclass
+from pathlib import Path
+
+from dsm import measure
+from dsm.measure import MeasureError
+
+CODES = range(15, -1, -1)
+PM_MIN_DEG = 55.0
+GUARD_DEG = 3.0
+GAIN_MIN_DB = 50.0
+TRIM_VDD = 1.8
+TRIM_TEMP = 27.0
+RAIL_MARGIN = 0.15     # V, outputs and mirror diodes
+IN_CM_LIMIT = 0.010    # V, input common mode from VCMI
+
+OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "vod", "vicm"]
+
+DECK = """\
+trim ac bench
+.include "{header}"
+.include "{netlist}"
+.options num_threads=1
+
+* SUPPLY AND REFERENCES
+vdd vdd 0 {vdd}
+vrp vrefp_s 0 {vrefp}
+rrp vrefp_s vrefp 20
+vrn vrefn_s 0 {vrefn}
+rrn vrefn_s vrefn 20
+xref vrefp vrefn vcmo vcmi 0 dsm_refdiv
+
+* TRIM CODE {code}
+vt0 t0 0 {t0}
+vt1 t1 0 {t1}
+vt2 t2 0 {t2}
+vt3 t3 0 {t3}
+xbias vdd 0 t0 t1 t2 t3 vbn vbsh dsm_bias
+
+* OTA HELD IN PHASE 1
+vph1 ph1 0 {vdd}
+vph1b ph1b 0 0
+vph2 ph2 0 0
+vph2b ph2b 0 {vdd}
+xota vdd 0 inp inn outp outn vcmo vbn vbsh ph1 ph1b ph2 ph2b dsm_ota
+cl1 outp 0 1p
+cl2 outn 0 1p
+
+* DIFFERENTIAL DC LOOP
+* Each output returns to the opposite input below 1 mHz, so the loop is negative at DC.
+* The e-sources drop VCMO - VCMI, which puts the input common mode at VCMI.
+lf1 outn f1 1e9
+ef1 f1 inp vcmo vcmi 1
+lf2 outp f2 1e9
+ef2 f2 inn vcmo vcmi 1
+
+* AC DRIVE
+vac ac 0 dc 0 ac 1
+ca1 ac inp 1
+eneg acn 0 ac 0 -1
+ca2 acn inn 1
+
+* CMFB NODE
+* The SC CMFB node has no DC path of its own, so a searched source sets it through 1 Tohm.
+vcm cmc 0 0.6
+rc1 cmc xota.ngp 1e12
+rc2 cmc xota.ngn 1e12
+
+.control
+option temp={temp}
+
+* CM SEARCH
+dc vcm 0.2 1.4 0.01
+let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
+let vcoarse = -1
+meas dc vcoarse when cmerr=0
+if vcoarse < 0
+  echo "trim_cm_found = 0"
+  quit
+end
+set vcmset = "$&vcoarse"
+let lo = vcoarse - 0.01
+let hi = vcoarse + 0.01
+dc vcm $&lo $&hi 0.0002
+let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
+let vfine = $vcmset
+meas dc vfine when cmerr=0
+set vcmset = "$&vfine"
+echo "trim_cm_found = 1"
+echo "trim_vcm = $vcmset"
+
+* OPERATING POINT
+alter vcm dc = $vcmset
+op
+echo "trim_outp = $&v(outp)"
+echo "trim_outn = $&v(outn)"
+echo "trim_inp = $&v(inp)"
+echo "trim_inn = $&v(inn)"
+echo "trim_vcmo = $&v(vcmo)"
+echo "trim_vcmi = $&v(vcmi)"
+echo "trim_dp = $&v(xota.dp)"
+echo "trim_dn = $&v(xota.dn)"
+let vod = v(outp) - v(outn)
+let vicm = (v(inp) + v(inn))/2 - v(vcmi)
+echo "trim_vod = $&vod"
+echo "trim_vicm = $&vicm"
+
+* OPEN-LOOP GAIN
+ac dec 20 1m 10g
+let h = (v(outp)-v(outn))/(v(inp)-v(inn))
+let hre = real(h)
+let him = imag(h)
+set wr_singlescale
+set wr_vecnames
+wrdata {acfile} hre him
+echo "trim_done = 1"
+.endc
+.end
+"""
+
+# Only the CM search may fail a measure, and a failed one keeps its preset value.
+ALLOWED = [re.compile(r"Error: measure\s+v(coarse|fine)\b"),
+           re.compile(r"meas dc v(coarse|fine) when .* failed!")]
+ERRORS = re.compile(r"error|aborted|singular|timestep too small|no convergence", re.IGNORECASE)
+ECHO = re.compile(r"^trim_(\w+) = (\S+)\s*$")
+
+
+class TrimError(MeasureError):
+    pass
+
+
+@dataclass
+class Figures:
+    gain_db: float
+    ugbw_mhz: float
+    pm_deg: float
+    out_diff_mv: float
+    in_cm_error_mv: float
+
+
+@dataclass
+class Condition:
+    header: str
+    netlist: str
+    vdd: float
+    temp: float
+    vrefp: float
+    vrefn: float
+
+
+# SEARCH
+
+def qualifies(figures, pm_min=PM_MIN_DEG, guard=GUARD_DEG):
+    return figures is not None and figures.pm_deg >= pm_min + guard
+
+
+def pick_code(table, pm_min=PM_MIN_DEG, guard=GUARD_DEG):
+    """Largest code that meets the margin and guard band, else the best margin (qualified False)."""
+    good = [code for code, figures in table.items() if qualifies(figures, pm_min, guard)]
+    if good:
+        return max(good), True
+    measured = {code: figures for code, figures in table.items() if figures is not None}
+    if not measured:
+        return None, False
+    best = max(measured, key=lambda code: (measured[code].pm_deg, code))
+    return best, False
+
+
+# ONE RUN
+
+def deck_text(condition, code, acfile):
+    bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
+    return DECK.format(header=condition.header, netlist=condition.netlist, vdd=condition.vdd,
+                       temp=condition.temp, vrefp=condition.vrefp, vrefn=condition.vrefn,
+                       code=code, acfile=acfile, **bits)
+
+
+def check_log(text):
+    for line in text.splitlines():
+        if ERRORS.search(line) and not any(pattern.search(line) for pattern in ALLOWED):
+            raise TrimError(f"ngspice: {line.strip()}")
+
+
+def parse_echo(text):
+    values = {}
+    for line in text.splitlines():
+        match = ECHO.match(line)
+        if match:
+            try:
+                values[match.group(1)] = float(match.group(2))
+            except ValueError:
+                raise TrimError(f"unparsable ngspice line: {line.strip()}") from None
+    return values
+
+
+def op_problem(values, vdd):
+    """Reason why the operating point is broken, or None."""
+    if values.get("cm_found") == 0:
+        return "no CMFB voltage gives the output common mode"
+    missing = [node for node in OP_NODES if node not in values]
+    if missing or values.get("done") != 1:
+        raise TrimError(f"ngspice output lacks {', '.join(missing) or 'the end marker'}")
+
+    for node in ("outp", "outn"):
+        if min(values[node], vdd - values[node]) < RAIL_MARGIN:
+            return f"{node} at {values[node]:.3f} V is within {RAIL_MARGIN} V of a rail"
+    for node in ("dp", "dn"):
+        if vdd - values[node] < RAIL_MARGIN:
+            return f"mirror diode {node} at {values[node]:.3f} V is within {RAIL_MARGIN} V of VDD"
+    if abs(values["vicm"]) > IN_CM_LIMIT:
+        return f"input common mode is {1e3 * values['vicm']:.1f} mV from VCMI"
+    return None
+
+
+def figures_from(values, acfile):
+    table = measure.read_table(acfile)
+    h = measure.column(table, "hre") + 1j * measure.column(table, "him")
+    ac = measure.ac_figures(measure.column(table, "frequency"), h)
+    return Figures(
+        gain_db=ac["gain_db"],
+        ugbw_mhz=ac["ugbw_mhz"],
+        pm_deg=ac["pm_deg"],
+        out_diff_mv=1e3 * values["vod"],
+        in_cm_error_mv=1e3 * abs(values["vicm"]),
+    )
+
+
+def evaluate(values, acfile, vdd):
+    """(figures, reason): figures None with a reason when the operating point is broken."""
+    reason = op_problem(values, vdd)
+    if reason:
+        return None, reason
+    try:
+        return figures_from(values, acfile), None
+    except measure.NoUnityCrossing as error:
+        return None, str(error)
+
+
+def run_code(condition, code, folder, label):
+    stem = folder / f"trim_{label}_code{code}"
+    acfile = stem.with_suffix(".ac.txt")
+    deck = stem.with_suffix(".sp")
+    acfile.unlink(missing_ok=True)
+    deck.write_text(deck_text(condition, code, acfile.name))
+
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    stem.with_suffix(".log").write_text(log)
+    if result.returncode != 0:
+        raise TrimError(f"ngspice exited with {result.returncode} at code {code}, see {stem}.log")
+    check_log(log)
+    return evaluate(parse_echo(log), acfile, condition.vdd)
+
+
+# PROCEDURE
+
+def environment():
+    def value(name):
+        text = os.environ.get(f"SIGNOFF_{name}")
+        if not text:
+            raise TrimError(f"SIGNOFF_{name} is not set")
+        return text
+
+    def number(name):
+        try:
+            return float(value(name))
+        except ValueError:
+            raise TrimError(f"SIGNOFF_{name} is not a number") from None
+
+    corner = Condition(header=value("HEADER"), netlist=value("NETLIST"), vdd=number("VDD"),
+                       temp=number("TEMP"), vrefp=number("VREFP"), vrefn=number("VREFN"))
+    production = Condition(corner.header, corner.netlist, TRIM_VDD, TRIM_TEMP,
+                           corner.vrefp, corner.vrefn)
+    return corner, production, Path(value("DIR"))
+
+
+def search(production, folder, report=print):
+    table = {}
+    for code in CODES:
+        figures, reason = run_code(production, code, folder, "trim")
+        table[code] = figures
+        if reason:
+            report(f"code {code} skipped because {reason}")
+        elif qualifies(figures):
+            break
+    return table
+
+
+def code_table(condition, folder, codes=range(16), label="table"):
+    """Figures of every code at one condition, None where the operating point is broken."""
+    return {code: run_code(condition, code, folder, label)[0] for code in codes}
+
+
+def same_condition(first, second):
+    return abs(first.vdd - second.vdd) < 1e-9 and abs(first.temp - second.temp) < 1e-9
+
+
+def print_figures(code, figures, pm_trim=None, qualified=True):
+    print(f"code = {code}")
+    if figures is None:
+        print("meets = 0")
+        return
+    meets = qualified and figures.gain_db >= GAIN_MIN_DB and figures.pm_deg >= PM_MIN_DEG
+    print(f"gain_db = {figures.gain_db:.4g}")
+    print(f"ugbw_mhz = {figures.ugbw_mhz:.4g}")
+    print(f"pm_deg = {figures.pm_deg:.4g}")
+    print(f"out_diff_mv = {figures.out_diff_mv:.4g}")
+    print(f"in_cm_error_mv = {figures.in_cm_error_mv:.4g}")
+    print(f"meets = {int(meets)}")
+    if pm_trim is not None:
+        print(f"pm_trim_deg = {pm_trim:.4g}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dsm.trim")
+    parser.add_argument("--code", type=int, choices=range(16), help="skip the search")
+    args = parser.parse_args(argv)
+
+    try:
+        corner, production, folder = environment()
+
+        if args.code is not None:
+            figures, reason = run_code(corner, args.code, folder, "corner")
+            if reason:
+                print(f"code {args.code} has a broken operating point because {reason}")
+            print_figures(args.code, figures)
+            return 0
+
+        table = search(production, folder)
+        code, qualified = pick_code(table)
+        if code is None:
+            print("no trim code gives a usable operating point")
+            print("meets = 0")
+            return 0
+        if not qualified:
+            print(f"no trim code meets {PM_MIN_DEG:g} deg plus {GUARD_DEG:g} deg of guard band, "
+                  f"code {code} has the best margin")
+
+        if same_condition(corner, production):
+            figures, reason = table[code], None
+        else:
+            figures, reason = run_code(corner, code, folder, "corner")
+        if reason:
+            print(f"code {code} has a broken operating point at the corner because {reason}")
+        print_figures(code, figures, table[code].pm_deg, qualified=qualified)
+    except MeasureError as error:
+        print(f"dsm.trim: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

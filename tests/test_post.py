@@ -1,0 +1,116 @@
+import math
+import os
+import shutil
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+CASES = Path(__file__).parent / "cases"
+
+
+def run_post(folder, *args, **params):
+    env = dict(os.environ, SIGNOFF_DIR=str(folder), SIGNOFF_VDD="1.8",
+               SIGNOFF_VREFP="1.4", SIGNOFF_VREFN="0.4")
+    env.update({f"SIGNOFF_{name.upper()}": str(value) for name, value in params.items()})
+    result = subprocess.run([sys.executable, "-m", "dsm.post", *args], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    figures = {}
+    for line in result.stdout.splitlines():
+        name, _, value = line.partition(" = ")
+        figures[name] = float(value)
+    return result.returncode, figures, result.stderr
+
+
+def folder_with(tmp_path, **files):
+    for name, source in files.items():
+        shutil.copy(CASES / source, tmp_path / name)
+    return tmp_path
+
+
+# MODULATOR RUNS
+
+def test_mod_case(tmp_path):
+    code, figures, _ = run_post(folder_with(tmp_path, **{"mod.txt": "post_mod.txt"}), "mod")
+    assert code == 0
+    assert figures["density_pct"] == pytest.approx(75.0)
+    assert figures["cm_error_mv"] == pytest.approx(25.0, abs=1e-6)
+    assert figures["cm_peak_mv"] == pytest.approx(35.0, abs=1e-6)
+    assert figures["power_mw"] == pytest.approx(0.55, rel=1e-6)
+
+
+def test_mod_fails_without_a_column(tmp_path):
+    lines = (CASES / "post_mod.txt").read_text().splitlines()
+    cut = [" ".join(line.split()[:-1]) for line in lines]
+    (tmp_path / "mod.txt").write_text("\n".join(cut) + "\n")
+    code, figures, error = run_post(tmp_path, "mod")
+    assert code != 0 and not figures
+    assert "ivrefn" in error
+
+
+def test_mod_fails_without_file_or_environment(tmp_path):
+    assert run_post(tmp_path, "mod")[0] != 0
+    folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
+    env = {key: value for key, value in os.environ.items() if not key.startswith("SIGNOFF")}
+    env["SIGNOFF_DIR"] = str(tmp_path)
+    result = subprocess.run([sys.executable, "-m", "dsm.post", "mod"], cwd=ROOT, env=env,
+                            capture_output=True, text=True)
+    assert result.returncode != 0 and result.stdout == ""
+
+
+# DC TRANSFER
+
+def test_dc_case(tmp_path):
+    folder = folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
+    code, figures, _ = run_post(folder, "dc", u=0.49)
+    assert code == 0
+    assert figures["density_pct"] == pytest.approx(75.0)
+    assert figures["density_error_pp"] == pytest.approx(0.5)
+    code, figures, _ = run_post(folder, "dc", u=-0.5)
+    assert figures["density_error_pp"] == pytest.approx(50.0)
+
+
+def test_dc_fails_on_garbled_file(tmp_path):
+    lines = (CASES / "post_mod.txt").read_text().splitlines()
+    lines[900] = lines[900].replace("e-", "e-x", 1)
+    (tmp_path / "mod.txt").write_text("\n".join(lines) + "\n")
+    code, figures, _ = run_post(tmp_path, "dc", u=0.5)
+    assert code != 0 and not figures
+    folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
+    assert run_post(tmp_path, "dc")[0] != 0
+
+
+# INTEGRATOR STEP
+
+def test_settle_case_in_both_orders(tmp_path):
+    folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
+                                      "settle_neg.txt": "post_settle_neg.txt"})
+    code, figures, _ = run_post(folder, "settle", "--step-ns", "100")
+    assert code == 0
+    assert figures["settle_pos_ns"] == pytest.approx(6 * math.log(1000), abs=0.05)
+    assert figures["settle_neg_ns"] == pytest.approx(7 * math.log(1000), abs=0.05)
+    assert figures["settle_ns"] == figures["settle_neg_ns"]
+
+    folder_with(tmp_path, **{"settle_pos.txt": "post_settle_neg.txt",
+                             "settle_neg.txt": "post_settle_pos.txt"})
+    code, figures, _ = run_post(folder, "settle", "--step-ns", "100")
+    assert figures["settle_ns"] == figures["settle_pos_ns"]
+    assert figures["settle_ns"] == pytest.approx(7 * math.log(1000), abs=0.05)
+
+
+def test_settle_fails_on_truncated_file(tmp_path):
+    folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt"})
+    lines = (CASES / "post_settle_neg.txt").read_text().splitlines()
+    lines[-1] = " ".join(lines[-1].split()[:3])
+    (tmp_path / "settle_neg.txt").write_text("\n".join(lines) + "\n")
+    code, figures, _ = run_post(tmp_path, "settle", "--step-ns", "100")
+    assert code != 0 and not figures
+
+
+def test_settle_fails_without_a_step_edge(tmp_path):
+    folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
+                                      "settle_neg.txt": "post_settle_neg.txt"})
+    assert run_post(folder, "settle", "--step-ns", "300")[0] != 0
+    assert run_post(folder, "settle")[0] != 0
