@@ -46,17 +46,18 @@ vph1 ph1 0 {vdd}
 vph1b ph1b 0 0
 vph2 ph2 0 0
 vph2b ph2b 0 {vdd}
-xota vdd 0 inp inn outp outn vcmo vbn vbsh ph1 ph1b ph2 ph2b dsm_ota
+xota vdd 0 inp inn outp outn vcmo vcmi vbn vbsh ph1 ph1b ph2 ph2b dsm_ota
 cl1 outp 0 1p
 cl2 outn 0 1p
 
 * DIFFERENTIAL DC LOOP
-* Each output returns to the opposite input below 1 mHz, so the loop is negative at DC.
-* The e-sources drop VCMO - VCMI, which puts the input common mode at VCMI.
-lf1 outn f1 1e9
-ef1 f1 inp vcmo vcmi 1
-lf2 outp f2 1e9
-ef2 f2 inn vcmo vcmi 1
+* Each output returns to the opposite input below 1 mHz. The returned level is taken
+* about VCMI, not about the output common mode: a loop through the common mode has a
+* second, dead operating point with both outputs at ground and the pair off.
+bf1 f1 0 v = v(vcmi) + 0.5*(v(outn) - v(outp))
+lf1 f1 inp 1e9
+bf2 f2 0 v = v(vcmi) + 0.5*(v(outp) - v(outn))
+lf2 f2 inn 1e9
 
 * AC DRIVE
 vac ac 0 dc 0 ac 1
@@ -65,10 +66,11 @@ eneg acn 0 ac 0 -1
 ca2 acn inn 1
 
 * CMFB NODE
-* The SC CMFB node has no DC path of its own, so a searched source sets it through 1 Tohm.
+* The SC CMFB node has no DC path of its own, so a searched source sets it through
+* 1 Gohm. With 1 Tohm the switch junction leakage (pA) held the node instead.
 vcm cmc 0 0.6
-rc1 cmc xota.ngp 1e12
-rc2 cmc xota.ngn 1e12
+rc1 cmc xota.ngp 1e9
+rc2 cmc xota.ngn 1e9
 
 .control
 option temp={temp}

@@ -198,9 +198,9 @@ C {devices/lab_pin.sym} 320 -130 0 1 {name=l48 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 300 -160 0 0 {name=l49 sig_type=std_logic lab=VSS}
 T {same as R1 for tracking} 370 -170 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8.sym} 300 -40 0 0 {name=MN3
-W=4
+W=8
 L=1
-nf=2
+nf=4
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -215,7 +215,7 @@ C {devices/lab_pin.sym} 320 -70 0 1 {name=l50 sig_type=std_logic lab=NB}
 C {devices/lab_pin.sym} 320 -10 0 1 {name=l51 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 280 -40 0 0 {name=l52 sig_type=std_logic lab=VBN}
 C {devices/lab_pin.sym} 320 -40 0 1 {name=l53 sig_type=std_logic lab=VSS}
-T {two tail units, Vov 0.08 V at ss_cold} 370 -50 0 0 0.2 0.2 {}
+T {two tail units of W = 4, 10 uA} 370 -50 0 0 0.2 0.2 {}
 T {R2 and R3 hold the MN3 drain near 0.4 V, close to the OTA tail drain,
 so the tail copies 5.0 uA without a channel-length error of about 5 %.
 Estimated wire load of VBN and VBSH, 0.5 pF each with the OTA gates, is left to the level above.} 300 60 0 0 0.2 0.2 {}
