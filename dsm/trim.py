@@ -17,8 +17,9 @@ TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 RAIL_MARGIN = 0.15     # V, outputs and mirror diodes
 IN_CM_LIMIT = 0.010    # V, input common mode from VCMI
+DIODE_MIN = 1e-6      # A, mirror diode current; below it k has reached 1
 
-OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "vod", "vicm"]
+OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "idp", "idn", "vod", "vicm"]
 
 DECK = """\
 trim ac bench
@@ -106,6 +107,10 @@ echo "trim_vcmo = $&v(vcmo)"
 echo "trim_vcmi = $&v(vcmi)"
 echo "trim_dp = $&v(xota.dp)"
 echo "trim_dn = $&v(xota.dn)"
+let idp = @m.xota.xm2p.msky130_fd_pr__pfet_01v8[id]
+let idn = @m.xota.xm2n.msky130_fd_pr__pfet_01v8[id]
+echo "trim_idp = $&idp"
+echo "trim_idn = $&idn"
 let vod = v(outp) - v(outn)
 let vicm = (v(inp) + v(inn))/2 - v(vcmi)
 echo "trim_vod = $&vod"
@@ -213,6 +218,11 @@ def op_problem(values, vdd):
     for node in ("dp", "dn"):
         if vdd - values[node] < RAIL_MARGIN:
             return f"mirror diode {node} at {values[node]:.3f} V is within {RAIL_MARGIN} V of VDD"
+    # The shunt source can take the whole pair current under mismatch, so the diode current is
+    # checked itself. Its node then still sits some 0.6 V below VDD.
+    for node in ("idp", "idn"):
+        if abs(values[node]) < DIODE_MIN:
+            return f"mirror diode current {node} is {1e6 * abs(values[node]):.2f} uA, k at or above 1"
     if abs(values["vicm"]) > IN_CM_LIMIT:
         return f"input common mode is {1e3 * values['vicm']:.1f} mV from VCMI"
     return None

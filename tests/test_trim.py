@@ -76,6 +76,8 @@ def test_missing_cm_solution_is_a_broken_code():
     ("dp", 1.68, "mirror"),
     ("dn", 1.70, "mirror"),
     ("vicm", -0.011, "input common mode"),
+    ("idp", -0.9e-6, "k at or above 1"),
+    ("idn", -2e-9, "k at or above 1"),
 ])
 def test_broken_operating_points(node, value, words):
     values = trim.parse_echo((CASES / "trim_log_ok.txt").read_text())
@@ -86,7 +88,7 @@ def test_broken_operating_points(node, value, words):
 
 def test_operating_point_limits_hold_inside():
     values = trim.parse_echo((CASES / "trim_log_ok.txt").read_text())
-    values.update(outp=1.64, outn=0.16, dp=1.64, vicm=0.0099)
+    values.update(outp=1.64, outn=0.16, dp=1.64, vicm=0.0099, idp=-1.1e-6)
     assert trim.op_problem(values, 1.8) is None
 
 

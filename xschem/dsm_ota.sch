@@ -20,8 +20,8 @@ C {devices/ipin.sym} -400 240 0 0 {name=p12 lab=PH2}
 C {devices/ipin.sym} -400 260 0 0 {name=p13 lab=PH2B}
 T {INPUT PAIR AND TAIL} -200 -90 0 0 0.3 0.3 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 0 0 0 0 {name=m1p
-W=81
-L=0.5
+W=45
+L=0.9
 nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -37,10 +37,10 @@ C {devices/lab_pin.sym} 20 -30 0 1 {name=l0 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} -20 0 0 0 {name=l1 sig_type=std_logic lab=INP}
 C {devices/lab_pin.sym} 20 30 0 1 {name=l2 sig_type=std_logic lab=tail}
 C {devices/lab_pin.sym} 20 0 0 1 {name=l3 sig_type=std_logic lab=VSS}
-T {40 um2 for flicker, low Vgs for tail} -40 45 0 0 0.2 0.2 {}
+T {40.5 um2 for flicker, L for gain} -40 45 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 0 0 0 {name=m1n
-W=81
-L=0.5
+W=45
+L=0.9
 nf=9
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -230,11 +230,11 @@ C {devices/lab_pin.sym} 760 520 0 0 {name=l41 sig_type=std_logic lab=ngn}
 C {devices/lab_pin.sym} 800 550 0 1 {name=l42 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 800 520 0 1 {name=l43 sig_type=std_logic lab=VSS}
 T {matches xm4p} 740 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 520 0 0 {name=clsp model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1040 520 0 0 {name=clsp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1040 490 0 1 {name=l44 sig_type=std_logic lab=dp}
 C {devices/lab_pin.sym} 1040 550 0 1 {name=l45 sig_type=std_logic lab=ngp}
-T {level shift, 0.3 of ngp total} 1000 565 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 520 0 0 {name=clsn model=cap_mim_m3_1 W=4 L=4 MF=1 spiceprefix=X}
+T {level shift, small for mirror pole} 1000 565 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1300 520 0 0 {name=clsn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 1300 490 0 1 {name=l46 sig_type=std_logic lab=dn}
 C {devices/lab_pin.sym} 1300 550 0 1 {name=l47 sig_type=std_logic lab=ngn}
 T {matches xclsp} 1260 565 0 0 0.2 0.2 {}
@@ -259,8 +259,8 @@ C {devices/lab_pin.sym} 20 810 0 1 {name=l50 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 20 780 0 1 {name=l51 sig_type=std_logic lab=VSS}
 T {one finger of the tail side, 1/9} -40 825 0 0 0.2 0.2 {}
 C {sky130_fd_pr/nfet_01v8_lvt.sym} 260 780 0 0 {name=m1r
-W=9
-L=0.5
+W=5
+L=0.9
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
