@@ -5,21 +5,32 @@ CELLS := $(basename $(notdir $(wildcard xschem/dsm_*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 CONFIGS := $(wildcard signoff/*.toml)
 
-.PHONY: all build sim check test clean
+.PHONY: all build sim check unit test clean
 
 all: build
 
 build: $(NETLISTS)
 
 # xschem exits 1 without a netlist when HOME has no .xschem folder
-build/%.spice: xschem/%.sch | build
+build/%.spice: xschem/%.sch
 	@mkdir -p $(HOME)/.xschem build/xschem
 	cd build/xschem && xschem --rcfile $(XSCHEMRC) -n -s -q -x --tcl 'set undo_type memory; set top_is_subckt 1' -o $(CURDIR)/build/xschem $(CURDIR)/$<
 	test -s build/xschem/$*.spice
 	cp build/xschem/$*.spice $@
 
-build:
-	mkdir -p build
+
+# MAIN JOB
+sim: build
+	signoff sim signoff/dsm.toml mod_pos --corner tt
+
+# TESTS
+unit:
+	$(PYTHON) -m pytest -q tests
+
+check: build
+	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+
+test: build unit check
 
 clean:
 	rm -rf build
