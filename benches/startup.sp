@@ -13,7 +13,9 @@ xloadn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 xloadp vbsh 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 
 * BENCH MIRRORS
-xtail dtail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
+* One tail unit of the OTA. Its current is 3.7 to 7.0 uA over the corners when the bias runs,
+* so a final current outside 2.5 to 10 uA fails the ramp.
+xtail dtail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vtail dtail 0 0.35
 xshunt dshunt vbsh vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
 vshunt dshunt 0 {vdd - 1.0}
