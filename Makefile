@@ -3,7 +3,8 @@ PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
 CELLS := $(basename $(notdir $(wildcard xschem/dsm_*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
-CONFIGS := $(wildcard signoff/*.toml)
+# a *.limits.toml is the locked rows that a configuration includes, not a run of its own
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
 .PHONY: all build sim check unit test clean
 
