@@ -39,7 +39,7 @@ xload2d ph2d ph2db vddload mid phase_load
 
 .control
 save v(clk) v(vdd) i(vdd) v(ph1) v(ph1b) v(ph1d) v(ph1db) v(ph2) v(ph2b) v(ph2d) v(ph2db)
-tran 20p 340n 0 100p
+tran 25p 340n 0 25p
 
 * EDGES
 * CLK falls at 248.0 ns (window A) and rises at 323.0 ns (window B). Each edge is
