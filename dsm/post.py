@@ -102,16 +102,32 @@ def settle_one(path, vdd, step_ns):
         raise MeasureError(f"{path}: phase 2 does not end after {t_start * 1e9:.1f} ns")
     t_final = ends[0] - 1e-9
 
-    return measure.settle_ns(t, data["o1p"] - data["o1n"], t_start, t_final)
+    settle = measure.settle_ns(t, data["o1p"] - data["o1n"], t_start, t_final)
+    return settle, integration_window_ns(t, data["ph2d"], data["ph2"], vdd, t_step)
+
+
+def integration_window_ns(t, ph2d, ph2, vdd, t_before):
+    """Shortest time from delayed phase 2 rising to phase 2 falling, over the normal cycles before t_before."""
+    rises = measure.crossings(t, ph2d, vdd / 2, "rise")
+    falls = measure.crossings(t, ph2, vdd / 2, "fall")
+    windows = []
+    for rise in rises[rises < t_before]:
+        later = falls[falls > rise]
+        if len(later) and later[0] < t_before:
+            windows.append(later[0] - rise)
+    if not windows:
+        raise MeasureError("no whole integration phase before the step")
+    return min(windows) * 1e9
 
 
 def settle_figures(folder, vdd, step_ns):
-    positive = settle_one(folder / "settle_pos.txt", vdd, step_ns)
-    negative = settle_one(folder / "settle_neg.txt", vdd, step_ns)
+    positive, window_pos = settle_one(folder / "settle_pos.txt", vdd, step_ns)
+    negative, window_neg = settle_one(folder / "settle_neg.txt", vdd, step_ns)
     return {
         "settle_ns": max(positive, negative),
         "settle_pos_ns": positive,
         "settle_neg_ns": negative,
+        "window_ns": min(window_pos, window_neg),
     }
 
 

@@ -92,6 +92,8 @@ def test_settle_case_in_both_orders(tmp_path):
     assert figures["settle_pos_ns"] == pytest.approx(6 * math.log(1000), abs=0.05)
     assert figures["settle_neg_ns"] == pytest.approx(7 * math.log(1000), abs=0.05)
     assert figures["settle_ns"] == figures["settle_neg_ns"]
+    # delayed phase 2 crosses vdd/2 at 20.5 ns, phase 2 at 61.5 ns
+    assert figures["window_ns"] == pytest.approx(41.0, abs=0.05)
 
     folder_with(tmp_path, **{"settle_pos.txt": "post_settle_neg.txt",
                              "settle_neg.txt": "post_settle_pos.txt"})
@@ -114,3 +116,33 @@ def test_settle_fails_without_a_step_edge(tmp_path):
                                       "settle_neg.txt": "post_settle_neg.txt"})
     assert run_post(folder, "settle", "--step-ns", "300")[0] != 0
     assert run_post(folder, "settle")[0] != 0
+
+
+def test_settle_window_is_the_shorter_of_the_two_runs(tmp_path):
+    lines = (CASES / "post_settle_neg.txt").read_text().splitlines()
+    names = lines[0].split()
+    at = names.index("ph2")
+    shifted = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        time = float(values[0])
+        # phase 2 of the first cycle ends 5 ns earlier in this copy
+        if 55e-9 <= time <= 62e-9:
+            values[at] = f"{max(0.0, min(1.8, 1.8 * (56e-9 + 1e-9 - time) / 1e-9)):.8e}"
+        shifted.append(" ".join(values))
+    for first, second in (("post_settle_pos.txt", "shifted"), ("shifted", "post_settle_pos.txt")):
+        for name, source in (("settle_pos.txt", first), ("settle_neg.txt", second)):
+            if source == "shifted":
+                (tmp_path / name).write_text("\n".join(shifted) + "\n")
+            else:
+                shutil.copy(CASES / source, tmp_path / name)
+        code, figures, _ = run_post(tmp_path, "settle", "--step-ns", "100")
+        assert code == 0
+        assert figures["window_ns"] == pytest.approx(36.0, abs=0.1)
+
+
+def test_settle_fails_without_a_whole_phase_before_the_step(tmp_path):
+    folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
+                                      "settle_neg.txt": "post_settle_neg.txt"})
+    # the step at 10 ns comes before the first whole integration phase
+    assert run_post(folder, "settle", "--step-ns", "10")[0] != 0

@@ -448,3 +448,18 @@ C {devices/lab_pin.sym} 2520 -170 0 1 {name=l99 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 2480 -200 0 0 {name=l100 sig_type=std_logic lab=DR}
 C {devices/lab_pin.sym} 2520 -200 0 1 {name=l101 sig_type=std_logic lab=VSS}
 T {8 cells} 2570 -210 0 0 0.2 0.2 {}
+T {BIAS LINE DECOUPLING} -400 1600 0 0 0.3 0.3 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -400 1700 0 0 {name=cdsh1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -400 1670 0 1 {name=ld1 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -400 1730 0 1 {name=ld2 sig_type=std_logic lab=VBSH}
+T {1 pF of 2: holds VBSH within a few mV when a diode node swings to VDD and couples through the shunt gates} -440 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} -100 1700 0 0 {name=cdsh2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} -100 1670 0 1 {name=ld3 sig_type=std_logic lab=VDD}
+C {devices/lab_pin.sym} -100 1730 0 1 {name=ld4 sig_type=std_logic lab=VBSH}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 200 1700 0 0 {name=cdbn1 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 200 1670 0 1 {name=ld5 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 200 1730 0 1 {name=ld6 sig_type=std_logic lab=VSS}
+T {1 pF of 2: holds the tail bias when the pair sources jump in a step} 160 1745 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 500 1700 0 0 {name=cdbn2 model=cap_mim_m3_1 W=22 L=22 MF=1 spiceprefix=X}
+C {devices/lab_pin.sym} 500 1670 0 1 {name=ld7 sig_type=std_logic lab=VBN}
+C {devices/lab_pin.sym} 500 1730 0 1 {name=ld8 sig_type=std_logic lab=VSS}

@@ -354,19 +354,19 @@ C {devices/lab_pin.sym} 1320 810 0 1 {name=l70 sig_type=std_logic lab=VSS}
 C {devices/lab_pin.sym} 1320 780 0 1 {name=l71 sig_type=std_logic lab=VSS}
 T {one finger of xm4p, ngp target} 1260 825 0 0 0.2 0.2 {}
 T {CMFB SENSE CAPACITORS} -200 950 0 0 0.3 0.3 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=ccpp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 0 1040 0 0 {name=ccpp model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 0 1010 0 1 {name=l72 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 0 1070 0 1 {name=l73 sig_type=std_logic lab=ngp}
-T {both outputs to each gate} -40 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1040 0 0 {name=ccnp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+T {both outputs to each gate; 26 fF each, twice the level shifter, so that the gate follows the output CM within a phase} -40 1085 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 260 1040 0 0 {name=ccnp model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 260 1010 0 1 {name=l74 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 260 1070 0 1 {name=l75 sig_type=std_logic lab=ngp}
 T {cancels the difference} 220 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1040 0 0 {name=ccpn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 520 1040 0 0 {name=ccpn model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 520 1010 0 1 {name=l76 sig_type=std_logic lab=OUTP}
 C {devices/lab_pin.sym} 520 1070 0 1 {name=l77 sig_type=std_logic lab=ngn}
 T {both outputs to each gate} 480 1085 0 0 0.2 0.2 {}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1040 0 0 {name=ccnn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 780 1040 0 0 {name=ccnn model=cap_mim_m3_1 W=3.6 L=3.6 MF=1 spiceprefix=X}
 C {devices/lab_pin.sym} 780 1010 0 1 {name=l78 sig_type=std_logic lab=OUTN}
 C {devices/lab_pin.sym} 780 1070 0 1 {name=l79 sig_type=std_logic lab=ngn}
 T {cancels the difference} 740 1085 0 0 0.2 0.2 {}
