@@ -1,0 +1,136 @@
+Design review
+=============
+
+The table carries every finding of the plan's design review and of the second review of the plan,
+each with the test or run that covers it in this project. Findings 1 to 13 come from the design
+review of the plan; R1 to R5 come from the second review. Where the covering part is not built
+yet, the row names it and the item stands in ``signoff/pending``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 8 30 28
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix or reason for none
+     - Test or run that covers it
+   * - 1
+     - Integrator 1 at the worst step (u = +0.5 sampled, v = -1) is kicked the wrong way and
+       travels 0.53 V, so a 370 uS OTA settles in 80 to 89 ns.
+     - high
+     - The OTA is sized for the kick. Gm and tail current are set for 100 MHz at 1 pF and a
+       90 uA tail.
+     - ``settle`` runs exactly this step and its mirror at every corner, timed from delayed
+       phase 2 rising. The model's ``sndr`` row waits for the model.
+   * - 2
+     - In the same step the rising output is sourced by its PMOS mirror alone, while the NMOS of
+       the other side pulls down without bound.
+     - high
+     - Sourcing comes from Gm and tail current. The NMOS gate is driven through a level-shift
+       capacitor, so its overdrive is bounded by the charge that the diode node can couple.
+     - ``settle`` prints both polarities (settle_pos_ns, settle_neg_ns). ``mod_pos`` and
+       ``mod_neg`` record OTA 1's output CM through phase 2 at every corner.
+   * - 3
+     - After a large phase-2 step the class-AB stage throws the output CM down and the CMFB
+       recovers slowly, so cm_pos and cm_neg fail.
+     - high
+     - The CM sense capacitors are twice the level-shift capacitor, and VBSH and VBN carry 2 pF
+       of decoupling each, because the diode node that reaches VDD kicks VBSH through the shunt
+       gates (see the note on the OTA CM error). The CM time constant still exceeds the plan's
+       20 ns at the high codes, and stands as an open item.
+     - ``cmloop`` (phase margin over the 16 codes, CM time constant); ``mod_pos`` and
+       ``mod_neg`` cm_error_mv and cm_peak_mv at every corner.
+   * - 4
+     - The plan and the locked corners disagreed on VREFP and VREFN, so the densities read
+       77.8 % and 22.2 %.
+     - high
+     - Every deck derives its input and DAC levels from ``{vrefp}`` and ``{vrefn}``.
+     - ``mod_pos`` and ``mod_neg`` print u_applied.
+   * - 5
+     - Open-loop AC benches under mismatch rail their outputs on the pair offset.
+     - high
+     - The differential DC loop is closed below 1 mHz through 1 GH bench inductors, and the
+       CMFB node is set by a DC search.
+     - ``trim`` at 20 samples prints out_diff_mv for each.
+   * - 6
+     - The locked rows read ``cmloop.pm_deg`` and ``settle.settle_ns`` while the plan put both
+       under ``trim``.
+     - high
+     - Benches ``cmloop`` and ``settle`` exist under those names.
+     - ``signoff run signoff/dsm.toml`` judges both rows at the five corners.
+   * - 7
+     - Phase 2 at ss_hot leaves 68.5 ns of integration window.
+     - medium
+     - Non-overlap gap and bottom-plate delay are held to the plan's budgets in ``dsm_clkgen``.
+     - ``settle`` prints window_ns at every corner.
+   * - 8
+     - A start-up time taken after the ramp is negative for a good bias.
+     - medium
+     - Time runs from VDD at 90 % to the bias current last rising through 90 % of its final
+       value, the worse of a 1 us and a 1 ms ramp.
+     - ``startup`` at every corner, and the planted fault that removes the start-up device.
+   * - 9
+     - A 4096-bit transistor tone takes 20 minutes to 2 hours and reads below 80 dB in a few
+       percent of starts even when ideal.
+     - medium
+     - The tt function row is the DC transfer at five inputs. The long tone is a make target.
+     - ``dc`` at tt. The ``make tone`` target is not built yet.
+   * - 10
+     - Bits counted from the supply ramp bias the density.
+     - medium
+     - Bits are counted from cycle 128 on.
+     - ``mod_pos``, ``mod_neg`` and ``dc``, through ``dsm.post`` and its tests.
+   * - 11
+     - The lvt pair's flicker noise at 10 um^2 a device exceeds the OTA allowance.
+     - medium
+     - Each pair device is 40.5 um^2 (W = 45 um, L = 0.9 um).
+     - The model bench's noise_v2 from .noise, not built yet.
+   * - 12
+     - The 16-bit decimator output wraps on a positive overload.
+     - medium
+     - 17-bit registers with a saturated 16-bit output, in the decimator's description.
+     - A decimator bench case of 300 ones then 300 zeros, not built yet.
+   * - 13
+     - Regular-vt transmission gates at ss_cold are near cut-off at 0.9 V.
+     - medium
+     - ``dsm_tgate`` is an lvt NMOS and lvt PMOS pair.
+     - ``settle`` at ss_cold.
+   * - R1
+     - Trim repeated at every temperature and supply lets each corner pick its own code, with
+       no guard band, while a produced part holds one code.
+     - high
+     - The trim runs once for each process and mismatch sample at 1.8 V and 27 C, with a 3 deg
+       guard band on phase margin, and that code is held at the corner's supply and
+       temperature for gain, bandwidth and phase margin.
+     - ``trim`` at the five corners and 20 samples.
+   * - R2
+     - The AC bench's inductors set the OTA input common mode to 0.9 V instead of VCMI.
+     - high
+     - The DC loop about VCMI is a bench behavioural source that feeds back the output
+       difference around VCMI, and the trim fails a run whose input CM is more than 10 mV from
+       VCMI.
+     - ``trim`` prints in_cm_error_mv; its tests hold a case that fails on it.
+   * - R3
+     - The start-up row passes a bias that never starts, because it never checks the final
+       current.
+     - high
+     - ``startup`` fails unless the final current after each ramp lies within 2.5 to 10 uA for
+       the 5 uA tail unit.
+     - ``startup`` prints i_final_1us_ua and i_final_1ms_ua at every corner.
+   * - R4
+     - The modulator decks run at the smallest code over the corners, not at the code that a
+       part is trimmed to, which hides CM and settling trouble at high codes.
+     - medium
+     - The trim picks code 12 for the tt, ss and ff processes alike, and the settle and
+       modulator decks use that code, written once as a design constant. A per-part code under
+       mismatch is not run in the modulator decks.
+     - ``trim`` prints the code per corner; ``settle``, ``mod_pos``, ``mod_neg`` and ``dc`` run
+       at code 12.
+   * - R5
+     - No clock edge is defined for DOUT, so the decimator may lose hold time.
+     - medium
+     - The DOUT flip-flop in ``dsm_comparator`` launches when delayed phase 1 falls, that is
+       just after CLK falls, and the decimator captures on CLK rising. The flow script must take its
+       input delays from the simulated DOUT delay.
+     - The decimator's flow and its hold-slack row are not built yet.
