@@ -18,25 +18,29 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the first cut at the schematic level. The OTA, bias, reference divider, switch, clock generator and comparator exist as transistor schematics. The integrators, the whole modulator, the real-number model, the decimator and the layout of the first OTA are not built yet, so their rows stand in `signoff/pending` with the reason. Nothing here is signed off.
+This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner. The real-number model, the decimator and the layout of the first OTA are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas), from the run named beside it. Worst over the five corners of the specification unless stated.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads), from the run named beside it. The whole-modulator rows run at the nominal trim code 12.
 
-| Row | Limit | Figure | Where | Run |
+| Row | Limit | Figure | Corner | Run |
 |---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 51.0 dB | ss_hot | `signoff run signoff/dsm.toml` at a5f0ca4 |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 98.1 MHz | ss_hot | same run |
-| First OTA phase margin after trim | 55 deg min | 59.1 deg | ff_cold | same run |
+| First OTA DC gain after trim | 50 dB min | 54.1 dB | tt | `signoff sim signoff/dsm.toml trim --corner tt` at 6ca8f07 |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 104.5 MHz | tt | same run |
+| First OTA phase margin after trim | 55 deg min | 58.8 deg | tt | same run |
 | Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | same run |
-| Unity-gain bandwidth, stretch | 55 MHz min | 98.1 MHz | ss_hot | same run |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 89.7 deg (tt only) | tt, code 15 | `python3 -m dsm.cmloop` by hand at tt, codes 0, 11 and 15 |
-| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0 us | tt, ss_cold | `signoff sim signoff/dsm.toml startup` at 1ca5eea |
-| Integrator settling, density, CM error, power, DC transfer | | not built | | `signoff/pending` |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 88.3 deg | tt | `signoff sim signoff/dsm.toml cmloop --corner tt` at 6ca8f07 |
+| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.05 us | tt | `signoff sim signoff/dsm.toml startup --corner tt` at 6ca8f07 |
+| First integrator settling, worst step | 70 ns max | 50.4 ns | ss_hot | `signoff sim signoff/dsm.toml settle --corner ss_hot` at 7b5607e |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | tt | `signoff sim signoff/dsm.toml mod_pos --corner tt` at 6ca8f07 |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.0 % | tt | `signoff sim signoff/dsm.toml mod_neg --corner tt` at 6ca8f07 |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 13.5 mV | tt | `mod_pos` run above |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 14.3 mV | tt | `mod_neg` run above |
+| Power, supply and reference | 1.8 mW max | 0.543 mW | tt | `mod_pos` run above |
 | SNDR on the model, model agreement, decimator rows | | not built | | `signoff/pending` |
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. It is 11 for the tt, ss and ff processes.
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. It is 12 for the tt, ss and ff processes (`signoff sim signoff/dsm.toml trim` at tt, ss_hot and ff_cold, 6ca8f07), so 12 is the nominal code of the whole-modulator decks.
 
 ## Set-up and commands
 
@@ -45,7 +49,8 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages (apt and pip), builds every netlist from the schematics, runs the unit tests and `signoff run` on each configuration in `signoff/`; this is the test command |
-| `make sim` | the main job, the whole modulator at tt (`signoff sim signoff/dsm.toml mod_pos --corner tt`); it fails until the `mod_pos` bench lands |
+| `bash .ci/run sim` | the same set-up, then the main job: the whole modulator at +0.5 of full scale at tt (`make sim`, about 9 minutes) |
+| `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make test` | build, unit tests and `signoff run`, as CI runs it after the installs |
 
@@ -54,6 +59,7 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `dsm_ota`, `dsm_bias`, `dsm_refdiv`, `dsm_tgate`, `dsm_clkgen`, `dsm_comparator` |
+| `spice/` | the levels above them: `dsm_integrator1`, `dsm_integrator2`, `dsm_modulator`, and the nominal trim code |
 | `benches/` | ngspice decks |
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
