@@ -27,8 +27,9 @@ yet, the row names it and the item stands in ``signoff/pending``.
      - In the same step the rising output is sourced by its PMOS mirror alone, while the NMOS of
        the other side pulls down without bound.
      - high
-     - Sourcing comes from Gm and tail current. The NMOS gate is driven through a level-shift
-       capacitor, so its overdrive is bounded by the charge that the diode node can couple.
+     - Sourcing comes from Gm and a 90 uA tail. The NMOS gate is driven through a level-shift
+       capacitor, so a diode node pinned at VDD can raise it only by the capacitive division
+       (0.23 V at tt in a probe of the +0.5 deck), not without bound.
      - ``settle`` prints both polarities (settle_pos_ns, settle_neg_ns). ``mod_pos`` and
        ``mod_neg`` record OTA 1's output CM through phase 2 at every corner.
    * - 3

@@ -217,8 +217,10 @@ def ac_figures(freq, h):
     phase = np.degrees(np.unwrap(np.angle(h)))
 
     # An inverted h has its phase near 180 deg at DC and would show a large false margin.
-    if abs(phase[0]) > 45:
-        raise MeasureError(f"phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, not near 0 "
+    # A dominant pole below the first frequency brings at most 90 deg, so more than that
+    # at the first point means an inverted gain or no DC gain.
+    if abs(phase[0]) > 90:
+        raise MeasureError(f"phase at {freq[0]:.3g} Hz is {phase[0]:.1f} deg, beyond one pole "
                            "(inverted gain or no DC gain)")
 
     above = gain_db >= 0

@@ -191,6 +191,22 @@ def test_ac_figures_low_margin():
     assert margin < 30
 
 
+def test_ac_figures_grid_above_the_first_pole():
+    # the CM loop is swept from 100 kHz, above its dominant pole at some corners
+    freq, h, unity, margin = two_pole(60, 80e3, 60e6)
+    keep = freq >= 100e3
+    figures = measure.ac_figures(freq[keep], h[keep])
+    assert figures["ugbw_mhz"] == pytest.approx(unity / 1e6, rel=0.01)
+    assert figures["pm_deg"] == pytest.approx(margin, rel=0.01)
+
+
+def test_ac_figures_rejects_inverted_gain_above_the_first_pole():
+    freq, h, _, _ = two_pole(60, 80e3, 60e6, sign=-1.0)
+    keep = freq >= 100e3
+    with pytest.raises(MeasureError, match="inverted"):
+        measure.ac_figures(freq[keep], h[keep])
+
+
 def test_ac_figures_rejects_inverted_gain():
     freq, h, _, _ = two_pole(1000, 100e3, 150e6, sign=-1.0)
     with pytest.raises(MeasureError, match="inverted"):
