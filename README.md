@@ -40,6 +40,16 @@ Every figure below comes from the schematic (xschem netlists with junction areas
 | Power, supply and reference | 1.8 mW max | 0.543 mW | tt | `mod_pos` run above |
 | SNDR on the model, model agreement, decimator rows | | not built | | `signoff/pending` |
 
+The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e).
+
+| Budget | Plan | Figure | Corner |
+|---|---|---|---|
+| Non-overlap gap | 1.5 ns at ff_cold, 3 ns at ss_hot at most | 1.56 ns, 2.90 ns (2.96 ns at ss_cold) | ff_cold, ss_hot |
+| Bottom-plate delay | 0.5 to 1 ns | 0.52 to 0.99 ns | ff_cold to ss_hot |
+| Integration window | 70 ns min | 70.9 ns | ss_cold |
+| Switch on-resistance at 0.9 V | 1 kohm max at ss_cold | 920 ohm | ss_cold |
+| Comparator, +-1 mV | resolves within 20 ns at ss_hot | 0.76 ns | ss_hot |
+
 The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. It is 12 for the tt, ss and ff processes (`signoff sim signoff/dsm.toml trim` at tt, ss_hot and ff_cold, 6ca8f07), so 12 is the nominal code of the whole-modulator decks.
 
 ## Set-up and commands
@@ -53,6 +63,7 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make test` | build, unit tests and `signoff run`, as CI runs it after the installs |
+| `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets and carry no row |
 
 ## Layout of the repository
 
