@@ -19,8 +19,9 @@ yet, the row names it and the item stands in ``signoff/pending``.
      - Integrator 1 at the worst step (u = +0.5 sampled, v = -1) is kicked the wrong way and
        travels 0.53 V, so a 370 uS OTA settles in 80 to 89 ns.
      - high
-     - The OTA is sized for the kick. Gm and tail current are set for 100 MHz at 1 pF and a
-       90 uA tail.
+     - The OTA is sized for the kick, with a 90 uA tail and 90 to 124 MHz at 1 pF after trim.
+       The step settles in 31 to 50 ns at four corners, but ss_cold reads 75.6 ns because of
+       a slow tail from the bias lines, and stands open in ``signoff/pending``.
      - ``settle`` runs exactly this step and its mirror at every corner, timed from delayed
        phase 2 rising. The model's ``sndr`` row waits for the model.
    * - 2
@@ -38,8 +39,10 @@ yet, the row names it and the item stands in ``signoff/pending``.
      - high
      - The CM sense capacitors are twice the level-shift capacitor, and VBSH and VBN carry 2 pF
        of decoupling each, because the diode node that reaches VDD kicks VBSH through the shunt
-       gates (see the note on the OTA CM error). The CM time constant still exceeds the plan's
-       20 ns at the high codes, and stands as an open item.
+       gates (see the note on the OTA CM error). This meets cm_pos and cm_neg at four corners,
+       but ff_hot reads 49.7 mV because of charge injection into the NMOS gates, and the CM
+       time constant (28.6 to 38.1 ns) still exceeds the plan's 20 ns. Both stand open in
+       ``signoff/pending``.
      - ``cmloop`` (phase margin over the 16 codes, CM time constant); ``mod_pos`` and
        ``mod_neg`` cm_error_mv and cm_peak_mv at every corner.
    * - 4

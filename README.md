@@ -18,27 +18,31 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner. The real-number model, the decimator and the layout of the first OTA are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
+This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The real-number model, the decimator and the layout of the first OTA are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads), from the run named beside it. The whole-modulator rows run at the nominal trim code 12.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one run, `signoff run signoff/dsm.toml` at af04a9e (27 minutes on 8 cores). Each is the worst over the corners that the row names. The whole-modulator rows run at the nominal trim code 12.
 
-| Row | Limit | Figure | Corner | Run |
+| Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 54.1 dB | tt | `signoff sim signoff/dsm.toml trim --corner tt` at 6ca8f07 |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 104.5 MHz | tt | same run |
-| First OTA phase margin after trim | 55 deg min | 58.8 deg | tt | same run |
-| Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | same run |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 88.3 deg | tt | `signoff sim signoff/dsm.toml cmloop --corner tt` at 6ca8f07 |
-| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.05 us | tt | `signoff sim signoff/dsm.toml startup --corner tt` at 6ca8f07 |
-| First integrator settling, worst step | 70 ns max | 50.4 ns | ss_hot | `signoff sim signoff/dsm.toml settle --corner ss_hot` at 7b5607e |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | tt | `signoff sim signoff/dsm.toml mod_pos --corner tt` at 6ca8f07 |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.0 % | tt | `signoff sim signoff/dsm.toml mod_neg --corner tt` at 6ca8f07 |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 13.5 mV | tt | `mod_pos` run above |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 14.3 mV | tt | `mod_neg` run above |
-| Power, supply and reference | 1.8 mW max | 0.543 mW | tt | `mod_pos` run above |
-| SNDR on the model, model agreement, decimator rows | | not built | | `signoff/pending` |
+| First OTA DC gain after trim | 50 dB min | 52.1 dB | ss_hot | met |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 90.3 MHz | ss_hot | met |
+| First OTA phase margin after trim | 55 deg min | 58.4 deg | ff_cold | met |
+| Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | 90.3 MHz | ss_hot | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 87.3 deg | ss_cold | met |
+| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | met |
+| First integrator settling, worst step | 70 ns max | 75.6 ns (50.4 ns at ss_hot, 47.5 ns at tt) | ss_cold | missed, pending |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | every corner | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.4 % | ss_cold | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 49.7 mV (14.2 mV at tt) | ff_hot | missed, pending |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 49.6 mV (13.6 mV at tt) | ff_hot | missed, pending |
+| Power, supply and reference | 1.8 mW max | 0.543 mW | tt | met |
+| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | met |
+| SNDR on the model, model agreement, decimator rows | | not built | | pending |
+
+The CM and settling misses, their causes and three recorded attempts are in `doc/notes/dsm_ota-corner-cm-and-settling.md`. The planted fault that removes the bias start-up device fails the start-up row, as it must.
 
 The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e).
 

@@ -10,4 +10,4 @@ Two versions of the trim bench's DC operating point gave wrong results before th
 
 ## Fix
 
-Each inductor is fed by a bench source at VCMI plus half the output difference, so the inputs sit at VCMI and the dead state has no solution. The trim fails a run whose input CM is more than 10 mV from VCMI, and prints in_cm_error_mv. The CMFB node is held through 1 Gohm, which still sits below 1 mHz with the CMFB capacitors.
+Each inductor is fed by a bench source at VCMI plus half the output difference, so the inputs sit at VCMI and the dead state has no solution. The trim fails a run whose input CM is more than 10 mV from VCMI, and prints in_cm_error_mv. The CMFB node is held through 1 Gohm. With about 100 fF on each NMOS gate this holds the gate below about 2 kHz, so the gain read at 1 mHz is the gain with the NMOS gates held, and the class-AB path acts from a few kHz up.
