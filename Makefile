@@ -29,6 +29,7 @@ unit:
 	$(PYTHON) -m pytest -q tests
 
 check: build
+	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: build unit check

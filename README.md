@@ -22,7 +22,7 @@ This is the first cut at the schematic level. Every analog block is transistors:
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one run, `signoff run signoff/dsm.toml` at af04a9e (27 minutes on 8 cores). Each is the worst over the corners that the row names. The whole-modulator rows run at the nominal trim code 12.
+Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one run, `signoff run signoff/dsm.toml` at af04a9e (27 minutes on 8 cores); the clean-clone CI run of `bash .ci/run` at 038c206 gave the same figures and ended SIGNOFF OPEN in 23 minutes. Each is the worst over the corners that the row names. The whole-modulator rows run at the nominal trim code 12.
 
 | Row | Limit | Worst | Corner | Status |
 |---|---|---|---|---|
