@@ -88,28 +88,26 @@ def settle_one(path, vdd, step_ns):
     data = read_columns(path, SETTLE_COLUMNS)
     t = data["time"]
     t_step = step_ns * 1e-9
+    rises = measure.crossings(t, data["ph2d"], vdd / 2, "rise")
+    falls = measure.crossings(t, data["ph2"], vdd / 2, "fall")
 
-    starts = measure.crossings(t, data["ph2d"], vdd / 2, "rise")
-    starts = starts[starts > t_step]
+    starts = rises[rises > t_step]
     if len(starts) == 0:
         raise MeasureError(f"{path}: no delayed phase 2 edge after {step_ns} ns")
     t_start = starts[0]
 
     # The deck holds this phase 2 open for 300 ns, so its end carries the settled value.
-    ends = measure.crossings(t, data["ph2"], vdd / 2, "fall")
-    ends = ends[ends > t_start]
+    ends = falls[falls > t_start]
     if len(ends) == 0:
         raise MeasureError(f"{path}: phase 2 does not end after {t_start * 1e9:.1f} ns")
     t_final = ends[0] - 1e-9
 
     settle = measure.settle_ns(t, data["o1p"] - data["o1n"], t_start, t_final)
-    return settle, integration_window_ns(t, data["ph2d"], data["ph2"], vdd, t_step)
+    return settle, integration_window_ns(rises, falls, t_step)
 
 
-def integration_window_ns(t, ph2d, ph2, vdd, t_before):
+def integration_window_ns(rises, falls, t_before):
     """Shortest time from delayed phase 2 rising to phase 2 falling, over the normal cycles before t_before."""
-    rises = measure.crossings(t, ph2d, vdd / 2, "rise")
-    falls = measure.crossings(t, ph2, vdd / 2, "fall")
     windows = []
     for rise in rises[rises < t_before]:
         later = falls[falls > rise]
