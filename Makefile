@@ -1,12 +1,13 @@
 SHELL := /bin/bash
 PYTHON ?= python3
 XSCHEMRC := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+MAGICRC := $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 CELLS := $(basename $(notdir $(wildcard xschem/dsm_*.sch)))
 NETLISTS := $(CELLS:%=build/%.spice)
 # a *.limits.toml is the locked rows that a configuration includes, not a run of its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim check unit test clean
+.PHONY: all build layout sim check unit test clean
 
 all: build
 
@@ -19,6 +20,12 @@ build/%.spice: xschem/%.sch
 	test -s build/xschem/$*.spice
 	cp build/xschem/$*.spice $@
 
+# LAYOUT
+# Magic waits at its prompt after a Tcl error, so it reads /dev/null, and the old output goes first.
+layout:
+	rm -rf build/layout
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dsm_ota.tcl </dev/null >build/layout.log 2>&1
+	test -s build/layout/dsm_ota.gds
 
 # MAIN JOB
 sim: build
@@ -32,7 +39,7 @@ check: build
 	@echo "== signoff/pending"; cat signoff/pending
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
-test: build unit check
+test: build layout unit check
 
 clean:
 	rm -rf build

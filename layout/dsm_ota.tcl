@@ -1,0 +1,427 @@
+# Layout of dsm_ota, the current-mirror OTA with its SC CMFB, shunt sources and replica.
+# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_ota.tcl
+
+# SIZES
+# name      model                       finger w  l     fingers
+array set size {
+    pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9}
+    tail    {sky130_fd_pr__nfet_01v8      4     1     18}
+    nout    {sky130_fd_pr__nfet_01v8      4     4     4}
+    diode   {sky130_fd_pr__pfet_01v8      0.6   0.5   9}
+    copy    {sky130_fd_pr__pfet_01v8      0.6   0.5   9}
+    shunt   {sky130_fd_pr__pfet_01v8      2     2     9}
+    pout    {sky130_fd_pr__pfet_01v8      2     8     18}
+    rtail   {sky130_fd_pr__nfet_01v8      4     1     1}
+    rpair   {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1}
+    rshunt  {sky130_fd_pr__pfet_01v8      2     2     1}
+    rdiode  {sky130_fd_pr__pfet_01v8      0.6   0.5   1}
+    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   1}
+    rnout   {sky130_fd_pr__nfet_01v8      0.45  1     1}
+    nswitch {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1}
+    pswitch {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1}
+}
+# name      w     l
+array set capsize {
+    load    {2.5  2.5}
+    sense   {8    8}
+    refresh {2.5  2.5}
+}
+
+# PITCHES
+set track 0.8        ;# bus pitch, m2
+set linkpitch 1.0    ;# vertical link pitch, m3
+set rowgap 1.2
+set left 8.0         ;# first unit of every row
+
+# HELPERS
+proc grid {value} {
+    return [format %.3f [expr {round($value / 0.005) * 0.005}]]
+}
+
+proc rect {layer x1 y1 x2 y2} {
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
+    paint $layer
+}
+
+proc via {kind x y} {
+    set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
+    box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
+    sky130::via${kind}_draw
+}
+
+proc umbox {cell} {
+    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
+}
+
+# One device of the kit, lower left corner of its guard ring at x y. Returns its width and height.
+proc place {name kind x y {fingers 1}} {
+    global size
+    lassign $size($kind) model w l
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1
+    return [umbox [instance list celldef $name]]
+}
+
+# ROWS
+# A row is units abutted on their guard rings. Every unit is {name kind gate even odd ?fingers?}:
+# even and odd are the nets of the even and odd source/drain strips, counted from the left.
+# Strips leave downwards in m1 to buses below the row, gates upwards to buses above it.
+# A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
+proc row {name y units gates strips rail} {
+    global size track left bus pins
+    set x $left
+    set top $y
+    set users [dict create]
+    set placed {}
+    set last ""
+    foreach unit $units {
+        lassign $unit inst kind gate even odd fingers
+        if {$fingers eq ""} {set fingers 1}
+        lassign $size($kind) model w
+        # Rings of unequal height would overlap in misaligned contacts, so they stand
+        # apart and only their bottom sides are joined in li.
+        if {$last ne "" && $w != $last} {
+            rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.585}] [expr {$y + 0.085}]
+            set x [expr {$x + 0.5}]
+        }
+        set last $w
+        lassign [place $inst $kind $x $y $fingers] width height
+        lappend placed [list $inst $kind $gate $even $odd $fingers $x $width $height]
+        set x [expr {$x + $width}]
+        set top [expr {max($top, $y + $height)}]
+    }
+    set right $x
+
+    # bus heights
+    set k 0
+    foreach net $gates {
+        dict set level g.$net [expr {$top + 0.75 + $k * $track}]
+        incr k
+    }
+    set k 0
+    foreach net $strips {
+        dict set level $net [expr {$y - 0.75 - $k * $track}]
+        incr k
+    }
+
+    # strips and gates
+    foreach unit $placed {
+        lassign $unit inst kind gate even odd fingers x width height
+        lassign $size($kind) model w l
+        set pitch [expr {$l + 0.29}]
+        set centre [expr {$x + $width / 2.0}]
+        set bottom [expr {$y + 0.475}]
+        set pad [expr {$y + $height - 0.55}]
+        for {set i 0} {$i <= $fingers} {incr i} {
+            set sx [expr {$centre + ($i - $fingers / 2.0) * $pitch}]
+            if {$gate eq "-"} {
+                rect li [expr {$sx - 0.085}] $y [expr {$sx + 0.085}] [expr {$bottom + 0.2}]
+                continue
+            }
+            set net [expr {$i % 2 ? $odd : $even}]
+            set ys [dict get $level $net]
+            rect m1 [expr {$sx - 0.115}] [expr {$ys - 0.13}] [expr {$sx + 0.115}] [expr {$bottom + 0.2}]
+            via 1 $sx $ys
+            dict lappend users $net $sx
+        }
+        if {$gate ne "-" && $even eq $odd && $fingers == 1} {
+            rect m1 [expr {$centre - $pitch / 2}] [expr {[dict get $level $even] - 0.18}] [expr {$centre + $pitch / 2}] [expr {[dict get $level $even] + 0.18}]
+        }
+        if {$fingers > 1} {
+            set first [expr {$centre - ($fingers - 1) / 2.0 * $pitch}]
+            rect m1 $first [expr {$y + $height - 0.6}] [expr {$first + ($fingers - 1) * $pitch}] [expr {$y + $height - 0.42}]
+        }
+        for {set i 0} {$i < $fingers} {incr i} {
+            set gx [expr {$centre + ($i - ($fingers - 1) / 2.0) * $pitch}]
+            if {$gate eq "-"} {
+                rect li [expr {$gx - 0.085}] $pad [expr {$gx + 0.085}] [expr {$y + $height}]
+                continue
+            }
+            set yg [dict get $level g.$gate]
+            rect m1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] [expr {$yg + 0.13}]
+            via 1 $gx $yg
+            dict lappend users g.$gate $gx
+        }
+    }
+
+    # guard ring ties at both ends
+    set yr [dict get $level $rail]
+    set shortest [expr {min([lindex [lindex $placed 0] 8], [lindex [lindex $placed end] 8])}]
+    foreach xr [list $left $right] {
+        box [grid [expr {$xr - 0.085}]]um [grid [expr {$y + 0.3}]]um [grid [expr {$xr + 0.085}]]um [grid [expr {$y + $shortest - 0.3}]]um
+        sky130::mcon_draw
+        rect m1 [expr {$xr - 0.115}] [expr {$yr - 0.13}] [expr {$xr + 0.115}] [expr {$y + 0.6}]
+        via 1 $xr $yr
+        dict lappend users $rail $xr
+    }
+
+    # buses
+    dict for {net xs} $users {
+        set yb [dict get $level $net]
+        set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
+        set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
+        rect m2 $x1 [expr {$yb - 0.2}] $x2 [expr {$yb + 0.2}]
+        set bus($name.$net) [list $yb $x1 $x2]
+    }
+    set bottom [expr {$y - 0.75 - ([llength $strips] - 1) * $track - 0.2}]
+    set roof [expr {$top + 0.75 + ([llength $gates] - 1) * $track + 0.2}]
+    return [list $bottom $roof $right]
+}
+
+# Next row: the strip buses of the new row sit above the roof of the last one.
+proc above {roof strips} {
+    global track rowgap
+    return [expr {$roof + $rowgap + 0.75 + ([llength $strips] - 1) * $track + 0.2}]
+}
+
+# LINKS
+# A vertical m3 wire at x joins the buses named, each widened to reach it.
+# A number in the list is the height of a via3 from a capacitor wire in m4.
+proc link {net x keys} {
+    global bus
+    set ys {}
+    foreach key $keys {
+        if {[string is double $key]} {
+            via 3 $x $key
+            lappend ys $key
+            continue
+        }
+        lassign $bus($key) yb x1 x2
+        if {$x < $x1 + 0.2} {rect m2 [expr {$x - 0.2}] [expr {$yb - 0.2}] $x2 [expr {$yb + 0.2}]}
+        if {$x > $x2 - 0.2} {rect m2 $x1 [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]}
+        via 2 $x $yb
+        lappend ys $yb
+    }
+    rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+proc pin {net key} {
+    global bus
+    lassign $bus($key) yb x1 x2
+    box [grid $x1]um [grid [expr {$yb - 0.2}]]um [grid [expr {$x1 + 0.4}]]um [grid [expr {$yb + 0.2}]]um
+    label $net c m2
+}
+
+# CAPACITORS
+# Lower left corner of the m3 plate at x y. The top plate leaves upwards and then right in m4,
+# the bottom plate leaves right from the kit's own via strip. Returns where both wires start.
+proc cap {name kind x y} {
+    global capsize
+    lassign $capsize($kind) w l
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set ytop [expr {$y + $l + 1.2}]
+    set xt [expr {$x + 0.4 + $w / 2.0}]
+    rect m4 [expr {$xt - 0.2}] [expr {$y + $l / 2.0}] [expr {$xt + 0.2}] [expr {$ytop + 0.2}]
+    set ybot [expr {$y + 0.2 + $l / 2.0}]
+    return [list $ytop $xt $ybot [expr {$x + $w + 1.36}]]
+}
+
+proc capwire {y x1 x2} {
+    rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+}
+
+# START
+drc off
+snap internal
+file mkdir build/layout
+cd build/layout
+load dsm_ota
+box 0 0 0 0
+
+# N1: INPUT PAIR BETWEEN THE TAIL HALVES
+# Single-finger units in ABBA order, so the two centroids are 1/9 of a unit pitch apart
+# (nine fingers a side cannot share one centroid on a line).
+set units [list [list mtl tail VBN VSS tail 9] {dpl pair -}]
+set k 0
+foreach side [split ABBAABBAABBAABBAAB ""] {
+    if {$side eq "A"} {
+        lappend units [list m1p_$k pair INP tail dp]
+    } else {
+        lappend units [list m1n_$k pair INN tail dn]
+    }
+    incr k
+}
+lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
+set strips {VSS tail dp dn}
+lassign [row N1 [above 0 $strips] $units {VBN INP INN} $strips VSS] bottom roof
+
+# N2: NMOS OUTPUT PAIR AND NMOS REPLICA
+set units {{dol nout -}}
+set k 0
+foreach side [split ABBAABBA ""] {
+    if {$side eq "A"} {
+        lappend units [list m4p_$k nout ngp VSS OUTP]
+    } else {
+        lappend units [list m4n_$k nout ngn VSS OUTN]
+    }
+    incr k
+}
+lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
+set strips {VSS OUTP OUTN rs rt vbnr}
+lassign [row N2 [above $roof $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
+
+# N3: CMFB SWITCHES, NMOS
+set units {}
+foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn 4 OUTN rnn gnn ngn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}n nswitch PH1 $out $r] [list s${m}n nswitch PH2 $r VCMO]
+    lappend units [list g$n nswitch PH1 $ng $g] [list g$m nswitch PH2 $g vbnr]
+}
+lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
+set strips {VSS OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
+lassign [row N3 [above $roof $strips] $units {PH1 PH2 PH1B} $strips VSS] bottom roof
+
+# P3: CMFB SWITCHES, PMOS
+set units {}
+foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
+}
+set strips {VDD OUTP OUTN VCMO rpp rnp rpn rnn}
+lassign [row P3 [expr {[above $roof $strips] + 1.0}] $units {PH1B PH2B} $strips VDD] bottom roof
+
+# P2: SHUNT SOURCES AND THEIR REPLICA
+set units {{dsl shunt -}}
+set k 0
+foreach side [split ABBAABBAABBAABBAAB ""] {
+    if {$side eq "A"} {
+        lappend units [list msp_$k shunt VBSH VDD dp]
+    } else {
+        lappend units [list msn_$k shunt VBSH VDD dn]
+    }
+    incr k
+}
+lappend units {dsr shunt -} {msr rshunt VBSH VDD rt}
+set strips {VDD dp dn rt}
+lassign [row P2 [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
+
+# P1: MIRROR DIODES AND COPIES
+# a m2p, b m3p, c m2n, d m3n. The order keeps equal units apart and every centroid within
+# 1/9 of a unit pitch of the others.
+array set mirror {
+    a {m2p diode dp VDD dp}
+    b {m3p copy dp VDD OUTP}
+    c {m2n diode dn VDD dn}
+    d {m3n copy dn VDD OUTN}
+}
+set units {{dml diode -}}
+set k 0
+foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
+    lassign $mirror($side) name kind gate even odd
+    lappend units [list ${name}_$k $kind $gate $even $odd]
+    incr k
+}
+lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
+set strips {VDD dp dn OUTP OUTN rt vbnr}
+lassign [row P1 [above $roof $strips] $units {dp dn rt} $strips VDD] bottom roof
+
+# P5: PMOS OUTPUT SOURCES
+# Six rows of six, in a checkerboard: both centroids sit at the centre of the array.
+set strips {VDD OUTP OUTN}
+set outputs {}
+for {set r 0} {$r < 6} {incr r} {
+    set units [list [list dpl$r pout -]]
+    for {set c 0} {$c < 6} {incr c} {
+        if {($r + $c) % 2} {
+            lappend units [list m5n_${r}_$c pout VBSH VDD OUTN]
+        } else {
+            lappend units [list m5p_${r}_$c pout VBSH VDD OUTP]
+        }
+    }
+    lappend units [list dpr$r pout -]
+    lassign [row P5$r [above $roof $strips] $units {VBSH} $strips VDD] bottom roof right
+    lappend outputs P5$r
+}
+set width [expr {max($right, $left)}]
+
+# CMFB AND LEVEL-SHIFT CAPACITORS
+# One column right of the rows, every terminal wired right in m4 to its link.
+set xc [expr {$width + 3.0}]
+set yc [expr {[lindex $bus(N2.OUTP) 0]}]
+set wires {}
+foreach {name kind top bottom} {
+    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
+    clsp load dp ngp  clsn load dn ngn
+    ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
+} {
+    lassign [cap x$name $kind $xc $yc] ytop xtop ybot xstrip
+    lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
+    set yc [expr {$ytop + 1.4}]
+}
+set xlink [expr {$xc + 8 + 1.86 + 1.5}]
+
+# LINKS
+# left of the rows
+link VSS 1.0 {N1.VSS N2.VSS N3.VSS}
+link VDD 1.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
+link VBN 2.0 {N1.g.VBN N2.g.VBN}
+link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
+link VCMO 4.0 {N3.VCMO P3.VCMO}
+link PH1B 5.0 {N3.g.PH1B P3.g.PH1B}
+
+# right of the capacitors
+set plan {
+    dp    {N1.dp P2.dp P1.dp P1.g.dp}
+    dn    {N1.dn P2.dn P1.dn P1.g.dn}
+    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
+    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
+    ngp   {N2.g.ngp N3.ngp}
+    ngn   {N2.g.ngn N3.ngn}
+    rt    {N2.rt P2.rt P1.rt P1.g.rt}
+    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
+    rpp   {N3.rpp P3.rpp}
+    rnp   {N3.rnp P3.rnp}
+    rpn   {N3.rpn P3.rpn}
+    rnn   {N3.rnn P3.rnn}
+    gpp   {N3.gpp}
+    gnp   {N3.gnp}
+    gpn   {N3.gpn}
+    gnn   {N3.gnn}
+}
+set x $xlink
+foreach {net keys} $plan {
+    set linkx($net) $x
+    set x [expr {$x + $linkpitch}]
+}
+foreach row $outputs {
+    lappend keys_OUTP $row.OUTP
+    lappend keys_OUTN $row.OUTN
+}
+dict set plan OUTP [concat [dict get $plan OUTP] $keys_OUTP]
+dict set plan OUTN [concat [dict get $plan OUTN] $keys_OUTN]
+
+# capacitor wires
+foreach wire $wires {
+    lassign $wire net y x
+    set xend $linkx($net)
+    capwire $y $x $xend
+    dict lappend plan $net $y
+}
+dict for {net keys} $plan {
+    link $net $linkx($net) $keys
+}
+
+# PORTS
+set n 1
+foreach {net key} {
+    VDD P3.VDD  VSS N1.VSS  INP N1.g.INP  INN N1.g.INN  OUTP N2.OUTP  OUTN N2.OUTN
+    VCMO N3.VCMO  VCMI N2.g.VCMI  VBN N1.g.VBN  VBSH P2.g.VBSH
+    PH1 N3.g.PH1  PH1B N3.g.PH1B  PH2 N3.g.PH2  PH2B P3.g.PH2B
+} {
+    pin $net $key
+    port make $n
+    incr n
+}
+
+# inner nets that the trim bench reads
+foreach {net key} {dp P2.dp  dn P2.dn  rt P2.rt  ngp N3.ngp  ngn N3.ngn} {
+    pin $net $key
+}
+
+# SAVE
+select top cell
+writeall force
+gds write dsm_ota
+quit -noprompt
