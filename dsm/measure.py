@@ -239,6 +239,21 @@ def ac_figures(freq, h):
     }
 
 
+def gain_at_db(freq, h, f):
+    """|h| in dB at f, interpolated on log frequency."""
+    freq = np.asarray(freq, dtype=float)
+    h = np.asarray(h, dtype=complex)
+    if freq.ndim != 1 or len(freq) < 2 or h.shape != freq.shape:
+        raise MeasureError("frequency and gain must be equal 1-D arrays of 2 points or more")
+    if not (np.all(np.isfinite(freq)) and np.all(np.isfinite(h))) or np.any(h == 0):
+        raise MeasureError("NaN, inf or zero in the AC data")
+    if freq[0] <= 0 or np.any(np.diff(freq) <= 0):
+        raise MeasureError("frequency grid is not positive and rising")
+    if not freq[0] <= f <= freq[-1]:
+        raise MeasureError(f"{f:.3g} Hz is outside the sweep {freq[0]:.3g} to {freq[-1]:.3g} Hz")
+    return float(np.interp(np.log10(f), np.log10(freq), 20 * np.log10(np.abs(h))))
+
+
 # POWER
 
 def power_mw(t, pairs, t0, t1):

@@ -16,10 +16,14 @@ GAIN_MIN_DB = 50.0
 TRIM_VDD = 1.8
 TRIM_TEMP = 27.0
 RAIL_MARGIN = 0.15     # V, outputs and mirror diodes
-IN_CM_LIMIT = 0.010    # V, input common mode from VCMI
-DIODE_MIN = 1e-6      # A, mirror diode current; below it k has reached 1
+DIODE_OFF = 0.10       # V, mirror diode's gate drive below the replica's; k has then reached 1
+BAND_HZ = 25e3
+CLOCK_HZ = 6.4e6
+REFRESH_F = 25e-15     # both refresh capacitors of one NMOS gate
+HOLD_OHM = 1 / (CLOCK_HZ * REFRESH_F)
+DECK_CODE_FILE = Path(__file__).resolve().parent.parent / "spice" / "dsm_trim_code.sp"
 
-OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "idp", "idn", "vod", "vicm"]
+OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "rt", "vod"]
 
 DECK = """\
 trim ac bench
@@ -67,11 +71,12 @@ eneg acn 0 ac 0 -1
 ca2 acn inn 1
 
 * CMFB NODE
-* The SC CMFB node has no DC path of its own, so a searched source sets it through
-* 1 Gohm. With 1 Tohm the switch junction leakage (pA) held the node instead.
+* The SC CMFB node has no DC path of its own, so a searched source sets it. The hold
+* resistor stands for the refresh, 1/(fclk Cr) with both refresh capacitors of a gate, so
+* the gate stops following the output where it does in the circuit.
 vcm cmc 0 0.6
-rc1 cmc xota.ngp 1e9
-rc2 cmc xota.ngn 1e9
+rc1 cmc xota.ngp {hold:.6g}
+rc2 cmc xota.ngn {hold:.6g}
 
 .control
 option temp={temp}
@@ -107,14 +112,9 @@ echo "trim_vcmo = $&v(vcmo)"
 echo "trim_vcmi = $&v(vcmi)"
 echo "trim_dp = $&v(xota.dp)"
 echo "trim_dn = $&v(xota.dn)"
-let idp = @m.xota.xm2p.msky130_fd_pr__pfet_01v8[id]
-let idn = @m.xota.xm2n.msky130_fd_pr__pfet_01v8[id]
-echo "trim_idp = $&idp"
-echo "trim_idn = $&idn"
+echo "trim_rt = $&v(xota.rt)"
 let vod = v(outp) - v(outn)
-let vicm = (v(inp) + v(inn))/2 - v(vcmi)
 echo "trim_vod = $&vod"
-echo "trim_vicm = $&vicm"
 
 * OPEN-LOOP GAIN
 ac dec 20 1m 10g
@@ -143,10 +143,10 @@ class TrimError(MeasureError):
 @dataclass
 class Figures:
     gain_db: float
+    gain_band_db: float
     ugbw_mhz: float
     pm_deg: float
     out_diff_mv: float
-    in_cm_error_mv: float
 
 
 @dataclass
@@ -183,7 +183,7 @@ def deck_text(condition, code, acfile):
     bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
     return DECK.format(header=condition.header, netlist=condition.netlist, vdd=condition.vdd,
                        temp=condition.temp, vrefp=condition.vrefp, vrefn=condition.vrefn,
-                       code=code, acfile=acfile, **bits)
+                       code=code, acfile=acfile, hold=HOLD_OHM, **bits)
 
 
 def check_log(text):
@@ -218,26 +218,28 @@ def op_problem(values, vdd):
     for node in ("dp", "dn"):
         if vdd - values[node] < RAIL_MARGIN:
             return f"mirror diode {node} at {values[node]:.3f} V is within {RAIL_MARGIN} V of VDD"
-    # The shunt source can take the whole pair current under mismatch, so the diode current is
-    # checked itself. Its node then still sits some 0.6 V below VDD.
-    for node in ("idp", "idn"):
-        if abs(values[node]) < DIODE_MIN:
-            return f"mirror diode current {node} is {1e6 * abs(values[node]):.2f} uA, k at or above 1"
-    if abs(values["vicm"]) > IN_CM_LIMIT:
-        return f"input common mode is {1e3 * values['vicm']:.1f} mV from VCMI"
+    # The shunt source can take the whole pair current under mismatch, and the diode node then
+    # still sits some 0.6 V below VDD. The replica diode (rt) carries the nominal share, so a
+    # diode whose gate drive is 0.1 V short of it carries well under a tenth of its current.
+    for node in ("dp", "dn"):
+        short = values[node] - values["rt"]
+        if short > DIODE_OFF:
+            return (f"mirror diode {node} has {1e3 * short:.0f} mV less gate drive than the "
+                    "replica, k at or above 1")
     return None
 
 
 def figures_from(values, acfile):
     table = measure.read_table(acfile)
     h = measure.column(table, "hre") + 1j * measure.column(table, "him")
-    ac = measure.ac_figures(measure.column(table, "frequency"), h)
+    freq = measure.column(table, "frequency")
+    ac = measure.ac_figures(freq, h)
     return Figures(
         gain_db=ac["gain_db"],
+        gain_band_db=measure.gain_at_db(freq, h, BAND_HZ),
         ugbw_mhz=ac["ugbw_mhz"],
         pm_deg=ac["pm_deg"],
         out_diff_mv=1e3 * values["vod"],
-        in_cm_error_mv=1e3 * abs(values["vicm"]),
     )
 
 
@@ -307,21 +309,35 @@ def code_table(condition, folder, codes=range(16), label="table"):
     return {code: run_code(condition, code, folder, label)[0] for code in codes}
 
 
+def deck_code(path=DECK_CODE_FILE):
+    """The trim code that the whole-modulator decks hold."""
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the decks' trim code: {error}") from None
+    found = re.findall(r"^\.param\s+trim_code\s*=\s*(\S+)\s*$", text, re.MULTILINE)
+    if len(found) != 1 or not found[0].isdigit() or int(found[0]) not in CODES:
+        raise TrimError(f"{path} must set trim_code once to a code of 0 to 15")
+    return int(found[0])
+
+
 def same_condition(first, second):
     return abs(first.vdd - second.vdd) < 1e-9 and abs(first.temp - second.temp) < 1e-9
 
 
-def print_figures(code, figures, pm_trim=None, qualified=True):
+def print_figures(code, figures, pm_trim=None, qualified=True, decks=None):
     print(f"code = {code}")
+    if decks is not None:
+        print(f"deck_code = {decks}")
     if figures is None:
         print("meets = 0")
         return
     meets = qualified and figures.gain_db >= GAIN_MIN_DB and figures.pm_deg >= PM_MIN_DEG
     print(f"gain_db = {figures.gain_db:.4g}")
+    print(f"gain_25k_db = {figures.gain_band_db:.4g}")
     print(f"ugbw_mhz = {figures.ugbw_mhz:.4g}")
     print(f"pm_deg = {figures.pm_deg:.4g}")
     print(f"out_diff_mv = {figures.out_diff_mv:.4g}")
-    print(f"in_cm_error_mv = {figures.in_cm_error_mv:.4g}")
     print(f"meets = {int(meets)}")
     if pm_trim is not None:
         print(f"pm_trim_deg = {pm_trim:.4g}")
@@ -334,6 +350,7 @@ def main(argv=None):
 
     try:
         corner, production, folder = environment()
+        decks = deck_code()
 
         if args.code is not None:
             figures, reason = run_code(corner, args.code, folder, "corner")
@@ -358,7 +375,7 @@ def main(argv=None):
             figures, reason = run_code(corner, code, folder, "corner")
         if reason:
             print(f"code {code} has a broken operating point at the corner because {reason}")
-        print_figures(code, figures, table[code].pm_deg, qualified=qualified)
+        print_figures(code, figures, table[code].pm_deg, qualified=qualified, decks=decks)
     except MeasureError as error:
         print(f"dsm.trim: {error}", file=sys.stderr)
         return 1

@@ -238,3 +238,26 @@ def test_power_of_supply_and_references():
         measure.power_mw(t, pairs, 0, 2e-6)
     with pytest.raises(MeasureError):
         measure.power_mw(t, [], 0, 1e-6)
+
+
+# GAIN IN BAND
+
+def test_gain_at_band_edge_of_one_pole():
+    freq = np.logspace(-3, 9, 12 * 40 + 1)
+    h = 1000 / (1 + 1j * freq / 10e3)
+    assert measure.gain_at_db(freq, h, 25e3) == pytest.approx(60 - 10 * np.log10(1 + 2.5 ** 2), abs=0.02)
+    assert measure.gain_at_db(freq, 2 * h, 25e3) - measure.gain_at_db(freq, h, 25e3) == pytest.approx(6.02, abs=0.01)
+    assert measure.gain_at_db(freq, h, 1e-3) == pytest.approx(60, abs=1e-3)
+
+
+def test_gain_at_outside_or_garbled_fails():
+    freq = np.logspace(0, 6, 61)
+    h = 10 / (1 + 1j * freq / 1e3)
+    with pytest.raises(MeasureError):
+        measure.gain_at_db(freq, h, 1e7)
+    with pytest.raises(MeasureError):
+        measure.gain_at_db(freq[::-1], h, 1e3)
+    bad = h.copy()
+    bad[3] = np.nan
+    with pytest.raises(MeasureError):
+        measure.gain_at_db(freq, bad, 1e3)

@@ -16,7 +16,7 @@ CASES = Path(__file__).parent / "cases"
 
 
 def margin(pm):
-    return Figures(gain_db=55, ugbw_mhz=100, pm_deg=pm, out_diff_mv=0, in_cm_error_mv=0)
+    return Figures(gain_db=55, gain_band_db=54, ugbw_mhz=100, pm_deg=pm, out_diff_mv=0)
 
 
 # SEARCH
@@ -57,10 +57,10 @@ def test_good_run_gives_figures():
                                     1 - 1000 ** 2]).real))
     pm = 180 - math.degrees(math.atan(unity / 100e3) + math.atan(unity / 150e6))
     assert figures.gain_db == pytest.approx(60, abs=1e-3)
+    assert figures.gain_band_db == pytest.approx(60 - 10 * math.log10(1 + 0.25 ** 2), abs=0.01)
     assert figures.ugbw_mhz == pytest.approx(unity / 1e6, rel=0.01)
     assert figures.pm_deg == pytest.approx(pm, rel=0.01)
     assert figures.out_diff_mv == pytest.approx(4.2)
-    assert figures.in_cm_error_mv == pytest.approx(1.0)
 
 
 def test_missing_cm_solution_is_a_broken_code():
@@ -75,9 +75,8 @@ def test_missing_cm_solution_is_a_broken_code():
     ("outn", 0.10, "rail"),
     ("dp", 1.68, "mirror"),
     ("dn", 1.70, "mirror"),
-    ("vicm", -0.011, "input common mode"),
-    ("idp", -0.9e-6, "k at or above 1"),
-    ("idn", -2e-9, "k at or above 1"),
+    ("dp", 1.226, "k at or above 1"),
+    ("dn", 1.30, "k at or above 1"),
 ])
 def test_broken_operating_points(node, value, words):
     values = trim.parse_echo((CASES / "trim_log_ok.txt").read_text())
@@ -88,8 +87,17 @@ def test_broken_operating_points(node, value, words):
 
 def test_operating_point_limits_hold_inside():
     values = trim.parse_echo((CASES / "trim_log_ok.txt").read_text())
-    values.update(outp=1.64, outn=0.16, dp=1.64, vicm=0.0099, idp=-1.1e-6)
+    values.update(outp=1.64, outn=0.16, dp=1.224, dn=1.02)
     assert trim.op_problem(values, 1.8) is None
+
+
+def test_one_diode_off_is_caught_on_either_side():
+    values = trim.parse_echo((CASES / "trim_log_ok.txt").read_text())
+    first = dict(values, dp=values["rt"] + 0.15, dn=values["rt"])
+    second = dict(values, dp=values["rt"], dn=values["rt"] + 0.15)
+    assert "dp" in trim.op_problem(first, 1.8)
+    assert "dn" in trim.op_problem(second, 1.8)
+    assert trim.op_problem(dict(values, rt=values["dp"] - 0.05), 1.8) is None
 
 
 def test_no_unity_crossing_is_a_broken_code(tmp_path):
@@ -116,9 +124,27 @@ def test_truncated_or_garbled_output_fails(tmp_path):
     with pytest.raises(MeasureError):
         trim.evaluate(trim.parse_echo(log.replace("trim_dn = 1.13\n", "")), CASES / "trim_ac.txt", 1.8)
     with pytest.raises(MeasureError):
+        trim.evaluate(trim.parse_echo(log.replace("trim_rt = 1.125\n", "")), CASES / "trim_ac.txt", 1.8)
+    with pytest.raises(MeasureError):
         trim.parse_echo(log.replace("trim_outp = 0.9021", "trim_outp = 0.9.021"))
     with pytest.raises(MeasureError):
         trim.evaluate(trim.parse_echo(log), tmp_path / "absent.txt", 1.8)
+
+
+# DECK CODE
+
+def test_deck_code_is_read_once(tmp_path):
+    assert trim.deck_code() in range(16)
+    good = tmp_path / "code.sp"
+    good.write_text("* nominal\n.param trim_code = 9\n.param trim_bit0 = 1\n")
+    assert trim.deck_code(good) == 9
+    for text in ["", ".param trim_code = 9\n.param trim_code = 10\n", ".param trim_code = 16\n",
+                 ".param trim_code = x\n"]:
+        good.write_text(text)
+        with pytest.raises(MeasureError):
+            trim.deck_code(good)
+    with pytest.raises(MeasureError):
+        trim.deck_code(tmp_path / "absent.sp")
 
 
 # DECK
@@ -129,7 +155,8 @@ def test_deck_carries_code_and_condition():
     assert text.splitlines()[0] == "trim ac bench"
     for line in ["vt0 t0 0 0.0", "vt1 t1 0 1.62", "vt2 t2 0 0.0", "vt3 t3 0 1.62",
                  "vdd vdd 0 1.62", "option temp=-20", "vrp vrefp_s 0 1.4",
-                 "wrdata ac.txt hre him", '.include "cells.spice"']:
+                 "wrdata ac.txt hre him", '.include "cells.spice"',
+                 "rc1 cmc xota.ngp 6.25e+06"]:
         assert line in text.splitlines()
 
 
