@@ -29,9 +29,10 @@ array set capsize {
 
 # PITCHES
 set track 0.8        ;# bus pitch, m2
-set linkpitch 1.0    ;# vertical link pitch, m3
+set linkpitch 0.8    ;# vertical link pitch, m3
 set rowgap 1.2
 set left 8.0         ;# first unit of every row
+set extent 0.0
 
 # HELPERS
 proc grid {value} {
@@ -68,10 +69,11 @@ proc place {name kind x y {fingers 1}} {
 # even and odd are the nets of the even and odd source/drain strips, counted from the left.
 # Strips leave downwards in m1 to buses below the row, gates upwards to buses above it.
 # A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
-proc row {name y units gates strips rail} {
-    global size track left bus pins
-    set x $left
-    set top $y
+# Rows that share their bus heights give the same height, the tallest unit of either.
+proc row {name x y units gates strips rail {height 0}} {
+    global size track bus extent
+    set start $x
+    set top [expr {$y + $height}]
     set users [dict create]
     set placed {}
     set last ""
@@ -92,6 +94,7 @@ proc row {name y units gates strips rail} {
         set top [expr {max($top, $y + $height)}]
     }
     set right $x
+    set extent [expr {max($extent, $right)}]
 
     # bus heights
     set k 0
@@ -148,7 +151,7 @@ proc row {name y units gates strips rail} {
     # guard ring ties at both ends
     set yr [dict get $level $rail]
     set shortest [expr {min([lindex [lindex $placed 0] 8], [lindex [lindex $placed end] 8])}]
-    foreach xr [list $left $right] {
+    foreach xr [list $start $right] {
         box [grid [expr {$xr - 0.085}]]um [grid [expr {$y + 0.3}]]um [grid [expr {$xr + 0.085}]]um [grid [expr {$y + $shortest - 0.3}]]um
         sky130::mcon_draw
         rect m1 [expr {$xr - 0.115}] [expr {$yr - 0.13}] [expr {$xr + 0.115}] [expr {$y + 0.6}]
@@ -194,6 +197,14 @@ proc link {net x keys} {
         lappend ys $yb
     }
     rect m3 [expr {$x - 0.2}] [expr {[tcl::mathfunc::min {*}$ys] - 0.2}] [expr {$x + 0.2}] [expr {[tcl::mathfunc::max {*}$ys] + 0.2}]
+}
+
+# Two buses of one net at one height, end to end.
+proc bridge {first second} {
+    global bus
+    lassign $bus($first) yb x1 x2
+    lassign $bus($second) - x3 x4
+    rect m2 [expr {min($x1, $x3)}] [expr {$yb - 0.2}] [expr {max($x2, $x4)}] [expr {$yb + 0.2}]
 }
 
 proc pin {net key} {
@@ -245,7 +256,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
 }
 lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
 set strips {VSS tail dp dn}
-lassign [row N1 [above 0 $strips] $units {VBN INP INN} $strips VSS] bottom roof
+lassign [row N1 $left [above 0 $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
 # N2: NMOS OUTPUT PAIR AND NMOS REPLICA
 set units {{dol nout -}}
@@ -260,9 +271,10 @@ foreach side [split ABBAABBA ""] {
 }
 lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
 set strips {VSS OUTP OUTN rs rt vbnr}
-lassign [row N2 [above $roof $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
+lassign [row N2 $left [above $roof $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
 
-# N3: CMFB SWITCHES, NMOS
+# N3 AND P3: CMFB SWITCHES
+# Side by side on one set of bus heights: a net that both rows use shares one bus.
 set units {}
 foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn 4 OUTN rnn gnn ngn} {
     set m [expr {$n + 4}]
@@ -270,17 +282,18 @@ foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn
     lappend units [list g$n nswitch PH1 $ng $g] [list g$m nswitch PH2 $g vbnr]
 }
 lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
-set strips {VSS OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
-lassign [row N3 [above $roof $strips] $units {PH1 PH2 PH1B} $strips VSS] bottom roof
+set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
+set gates {PH1 PH2 PH1B PH2B}
+set y [above $roof $strips]
+set height [lindex [umbox [magic::gencell_makecell sky130::[lindex $size(pswitch) 0] w 0.84 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
 
-# P3: CMFB SWITCHES, PMOS
 set units {}
 foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
     set m [expr {$n + 4}]
     lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
 }
-set strips {VDD OUTP OUTN VCMO rpp rnp rpn rnn}
-lassign [row P3 [expr {[above $roof $strips] + 1.0}] $units {PH1B PH2B} $strips VDD] bottom roof
+lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
 set units {{dsl shunt -}}
@@ -295,7 +308,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
 }
 lappend units {dsr shunt -} {msr rshunt VBSH VDD rt}
 set strips {VDD dp dn rt}
-lassign [row P2 [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
+lassign [row P2 $left [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
 # a m2p, b m3p, c m2n, d m3n. The order keeps equal units apart and every centroid within
@@ -315,7 +328,7 @@ foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
 }
 lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
 set strips {VDD dp dn OUTP OUTN rt vbnr}
-lassign [row P1 [above $roof $strips] $units {dp dn rt} $strips VDD] bottom roof
+lassign [row P1 $left [above $roof $strips] $units {dp dn rt} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
 # Six rows of six, in a checkerboard: both centroids sit at the centre of the array.
@@ -331,15 +344,16 @@ for {set r 0} {$r < 6} {incr r} {
         }
     }
     lappend units [list dpr$r pout -]
-    lassign [row P5$r [above $roof $strips] $units {VBSH} $strips VDD] bottom roof right
+    lassign [row P5$r $left [above $roof $strips] $units {VBSH} $strips VDD] bottom roof right
     lappend outputs P5$r
 }
-set width [expr {max($right, $left)}]
+set width $extent
 
 # CMFB AND LEVEL-SHIFT CAPACITORS
-# One column right of the rows, every terminal wired right in m4 to its link.
-set xc [expr {$width + 3.0}]
-set yc [expr {[lindex $bus(N2.OUTP) 0]}]
+# One column over the right end of the rows, where no m3 runs, with every terminal wired
+# right in m4 to its link.
+set xc [expr {$width - 8 - 1.86}]
+set yc [expr {$roof - 73.0}]
 set wires {}
 foreach {name kind top bottom} {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
@@ -350,16 +364,16 @@ foreach {name kind top bottom} {
     lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
     set yc [expr {$ytop + 1.4}]
 }
-set xlink [expr {$xc + 8 + 1.86 + 1.5}]
+set xlink [expr {$width + 1.5}]
 
 # LINKS
 # left of the rows
 link VSS 1.0 {N1.VSS N2.VSS N3.VSS}
-link VDD 1.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
+link VDD 0.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
 link VBN 2.0 {N1.g.VBN N2.g.VBN}
 link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
-link VCMO 4.0 {N3.VCMO P3.VCMO}
-link PH1B 5.0 {N3.g.PH1B P3.g.PH1B}
+bridge N3.VCMO P3.VCMO
+bridge N3.g.PH1B P3.g.PH1B
 
 # right of the capacitors
 set plan {
