@@ -31,7 +31,7 @@ array set capsize {
 set track 0.8        ;# bus pitch, m2
 set linkpitch 0.8    ;# vertical link pitch, m3
 set rowgap 1.2
-set left 8.0         ;# first unit of every row
+set left 4.5         ;# first unit of every row
 set extent 0.0
 
 # HELPERS
@@ -215,22 +215,26 @@ proc pin {net key} {
 }
 
 # CAPACITORS
-# Lower left corner of the m3 plate at x y. The top plate leaves upwards and then right in m4,
-# the bottom plate leaves right from the kit's own via strip. Returns where both wires start.
+# Lower left corner of the m3 plate at x y, mirrored so that the kit's via strip of the bottom
+# plate is on the left. The top plate leaves upwards and then left in m4, the bottom plate
+# leaves left from the strip. Returns where both wires start.
 proc cap {name kind x y} {
     global capsize
     lassign $capsize($kind) w l
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    select cell $name
+    sideways
+    select clear
     set ytop [expr {$y + $l + 1.2}]
-    set xt [expr {$x + 0.4 + $w / 2.0}]
+    set xt [expr {$x + 1.66 + $w / 2.0}]
     rect m4 [expr {$xt - 0.2}] [expr {$y + $l / 2.0}] [expr {$xt + 0.2}] [expr {$ytop + 0.2}]
     set ybot [expr {$y + 0.2 + $l / 2.0}]
-    return [list $ytop $xt $ybot [expr {$x + $w + 1.36}]]
+    return [list $ytop $xt $ybot [expr {$x + 0.5}]]
 }
 
 proc capwire {y x1 x2} {
-    rect m4 [expr {$x1 - 0.2}] [expr {$y - 0.2}] [expr {$x2 + 0.2}] [expr {$y + 0.2}]
+    rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
 }
 
 # START
@@ -293,7 +297,7 @@ foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
     set m [expr {$n + 4}]
     lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
 }
-lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof
+lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
 set units {{dsl shunt -}}
@@ -351,7 +355,7 @@ set width $extent
 
 # CMFB AND LEVEL-SHIFT CAPACITORS
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
-# right in m4 to its link.
+# left in m4 to its link.
 set xc [expr {$width - 8 - 1.86}]
 set yc [expr {$roof - 73.0}]
 set wires {}
@@ -364,7 +368,7 @@ foreach {name kind top bottom} {
     lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
     set yc [expr {$ytop + 1.4}]
 }
-set xlink [expr {$width + 1.5}]
+set xlink [expr {$switches + 2.0}]
 
 # LINKS
 # left of the rows
@@ -375,7 +379,7 @@ link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
 bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
-# right of the capacitors
+# between the switches and the capacitors
 set plan {
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
