@@ -245,6 +245,47 @@ cd build/layout
 load dsm_ota
 box 0 0 0 0
 
+# Rows from the bottom: NMOS outputs, CMFB switches, input pair, shunt sources, mirror, PMOS
+# outputs. The pair, the shunt sources and the mirror are neighbours, so dp and dn stay short.
+
+# N2: NMOS OUTPUT PAIR AND NMOS REPLICA
+set units {{dol nout -}}
+set k 0
+foreach side [split ABBAABBA ""] {
+    if {$side eq "A"} {
+        lappend units [list m4p_$k nout ngp VSS OUTP]
+    } else {
+        lappend units [list m4n_$k nout ngn VSS OUTN]
+    }
+    incr k
+}
+lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
+set strips {VSS OUTP OUTN rs rt vbnr}
+lassign [row N2 $left [above 0 $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
+
+# N3 AND P3: CMFB SWITCHES
+# Side by side on one set of bus heights: a net that both rows use shares one bus.
+set units {}
+foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn 4 OUTN rnn gnn ngn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}n nswitch PH1 $out $r] [list s${m}n nswitch PH2 $r VCMO]
+    lappend units [list g$n nswitch PH1 $ng $g] [list g$m nswitch PH2 $g vbnr]
+}
+lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
+set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
+set gates {PH1 PH2 PH1B PH2B}
+set y [expr {[above $roof $strips] + 1.0}]
+set height [lindex [umbox [magic::gencell_makecell sky130::[lindex $size(pswitch) 0] w 0.84 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
+
+set units {}
+foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
+}
+lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
+set roof [expr {$roof + 1.0}]
+
 # N1: INPUT PAIR BETWEEN THE TAIL HALVES
 # Single-finger units in ABBA order, so the two centroids are 1/9 of a unit pitch apart
 # (nine fingers a side cannot share one centroid on a line).
@@ -260,44 +301,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
 }
 lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
 set strips {VSS tail dp dn}
-lassign [row N1 $left [above 0 $strips] $units {VBN INP INN} $strips VSS] bottom roof
-
-# N2: NMOS OUTPUT PAIR AND NMOS REPLICA
-set units {{dol nout -}}
-set k 0
-foreach side [split ABBAABBA ""] {
-    if {$side eq "A"} {
-        lappend units [list m4p_$k nout ngp VSS OUTP]
-    } else {
-        lappend units [list m4n_$k nout ngn VSS OUTN]
-    }
-    incr k
-}
-lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
-set strips {VSS OUTP OUTN rs rt vbnr}
-lassign [row N2 $left [above $roof $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
-
-# N3 AND P3: CMFB SWITCHES
-# Side by side on one set of bus heights: a net that both rows use shares one bus.
-set units {}
-foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn 4 OUTN rnn gnn ngn} {
-    set m [expr {$n + 4}]
-    lappend units [list s${n}n nswitch PH1 $out $r] [list s${m}n nswitch PH2 $r VCMO]
-    lappend units [list g$n nswitch PH1 $ng $g] [list g$m nswitch PH2 $g vbnr]
-}
-lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
-set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
-set gates {PH1 PH2 PH1B PH2B}
-set y [above $roof $strips]
-set height [lindex [umbox [magic::gencell_makecell sky130::[lindex $size(pswitch) 0] w 0.84 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
-lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
-
-set units {}
-foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
-    set m [expr {$n + 4}]
-    lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
-}
-lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
+lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
 set units {{dsl shunt -}}
