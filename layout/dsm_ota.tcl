@@ -300,7 +300,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
     incr k
 }
 lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
-set strips {VSS tail dp dn}
+set strips {VSS dp tail dn}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
@@ -315,7 +315,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
     incr k
 }
 lappend units {dsr shunt -} {msr rshunt VBSH VDD rt}
-set strips {VDD dp dn rt}
+set strips {dp VDD dn rt}
 lassign [row P2 $left [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
@@ -335,8 +335,8 @@ foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
     incr k
 }
 lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
-set strips {VDD dp dn OUTP OUTN rt vbnr}
-lassign [row P1 $left [above $roof $strips] $units {dp dn rt} $strips VDD] bottom roof
+set strips {dp VDD dn rt OUTP vbnr OUTN}
+lassign [row P1 $left [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
 # Six rows of six, in a checkerboard: both centroids sit at the centre of the array.
@@ -384,22 +384,23 @@ bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
+# Quiet nets run between the two sides of the mirror and the outputs.
 set plan {
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
-    dn    {N1.dn P2.dn P1.dn P1.g.dn}
-    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
-    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
-    ngp   {N2.g.ngp N3.ngp}
-    ngn   {N2.g.ngn N3.ngn}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
+    dn    {N1.dn P2.dn P1.dn P1.g.dn}
     vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
+    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
+    ngp   {N2.g.ngp N3.ngp}
+    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
+    ngn   {N2.g.ngn N3.ngn}
     rpp   {N3.rpp P3.rpp}
-    rnp   {N3.rnp P3.rnp}
-    rpn   {N3.rpn P3.rpn}
-    rnn   {N3.rnn P3.rnn}
     gpp   {N3.gpp}
+    rnp   {N3.rnp P3.rnp}
     gnp   {N3.gnp}
+    rpn   {N3.rpn P3.rpn}
     gpn   {N3.gpn}
+    rnn   {N3.rnn P3.rnn}
     gnn   {N3.gnn}
 }
 set x $xlink
