@@ -300,7 +300,7 @@ foreach side [split ABBAABBAABBAABBAAB ""] {
     incr k
 }
 lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
-set strips {VSS dp tail dn}
+set strips {VSS dn tail dp}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
@@ -335,7 +335,7 @@ foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
     incr k
 }
 lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
-set strips {dp VDD dn rt OUTP vbnr OUTN}
+set strips {dn VDD dp rt OUTP vbnr OUTN}
 lassign [row P1 $left [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
@@ -386,14 +386,14 @@ bridge N3.g.PH1B P3.g.PH1B
 # between the switches and the capacitors
 # Quiet nets run between the two sides of the mirror and the outputs.
 set plan {
+    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
-    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
-    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
-    ngp   {N2.g.ngp N3.ngp}
-    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
     ngn   {N2.g.ngn N3.ngn}
+    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
+    ngp   {N2.g.ngp N3.ngp}
+    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
     rpp   {N3.rpp P3.rpp}
     gpp   {N3.gpp}
     rnp   {N3.rnp P3.rnp}
