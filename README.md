@@ -18,7 +18,7 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The real-number model, the decimator and the layout of the first OTA are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
+This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`) and has its own configuration, `signoff/dsm_ota.toml`; the whole-modulator benches still run its schematic. The real-number model and the decimator are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
 
 ## Results
 
@@ -66,7 +66,8 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `bash .ci/run sim` | the same set-up, then the main job: the whole modulator at +0.5 of full scale at tt (`make sim`, about 9 minutes) |
 | `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
-| `make test` | build, unit tests and `signoff run`, as CI runs it after the installs |
+| `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds` |
+| `make test` | build, layout, unit tests and `signoff run`, as CI runs it after the installs |
 | `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets and carry no row |
 
 ## Layout of the repository
@@ -74,10 +75,11 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `dsm_ota`, `dsm_bias`, `dsm_refdiv`, `dsm_tgate`, `dsm_clkgen`, `dsm_comparator` |
+| `layout/` | `dsm_ota.tcl`, the Magic script that draws the first OTA with the kit's device generators |
 | `spice/` | the levels above them: `dsm_integrator1`, `dsm_integrator2`, `dsm_modulator`, and the nominal trim code |
 | `benches/` | ngspice decks |
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
-| `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
-| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards |
+| `signoff/` | the configurations (`dsm.toml`, and `dsm_ota.toml` for the drawn OTA), the locked limits and the pending list |
+| `doc/` | the design review table, the OTA layout note with its picture, and the notes on design failures |
+| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards; `render_layout.py`, which generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
