@@ -79,5 +79,5 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
-| `doc/` | the design review table and the notes on design failures |
-| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards |
+| `doc/` | the design review table, the notes on design failures and the rendered schematic of `dsm_ota` |
+| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards. `render_schematic.sh` prints a cell's schematic to `doc/` as PNG |
