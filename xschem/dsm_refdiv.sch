@@ -76,7 +76,7 @@ L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -630 0 1 {name=l24 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -630 0 1 {name=l24 sig_type=std_logic lab=T7}
 C {devices/lab_pin.sym} 0 -570 0 1 {name=l25 sig_type=std_logic lab=T6}
 C {devices/lab_pin.sym} -20 -600 0 0 {name=l26 sig_type=std_logic lab=VSS}
 T {unit segment} 50 -610 0 0 0.2 0.2 {}
@@ -86,10 +86,10 @@ L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -730 0 1 {name=l27 sig_type=std_logic lab=T8}
-C {devices/lab_pin.sym} 0 -670 0 1 {name=l28 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -730 0 1 {name=l27 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -670 0 1 {name=l28 sig_type=std_logic lab=T7}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {unit segment} 50 -710 0 0 0.2 0.2 {}
+T {VCMI tap at 0.80 V, 8 of 20 segments above VREFN, for tail headroom at ss_cold} 50 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=R9
 W=1.41
 L=9
@@ -97,7 +97,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -830 0 1 {name=l30 sig_type=std_logic lab=T9}
-C {devices/lab_pin.sym} 0 -770 0 1 {name=l31 sig_type=std_logic lab=T8}
+C {devices/lab_pin.sym} 0 -770 0 1 {name=l31 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l32 sig_type=std_logic lab=VSS}
 T {unit segment} 50 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=R10
