@@ -6,7 +6,11 @@
 .param ramp = 1u
 .param clock_start = 2u
 .param period = 156.25n
-.param stop = {clock_start + 384*period}
+.param low_half = 75n
+.param edge = 1n
+.param warmup = 96 $ equal to FIRST_BIT in dsm.post
+.param bits = 256
+.param stop = {clock_start + (warmup + bits)*period}
 .param input_cm = {(vrefp + vrefn)/2}
 .param input_diff = {u*(vrefp - vrefn)}
 
@@ -30,15 +34,19 @@ vtrim2 trim2 0 pwl(0 0 {ramp} {vdd*trim_bit2})
 vtrim3 trim3 0 pwl(0 0 {ramp} {vdd*trim_bit3})
 
 * CLOCK
-* 74 ns flat plus the two 1 ns edges gives a 75.0 ns high half at vdd/2 (48 % duty).
-vclock clk_source 0 pulse(0 {vdd} {clock_start} 1n 1n 74n {period})
+* The low half is the 75.0 ns one at vdd/2 (48 % duty), so phase 2 gets the short half as in the
+* clock generator's bench.
+vclock clk_source 0 pulse(0 {vdd} {clock_start} {edge} {edge} {period - low_half - edge} {period})
 rclock clk_source clk 50
 
 xmod vdd 0 clk inp inn refp refn trim0 trim1 trim2 trim3 dout dsm_modulator
 xdout_load dout 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
 
 * The run starts from all nodes at 0 V with every source at 0 V, so no operating point is needed.
-.tran 1n {stop} uic
+* The clock's breakpoints and the truncation error set the step near the edges. The 5 ns cap bounds
+* it only in the settled part of each phase, where a 10 ns cap moves OTA 1's CM by 8 mV.
+.options klu
+.tran 1n {stop} 0 5n uic
 
 .control
 save v(clk) v(dout) v(xmod.ph1) v(xmod.ph2) v(xmod.o1p) v(xmod.o1n) v(xmod.o2p) v(xmod.o2n)

@@ -7,15 +7,18 @@ dsm_integrator1 settling at the worst step, u = +0.5 with v = -1 and its mirror,
 * The clock runs 20 normal cycles, so that the bias and both CMFBs settle while x1 is held at 0:
 * before the step the input is u = -v, so 0.25 (u - v) adds nothing. The 21st cycle samples
 * u = +0.5 (or -0.5) and then holds phase 2 open for 300 ns, so that its end carries the settled
-* value; dsm.post settle times the step from that cycle's delayed phase 2 rising edge.
+* value. The record ends on that phase 2, and dsm.post settle takes the last phase 2 of the
+* record as the step, timed from its delayed phase 2 rising edge.
 .param polarity = 1
 .param ramp = 1u
 .param clock_start = 2u
 .param period = 156.25n
+.param low_half = 75n
+.param edge = 1n
 .param cycles = 20
 .param t_step = {clock_start + cycles*period}
 .param hold = 300n
-.param t_end = {t_step + 76n + hold}
+.param t_end = {t_step + period - low_half + hold}
 .param input_cm = {(vrefp + vrefn)/2}
 .param fs = {vrefp - vrefn}
 .param u_before = {-polarity}
@@ -38,9 +41,11 @@ rinput_p inp_source inp 200
 vinput_n inn_source 0 pwl(0 0 {ramp} {input_cm - u_before*fs/2} {t_step - 40n} {input_cm - u_before*fs/2} {t_step - 39n} {input_cm - u_step*fs/2})
 rinput_n inn_source inn 200
 
-* CLOCK: 21 pulses of 75.0 ns at vdd/2, then low for the held phase 2, then high to end it
-vclock_run clk_mid 0 pulse(0 {vdd} {clock_start} 1n 1n 74n {period} {cycles + 1})
-vclock_end clk_source clk_mid pulse(0 {vdd} {t_end} 1n 1n 1u 2u)
+* CLOCK
+* 21 cycles with the 75.0 ns low half at vdd/2 (48 % duty), so phase 2 gets the short half as in
+* the clock generator's bench. CLK then stays low for the held phase 2 and rises at t_end to end it.
+vclock_run clk_mid 0 pulse(0 {vdd} {clock_start} {edge} {edge} {period - low_half - edge} {period} {cycles + 1})
+vclock_end clk_source clk_mid pulse(0 {vdd} {t_end} {edge} {edge} 1u 2u)
 rclock clk_source clk 50
 
 * COMPARATOR INPUTS: x2 held at -polarity*0.1 V, so the latch gives v = -polarity in every phase 2

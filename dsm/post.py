@@ -7,7 +7,7 @@ from pathlib import Path
 from dsm import measure
 from dsm.measure import MeasureError, column
 
-FIRST_BIT = 128
+FIRST_BIT = 96
 BITS = 256
 MOD_COLUMNS = ["time", "clk", "dout", "ph1", "ph2", "o1p", "o1n", "o2p", "o2n",
                "ivdd", "ivrefp", "ivrefn"]
@@ -40,10 +40,18 @@ def read_columns(path, names):
 
 
 def counted_window(t, clk, vdd):
-    edges = measure.crossings(t, clk, vdd / 2, "rise")
-    if len(edges) < FIRST_BIT + BITS:
-        raise MeasureError(f"{len(edges)} rising clock edges, need {FIRST_BIT + BITS}")
+    edges = clock_edges(t, clk, vdd)
     return edges[FIRST_BIT], edges[FIRST_BIT + BITS - 1]
+
+
+def clock_edges(t, clk, vdd):
+    # A record longer than the warm-up and the counted bits means that the deck's cycle count
+    # and FIRST_BIT disagree, so it fails rather than counting from the wrong cycle.
+    edges = measure.crossings(t, clk, vdd / 2, "rise")
+    if len(edges) != FIRST_BIT + BITS:
+        raise MeasureError(f"{len(edges)} rising clock edges, the record must hold exactly "
+                           f"{FIRST_BIT} + {BITS}")
+    return edges
 
 
 # MODULATOR RUNS
@@ -53,8 +61,8 @@ def mod_figures(path, vdd, vrefp, vrefn):
     t = data["time"]
     target = (vrefp + vrefn) / 2
 
-    density = measure.density_pct(t, data["clk"], data["dout"], vdd, FIRST_BIT, BITS)
     t0, t1 = counted_window(t, data["clk"], vdd)
+    density = measure.density_pct(t, data["clk"], data["dout"], vdd, FIRST_BIT, BITS)
     ends = sorted([*measure.phase_ends(t, data["ph1"], vdd, t0, t1),
                    *measure.phase_ends(t, data["ph2"], vdd, t0, t1)])
 
@@ -75,6 +83,7 @@ def mod_figures(path, vdd, vrefp, vrefn):
 
 def dc_figures(path, vdd, u):
     data = read_columns(path, ["time", "clk", "dout"])
+    clock_edges(data["time"], data["clk"], vdd)
     density = measure.density_pct(data["time"], data["clk"], data["dout"], vdd, FIRST_BIT, BITS)
     return {
         "density_pct": density,
@@ -84,43 +93,40 @@ def dc_figures(path, vdd, u):
 
 # INTEGRATOR STEP
 
-def settle_one(path, vdd, step_ns):
+def settle_one(path, vdd):
     data = read_columns(path, SETTLE_COLUMNS)
     t = data["time"]
-    t_step = step_ns * 1e-9
-    rises = measure.crossings(t, data["ph2d"], vdd / 2, "rise")
-    falls = measure.crossings(t, data["ph2"], vdd / 2, "fall")
+    windows = integration_windows(t, data["ph2d"], data["ph2"], vdd)
+    if len(windows) < 2:
+        raise MeasureError(f"{path}: {len(windows)} whole integration phases, need the step and one before it")
 
-    starts = rises[rises > t_step]
-    if len(starts) == 0:
-        raise MeasureError(f"{path}: no delayed phase 2 edge after {step_ns} ns")
-    t_start = starts[0]
+    # The deck ends on the step cycle, whose phase 2 it holds open so that its end carries the
+    # settled value. That phase must stand out from the normal ones, or the record is cut short.
+    (t_start, t_end), normal = windows[-1], windows[:-1]
+    shortest = min(end - start for start, end in normal)
+    if t_end - t_start < 2 * shortest:
+        raise MeasureError(f"{path}: the last phase 2 lasts {(t_end - t_start) * 1e9:.1f} ns, "
+                           f"not held open against {shortest * 1e9:.1f} ns")
 
-    # The deck holds this phase 2 open for 300 ns, so its end carries the settled value.
-    ends = falls[falls > t_start]
-    if len(ends) == 0:
-        raise MeasureError(f"{path}: phase 2 does not end after {t_start * 1e9:.1f} ns")
-    t_final = ends[0] - 1e-9
-
-    settle = measure.settle_ns(t, data["o1p"] - data["o1n"], t_start, t_final)
-    return settle, integration_window_ns(rises, falls, t_step)
+    settle = measure.settle_ns(t, data["o1p"] - data["o1n"], t_start, t_end - 1e-9)
+    return settle, shortest * 1e9
 
 
-def integration_window_ns(rises, falls, t_before):
-    """Shortest time from delayed phase 2 rising to phase 2 falling, over the normal cycles before t_before."""
+def integration_windows(t, ph2d, ph2, vdd):
+    """Each delayed phase 2 rising edge paired with the next phase 2 falling edge."""
+    rises = measure.crossings(t, ph2d, vdd / 2, "rise")
+    falls = measure.crossings(t, ph2, vdd / 2, "fall")
     windows = []
-    for rise in rises[rises < t_before]:
+    for rise in rises:
         later = falls[falls > rise]
-        if len(later) and later[0] < t_before:
-            windows.append(later[0] - rise)
-    if not windows:
-        raise MeasureError("no whole integration phase before the step")
-    return min(windows) * 1e9
+        if len(later):
+            windows.append((rise, later[0]))
+    return windows
 
 
-def settle_figures(folder, vdd, step_ns):
-    positive, window_pos = settle_one(folder / "settle_pos.txt", vdd, step_ns)
-    negative, window_neg = settle_one(folder / "settle_neg.txt", vdd, step_ns)
+def settle_figures(folder, vdd):
+    positive, window_pos = settle_one(folder / "settle_pos.txt", vdd)
+    negative, window_neg = settle_one(folder / "settle_neg.txt", vdd)
     return {
         "settle_ns": max(positive, negative),
         "settle_pos_ns": positive,
@@ -139,7 +145,6 @@ def print_figures(figures):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dsm.post")
     parser.add_argument("kind", choices=["mod", "dc", "settle"])
-    parser.add_argument("--step-ns", type=float, help="time of the input step (settle)")
     args = parser.parse_args(argv)
 
     try:
@@ -151,9 +156,7 @@ def main(argv=None):
         elif args.kind == "dc":
             figures = dc_figures(folder / "mod.txt", vdd, env_float("SIGNOFF_U"))
         else:
-            if args.step_ns is None:
-                raise MeasureError("settle needs --step-ns")
-            figures = settle_figures(folder, vdd, args.step_ns)
+            figures = settle_figures(folder, vdd)
     except MeasureError as error:
         print(f"dsm.post {args.kind}: {error}", file=sys.stderr)
         return 1

@@ -60,6 +60,21 @@ def test_mod_fails_without_file_or_environment(tmp_path):
     assert result.returncode != 0 and result.stdout == ""
 
 
+def test_mod_and_dc_fail_on_a_record_longer_than_the_count(tmp_path):
+    lines = (CASES / "post_mod.txt").read_text().splitlines()
+    period = 156.25e-9
+    extra = []
+    for line in lines[-4:]:
+        values = line.split()
+        values[0] = f"{float(values[0]) + period:.8e}"
+        extra.append(" ".join(values))
+    (tmp_path / "mod.txt").write_text("\n".join(lines + extra) + "\n")
+    code, figures, error = run_post(tmp_path, "mod")
+    assert code != 0 and not figures
+    assert "exactly" in error
+    assert run_post(tmp_path, "dc", u=0.5)[0] != 0
+
+
 # DC TRANSFER
 
 def test_dc_case(tmp_path):
@@ -87,7 +102,7 @@ def test_dc_fails_on_garbled_file(tmp_path):
 def test_settle_case_in_both_orders(tmp_path):
     folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
                                       "settle_neg.txt": "post_settle_neg.txt"})
-    code, figures, _ = run_post(folder, "settle", "--step-ns", "100")
+    code, figures, _ = run_post(folder, "settle")
     assert code == 0
     assert figures["settle_pos_ns"] == pytest.approx(6 * math.log(1000), abs=0.05)
     assert figures["settle_neg_ns"] == pytest.approx(7 * math.log(1000), abs=0.05)
@@ -97,7 +112,7 @@ def test_settle_case_in_both_orders(tmp_path):
 
     folder_with(tmp_path, **{"settle_pos.txt": "post_settle_neg.txt",
                              "settle_neg.txt": "post_settle_pos.txt"})
-    code, figures, _ = run_post(folder, "settle", "--step-ns", "100")
+    code, figures, _ = run_post(folder, "settle")
     assert figures["settle_ns"] == figures["settle_pos_ns"]
     assert figures["settle_ns"] == pytest.approx(7 * math.log(1000), abs=0.05)
 
@@ -107,15 +122,41 @@ def test_settle_fails_on_truncated_file(tmp_path):
     lines = (CASES / "post_settle_neg.txt").read_text().splitlines()
     lines[-1] = " ".join(lines[-1].split()[:3])
     (tmp_path / "settle_neg.txt").write_text("\n".join(lines) + "\n")
-    code, figures, _ = run_post(tmp_path, "settle", "--step-ns", "100")
+    code, figures, _ = run_post(tmp_path, "settle")
     assert code != 0 and not figures
 
 
-def test_settle_fails_without_a_step_edge(tmp_path):
-    folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
-                                      "settle_neg.txt": "post_settle_neg.txt"})
-    assert run_post(folder, "settle", "--step-ns", "300")[0] != 0
-    assert run_post(folder, "settle")[0] != 0
+def rewrite_phases(tmp_path, name, source, keep):
+    """Copy a settle record, forcing ph2 and ph2d low wherever keep(time) is false."""
+    lines = (CASES / source).read_text().splitlines()
+    names = lines[0].split()
+    columns = [names.index("ph2"), names.index("ph2d")]
+    out = [lines[0]]
+    for line in lines[1:]:
+        values = line.split()
+        if not keep(float(values[0])):
+            for at in columns:
+                values[at] = f"{0.0:.8e}"
+        out.append(" ".join(values))
+    (tmp_path / name).write_text("\n".join(out) + "\n")
+
+
+def test_settle_fails_without_a_held_phase(tmp_path):
+    folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt"})
+    # the second phase 2 ends after 40 ns like the first, so no phase is held open
+    rewrite_phases(tmp_path, "settle_neg.txt", "post_settle_neg.txt", lambda time: time < 190e-9)
+    code, figures, error = run_post(tmp_path, "settle")
+    assert code != 0 and not figures
+    assert "not held open" in error
+
+
+def test_settle_fails_when_the_held_phase_is_cut_short(tmp_path):
+    lines = (CASES / "post_settle_pos.txt").read_text().splitlines()
+    cut = [line for line in lines[1:] if float(line.split()[0]) < 400e-9]
+    (tmp_path / "settle_pos.txt").write_text("\n".join([lines[0], *cut]) + "\n")
+    folder_with(tmp_path, **{"settle_neg.txt": "post_settle_neg.txt"})
+    code, figures, _ = run_post(tmp_path, "settle")
+    assert code != 0 and not figures
 
 
 def test_settle_window_is_the_shorter_of_the_two_runs(tmp_path):
@@ -136,13 +177,14 @@ def test_settle_window_is_the_shorter_of_the_two_runs(tmp_path):
                 (tmp_path / name).write_text("\n".join(shifted) + "\n")
             else:
                 shutil.copy(CASES / source, tmp_path / name)
-        code, figures, _ = run_post(tmp_path, "settle", "--step-ns", "100")
+        code, figures, _ = run_post(tmp_path, "settle")
         assert code == 0
         assert figures["window_ns"] == pytest.approx(36.0, abs=0.1)
 
 
 def test_settle_fails_without_a_whole_phase_before_the_step(tmp_path):
-    folder = folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt",
-                                      "settle_neg.txt": "post_settle_neg.txt"})
-    # the step at 10 ns comes before the first whole integration phase
-    assert run_post(folder, "settle", "--step-ns", "10")[0] != 0
+    folder_with(tmp_path, **{"settle_pos.txt": "post_settle_pos.txt"})
+    rewrite_phases(tmp_path, "settle_neg.txt", "post_settle_neg.txt", lambda time: time > 100e-9)
+    code, figures, error = run_post(tmp_path, "settle")
+    assert code != 0 and not figures
+    assert "need the step and one before it" in error

@@ -3,11 +3,13 @@ from pathlib import Path
 
 import numpy as np
 
+from dsm.post import BITS, FIRST_BIT
+
 HERE = Path(__file__).parent
 VDD = 1.8
 PERIOD = 156.25e-9
 EDGE = 1e-9
-CYCLES = 400
+CYCLES = FIRST_BIT + BITS
 
 
 def write(path, columns):
@@ -30,14 +32,14 @@ def mod_case():
                 continue
             rows.append((cycle, point, start + offset))
 
-    bits = [0 if k < 128 or k % 4 == 0 else 1 for k in range(CYCLES + 1)]
+    bits = [0 if k < FIRST_BIT or k % 4 == 0 else 1 for k in range(CYCLES + 1)]
     columns = {name: [] for name in
                ["time", "clk", "dout", "ph1", "ph2", "o1p", "o1n", "o2p", "o2n",
                 "ivdd", "ivrefp", "ivrefn"]}
     for cycle, point, time in rows:
         first_half = 1 <= point <= 4
         owner = cycle - 1 if point == 0 else cycle
-        counted = 127 <= owner <= 385
+        counted = FIRST_BIT - 1 <= owner <= FIRST_BIT + BITS + 1
 
         # CM errors at the ends of each half cycle, with one spike in the middle of a phase
         error1 = 0.025 if owner == 200 and not first_half else 0.004
