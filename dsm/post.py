@@ -7,7 +7,7 @@ from pathlib import Path
 from dsm import measure
 from dsm.measure import MeasureError, column
 
-FIRST_BIT = 96
+FIRST_BIT = 96  # warmup of the loop decks
 BITS = 256
 MOD_COLUMNS = ["time", "clk", "dout", "ph1", "ph2", "o1p", "o1n", "o2p", "o2n",
                "ivdd", "ivrefp", "ivrefn"]
