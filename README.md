@@ -81,5 +81,5 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`dsm.toml`, and `dsm_ota.toml` for the drawn OTA), the locked limits and the pending list |
-| `doc/` | the design review table, the OTA layout note with its picture, and the notes on design failures |
-| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards; `render_layout.py`, which generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
+| `doc/` | the design review table, the notes on design failures, the rendered schematic of `dsm_ota`, and the OTA layout note with its picture |
+| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards. `render_schematic.sh` prints a cell's schematic to `doc/` as PNG, and `render_layout.py` generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
