@@ -1,29 +1,27 @@
-# Layout of dsm_ota, the current-mirror OTA with its SC CMFB, shunt sources and replica.
-# Run from the project root: magic -dnull -noconsole -rcfile $PDK_ROOT/sky130A/libs.tech/magic/sky130A.magicrc layout/dsm_ota.tcl
-
 # SIZES
-# name      model                       finger w  l     fingers
+# name      model                       finger w  l     fingers  devices
 array set size {
-    pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9}
-    tail    {sky130_fd_pr__nfet_01v8      4     1     18}
-    nout    {sky130_fd_pr__nfet_01v8      4     4     4}
-    diode   {sky130_fd_pr__pfet_01v8      0.6   0.5   9}
-    copy    {sky130_fd_pr__pfet_01v8      0.6   0.5   9}
-    shunt   {sky130_fd_pr__pfet_01v8      2     2     9}
-    pout    {sky130_fd_pr__pfet_01v8      2     8     18}
-    rtail   {sky130_fd_pr__nfet_01v8      4     1     1}
-    rpair   {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1}
-    rshunt  {sky130_fd_pr__pfet_01v8      2     2     1}
-    rdiode  {sky130_fd_pr__pfet_01v8      0.6   0.5   1}
-    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   1}
-    rnout   {sky130_fd_pr__nfet_01v8      0.45  1     1}
-    nswitch {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1}
-    pswitch {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1}
+    pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
+    tail    {sky130_fd_pr__nfet_01v8      4     1     18  1}
+    nout    {sky130_fd_pr__nfet_01v8      3     3     2   2}
+    diode   {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
+    copy    {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
+    shunt   {sky130_fd_pr__pfet_01v8      2     2     9   2}
+    pout    {sky130_fd_pr__pfet_01v8      2     8     18  2}
+    rtail   {sky130_fd_pr__nfet_01v8      4     1     1   1}
+    rpair   {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1   1}
+    rshunt  {sky130_fd_pr__pfet_01v8      2     2     1   1}
+    rdiode  {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
+    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
+    rnout   {sky130_fd_pr__nfet_01v8      0.67  3     1   1}
+    rpout   {sky130_fd_pr__pfet_01v8      4     8     1   1}
+    nswitch {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   18}
+    pswitch {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   8}
 }
 # name      w     l
 array set capsize {
     load    {2.5  2.5}
-    sense   {8    8}
+    sense   {5    5}
     refresh {2.5  2.5}
 }
 
@@ -71,7 +69,7 @@ proc place {name kind x y {fingers 1}} {
 # A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
 # Rows that share their bus heights give the same height, the tallest unit of either.
 proc row {name x y units gates strips rail {height 0}} {
-    global size track bus extent
+    global size track bus extent drawn
     set start $x
     set top [expr {$y + $height}]
     set users [dict create]
@@ -89,6 +87,7 @@ proc row {name x y units gates strips rail {height 0}} {
         }
         set last $w
         lassign [place $inst $kind $x $y $fingers] width height
+        if {$gate ne "-"} {incr drawn($kind) $fingers}
         lappend placed [list $inst $kind $gate $even $odd $fingers $x $width $height]
         set x [expr {$x + $width}]
         set top [expr {max($top, $y + $height)}]
@@ -248,10 +247,10 @@ box 0 0 0 0
 # Rows from the bottom: NMOS outputs, CMFB switches, input pair, shunt sources, mirror, PMOS
 # outputs. The pair, the shunt sources and the mirror are neighbours, so dp and dn stay short.
 
-# N2: NMOS OUTPUT PAIR AND NMOS REPLICA
+# N2: NMOS OUTPUT PAIR AND REPLICA
 set units {{dol nout -}}
 set k 0
-foreach side [split ABBAABBA ""] {
+foreach side [split ABBA ""] {
     if {$side eq "A"} {
         lappend units [list m4p_$k nout ngp VSS OUTP]
     } else {
@@ -260,8 +259,16 @@ foreach side [split ABBAABBA ""] {
     incr k
 }
 lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
-set strips {VSS OUTP OUTN rs rt vbnr}
-lassign [row N2 $left [above 0 $strips] $units {VBN ngp ngn VCMI vbnr} $strips VSS] bottom roof
+set strips {VSS VDD OUTP OUTN rs rt vbnr}
+set gates {VBN ngp ngn VCMI vbnr VBSH}
+set y [above 0 $strips]
+lassign $size(rpair) model w l
+set height [lindex [umbox [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+lassign [row N2 $left $y $units $gates $strips VSS $height] bottom roof right
+
+# The PMOS output replica stands on its own ring right of N2, on the same bus heights.
+lassign [row R2 [expr {$right + 3.0}] $y {{m5r rpout VBSH VDD vbnr}} $gates $strips VDD $height] bottom roof
+set roof [expr {$roof + 1.0}]
 
 # N3 AND P3: CMFB SWITCHES
 # Side by side on one set of bus heights: a net that both rows use shares one bus.
@@ -275,7 +282,8 @@ lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
 set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
 set gates {PH1 PH2 PH1B PH2B}
 set y [expr {[above $roof $strips] + 1.0}]
-set height [lindex [umbox [magic::gencell_makecell sky130::[lindex $size(pswitch) 0] w 0.84 l 0.35 nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+lassign $size(pswitch) model w l
+set height [lindex [umbox [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
 lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
 
 set units {}
@@ -360,14 +368,18 @@ set width $extent
 # CMFB AND LEVEL-SHIFT CAPACITORS
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
 # left in m4 to its link.
-set xc [expr {$width - 8 - 1.86}]
-set yc [expr {$roof - 73.0}]
-set wires {}
-foreach {name kind top bottom} {
+set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     clsp load dp ngp  clsn load dn ngn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
-} {
+}
+set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
+set yc $roof
+foreach {name kind top bottom} $column {
+    set yc [expr {$yc - [lindex $capsize($kind) 1] - 2.6}]
+}
+set wires {}
+foreach {name kind top bottom} $column {
     lassign [cap x$name $kind $xc $yc] ytop xtop ybot xstrip
     lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
     set yc [expr {$ytop + 1.4}]
@@ -377,16 +389,16 @@ set xlink [expr {$switches + 2.0}]
 # LINKS
 # left of the rows
 link VSS 1.0 {N1.VSS N2.VSS N3.VSS}
-link VDD 0.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
+link VDD 0.0 [concat {R2.VDD P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
 link VBN 2.0 {N1.g.VBN N2.g.VBN}
-link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
+link VBSH 3.0 [concat {R2.g.VBSH P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
 bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
 # Quiet nets run between the two sides of the mirror and the outputs.
 set plan {
-    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
+    vbnr  {N2.vbnr N2.g.vbnr R2.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
@@ -441,6 +453,15 @@ foreach {net key} {
 # inner nets that the trim bench reads
 foreach {net key} {dp P2.dp  dn P2.dn  rt P2.rt  ngp N3.ngp  ngn N3.ngn} {
     pin $net $key
+}
+
+# CHECK
+# Every device of the table is drawn with all its fingers.
+foreach {kind spec} [array get size] {
+    lassign $spec model w l fingers devices
+    if {$drawn($kind) != $fingers * $devices} {
+        error "$kind: $drawn($kind) fingers drawn, the table gives $devices x $fingers"
+    }
 }
 
 # SAVE
