@@ -18,7 +18,7 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`) and has its own configuration, `signoff/dsm_ota.toml`; the whole-modulator benches still run its schematic. The real-number model and the decimator are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
+This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`) and has its own configuration, `signoff/dsm_ota.toml`. The whole-modulator benches still run its schematic. The real-number model and the decimator are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
 
 ## Results
 
