@@ -12,13 +12,13 @@ The first three were made on the earlier netlist (m4 at L = 4 um, 8 um sense cap
 
 | Layout | dp, dn wiring (fF) | dp to dn (fF) | Code |
 |---|---|---|---|
-| Pair row at the bottom, mirror rows above the switches | 101, 104 | 22.7 | 6 at tt |
+| Pair row at the bottom, mirror rows above the switches | 101, 104 | not taken | 6 at tt |
 | Pair, shunt and mirror rows next to each other | 81, 87 | 22.7 | 6 at tt |
 | Quiet tracks and links between dp and dn | 74, 86 | 6.2 | 8 at all five corners |
 | dp and dn on the far track in alternate rows | 78, 85 | 7.2 | 7 at all five corners |
 | An empty track on each side of dp and dn | 76, 84 | | not run, dropped |
 
-Moving the rows and separating dp from dn were kept. Spacing the buses wider did not pay for its height, because most of the wiring capacitance is the strips and their via landings, not the coupling between buses.
+Moving the rows and separating dp from dn were kept. Spacing the buses wider did not pay for its height, because the coupling between neighbouring buses is a small part of the wiring capacitance.
 
 ## Open
 
