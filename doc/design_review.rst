@@ -1,10 +1,12 @@
 Design review
 =============
 
-The table carries every finding of the plan's design review and of the second review of the plan,
-each with the test or run that covers it in this project. Findings 1 to 13 come from the design
-review of the plan; R1 to R5 come from the second review. Where the covering part is not built
-yet, the row names it and the item stands in ``signoff/pending``.
+The table carries every finding of the plan's design review, of the second review of the plan and
+of the review of the first transistor-level cut, each with the test or run that covers it in this
+project. Findings 1 to 13 come from the design review of the plan, R1 to R5 from the second
+review, and F1 to F15 from the review of the first cut (c6aca87) and of the plan revised after it.
+Where the covering part is not built yet, or a run still misses, the row says so and the item
+stands in ``signoff/pending``.
 
 .. list-table::
    :header-rows: 1
@@ -112,9 +114,9 @@ yet, the row names it and the item stands in ``signoff/pending``.
      - The AC bench's inductors set the OTA input common mode to 0.9 V instead of VCMI.
      - high
      - The DC loop about VCMI is a bench behavioural source that feeds back the output
-       difference around VCMI, and the trim fails a run whose input CM is more than 10 mV from
-       VCMI.
-     - ``trim`` prints in_cm_error_mv; its tests hold a case that fails on it.
+       difference around VCMI. The guard on the input CM that the trim once printed read a node
+       that this loop forces to VCMI, so it could not fail and was dropped (F9).
+     - ``trim`` prints out_diff_mv for every run.
    * - R3
      - The start-up row passes a bias that never starts, because it never checks the final
        current.

@@ -333,9 +333,9 @@ N 640 -500 720 -500 {lab=dp}
 N 720 -500 720 -650 {lab=dp}
 N 720 -650 760 -650 {lab=dp}
 N 640 -500 640 -380 {lab=dp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=clsp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {couples dp to ngp,
-small for the dp pole} 655 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=clsp model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {drives ngp for class-AB slewing,
+kept small for the dp pole} 655 -305 0 0 0.2 0.2 {}
 N 640 -320 640 -200 {lab=ngp}
 N 640 -200 760 -200 {lab=ngp}
 N 640 -200 640 440 {lab=ngp}
@@ -406,9 +406,9 @@ N 1280 -560 1360 -560 {lab=dn}
 N 1360 -560 1360 -650 {lab=dn}
 N 1360 -650 1400 -650 {lab=dn}
 N 1280 -560 1280 -380 {lab=dn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -350 0 0 {name=clsn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {couples dn to ngn,
-small for the dn pole} 1295 -305 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -350 0 0 {name=clsn model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
+T {drives ngn for class-AB slewing,
+kept small for the dn pole} 1295 -305 0 0 0.2 0.2 {}
 N 1280 -320 1280 -200 {lab=ngn}
 N 1280 -200 1400 -200 {lab=ngn}
 N 1280 -200 1280 -40 {lab=ngn}
