@@ -20,7 +20,7 @@ array set size {
 }
 # name      w     l
 array set capsize {
-    load    {2.5  2.5}
+    load    {3.5  3.5}
     sense   {5    5}
     refresh {2.5  2.5}
 }
