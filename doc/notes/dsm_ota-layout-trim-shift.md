@@ -2,7 +2,7 @@
 
 ## What failed
 
-On the extracted layout the trim procedure picks a much lower code than on the schematic, and the gain at that code misses 50 dB. With the netlist of 7260f39 the schematic picks code 13 at all five corners (51.9 to 54.5 dB), and the extracted layout picks code 4 at tt and ff and code 5 at ss (48.2 to 50.3 dB, under 50 dB at four corners). The phase margin row itself holds (57.9 deg worst).
+On the extracted layout the trim procedure picks a much lower code than on the schematic, and the gain at that code misses 50 dB. With the netlist of 10c518b the schematic picks code 11 at all five corners (50.9 to 53.4 dB), and the extracted layout picks code 2 at tt and ff and code 1 at ss (46.6 to 49.7 dB). The phase margin row itself holds (57.4 deg worst). With the 2.5 um level-shift capacitors of 7260f39 the same comparison gave code 13 against codes 4 and 5.
 
 The cause is the capacitance of the mirror nodes dp and dn. Their pole sets how far the shunt ratio can go before the phase margin falls under 58 deg, and the layout adds about 85 fF of wiring to each. It also nearly doubles their drain junction, because every finger is a unit with its own diffusion and guard ring. The wiring is spread evenly over the four buses of each node (the pair's drains, the shunt drains, the diode drains and the mirror gates, 15 to 21 fF each) and its vertical link.
 
