@@ -140,3 +140,101 @@ stands in ``signoff/pending``.
        just after CLK falls, and the decimator captures on CLK rising. The flow script must take its
        input delays from the simulated DOUT delay.
      - The decimator's flow and its hold-slack row are not built yet.
+   * - F1
+     - The PMOS output copies its diode, so each output stands at (1-k) of the half-tail and the
+       CM time constant reads 28.6 to 38.1 ns against 20 ns.
+     - high
+     - Output current sources m5p and m5n on VBSH carry k of the half-tail, so the standing
+       current no longer falls with (1-k). They are 8 um long to keep the gain, and the replica
+       gains m5r so that vbnr still matches the NMOS output gate.
+     - ``cmloop`` cm_settle_ns at every corner and code (CMLOOP_FIGURE).
+   * - F2
+     - At ff_hot the output CM sits about 40 mV high at the end of every phase 2, from the NMOS
+       gate refresh switches, so cm_pos and cm_neg read 49.7 mV.
+     - high
+     - One lvt dummy on each NMOS gate, clocked by PH1B, and CM sense capacitors of 5 um. The
+       AC bench's nonsense with the dummies came from its 1 Gohm gate hold (F4), not from the
+       circuit. The CM error at ff_hot is now set by the class-AB throw at the start of phase 2
+       and the CM loop's speed in the integrator, and still misses (48.9 mV at ff_hot, code 11,
+       a502fe8). The attempts are in the note on the output source and CM.
+     - ``mod_pos`` and ``mod_neg`` cm_error_mv at every corner; the rows stand in
+       ``signoff/pending``.
+   * - F3
+     - Integrator 1 settles to 0.1 % at 75.6 ns at ss_cold.
+     - high
+     - VBSH and VBN now move by a few mV in the step, so the slow tail came from elsewhere: the
+       tail node stood at 70 mV at ss_cold, so VCMI moves to 0.80 V. The level-shift capacitors
+       grow to 3.5 um so that the falling output is sunk hard enough. 66.9 ns at ss_cold and
+       59.3 ns at ss_hot on the schematic (a502fe8), short of the 63 ns aim at ss_cold.
+     - ``settle`` at every corner.
+   * - F4
+     - The AC bench holds the NMOS gates through 1 Gohm, so its in-band gain is not the
+       circuit's.
+     - medium
+     - The hold is 1/(fclk Cr) = 6.25 Mohm with both refresh capacitors of a gate, and the
+       trim prints gain_25k_db beside gain_db.
+     - ``trim`` at every corner; ``tests/test_trim.py`` checks the hold in the deck.
+   * - F5
+     - The gain after trim is 52.1 dB at ss_hot with one code of margin, and extraction lowers
+       the code.
+     - medium
+     - Not met. The output sources of F1 and the larger level shifter of F3 both cost gain, and
+       the gain at ss_hot is 50.85 dB at code 11 on the schematic (a502fe8).
+     - ``trim`` on the extracted OTA at every corner (TRIM_FIGURE).
+   * - F6
+     - Each whole-modulator run takes 10 to 12 minutes.
+     - medium
+     - A 5 ns step cap with KLU and a 96-cycle warm-up, checked against the slow decks at
+       ss_cold and tt (note on the loop decks' step and clock).
+     - Wall time of each deck in that note; CI's wall time in the README.
+   * - F7
+     - The leaf schematics have no wires.
+     - medium
+     - ``dsm_ota`` is redrawn by hand as a wired schematic (doc/dsm_ota_schematic.png). The
+       other five leaves are still the converter's grids and are listed in ``signoff/pending``.
+     - ``make build`` netlists it; LVS of the drawn OTA against it.
+   * - F8
+     - At ss with low resistors and capacitors, 1.62 V and 85 C, the trim yield is at its limit.
+     - high
+     - The gain did not rise (F5), so the crossing is rerun as it stands.
+     - ``make crossings``, recorded in doc/crossings.md.
+   * - F9
+     - The trim's input-CM guard reads a node that the bench forces to VCMI.
+     - low
+     - The guard is dropped.
+     - ``tests/test_trim.py``.
+   * - F10
+     - The trim reads the diode currents by device path, which an extracted netlist lacks.
+     - high
+     - The trim compares each diode node with the replica diode node rt, so it reads only nets.
+       A diode with 0.1 V less gate drive than the replica counts as off.
+     - ``tests/test_trim.py`` (one diode off on either side); ``trim`` on the extracted OTA.
+   * - F11
+     - Every loop deck runs code 12 whatever the trim picks.
+     - high
+     - The trim prints deck_code beside code. The decks hold code 11, which tt, ss and ff pick on
+       the schematic (a502fe8).
+     - ``trim`` at every corner (CODE_FIGURE).
+   * - F12
+     - The model's settling cannot see the bias-line kick.
+     - high
+     - Belongs to the real-number model, not built yet.
+     - The model bench, not built yet.
+   * - F13
+     - The loop decks give phase 2 the long clock half.
+     - medium
+     - Every loop deck holds CLK low, phase 2, for the 75.0 ns half. ``settle`` window_ns is
+       71.30 ns at ss_cold against ``clkgen``'s 70.94 ns.
+     - ``settle`` and ``clkgen`` at every corner.
+   * - F14
+     - CI will run 35 whole-modulator records.
+     - medium
+     - Each deck takes 4.3 minutes at ss_cold on the schematic (F6).
+     - CI's wall time in the README.
+   * - F15
+     - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
+       output devices gave the largest flicker term.
+     - high
+     - The NMOS output devices are 18 um^2 each (4 um^2 before) at about 2.5 times the current.
+       No noise run has been made on this cut, because the noise bench belongs to the model.
+     - The model bench's noise_v2, not built yet.

@@ -28,10 +28,18 @@ Every run is `signoff sim signoff/dsm.toml BENCH --corner C` on the schematic, i
 | m5 W 54 | 50.7 dB, 86 MHz, code 13 | 18.6 ns | 68.1 ns | 43.5 mV |
 | m5 W 54, sense 6 um | | | | 36.0 mV |
 | m5 W 72 | | | | 37.2 mV |
+| e76e5ad (m5 W 36, level shift 2.5 um), new decks, code 13 | | | 68.4 ns (80.8 ns at ss_hot) | 68.5 mV |
+| level shift 3.5 um, code 11 (a502fe8) | 50.9 dB, 90 MHz, code 11 | 21.1 ns | 66.9 ns (59.3 ns at ss_hot) | 48.9 mV |
+| the same with 5.5 um sense capacitors | 50.9 dB, 88 MHz, code 11 | 19.7 ns | 68.3 ns (63.0 ns at ss_hot) | |
 
-Two findings shaped the sizes:
+From e76e5ad on, the decks give phase 2 the short clock half and take a 5 ns step cap, so the last rows are not comparable with the ones above them in settle and CM.
+
+Three findings shaped the sizes:
 - With m4 at 64 um2 and 8 um sense capacitors the level shifter's share of the gate swing fell so far that the falling output was sunk only by the standing current, and the step slewed for 60 ns.
 - The 163 mV CM error of the same variant was the replica, not injection: vbnr was still the old output stage's gate voltage.
+- At ss_hot the 2.5 um level shifter left the falling output with about 15 uA of pull-down, and the step slewed to 80.8 ns. At 3.5 um the NMOS gate follows the diode node by about a tenth of its swing and the step settles in 59.3 ns, but the larger diode-node load moves the trim from code 13 to 11 and costs 1 dB of gain at ss_hot.
+
+We keep the 5 um sense capacitors. The 5.5 um ones bring the CM time constant under 20 ns at ff_cold, but take 1.4 ns of the 3 ns that the settling row has left at ss_cold, and that row is the specification's.
 
 ## What is left
 
