@@ -6,7 +6,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # a *.limits.toml is the locked rows that a configuration includes, not a run of its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build sim check unit test clean
+.PHONY: all build sim check unit test crossings clean
 
 all: build
 
@@ -33,6 +33,12 @@ check: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: build unit check
+
+# CROSSINGS
+# Outside CI: about an hour on three ngspice processes.
+crossings: build
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py doc
 
 clean:
 	rm -rf build

@@ -1,6 +1,7 @@
 import argparse
 import math
 import os
+import re
 import sys
 from pathlib import Path
 
@@ -12,6 +13,9 @@ BITS = 256
 MOD_COLUMNS = ["time", "clk", "dout", "ph1", "ph2", "o1p", "o1n", "o2p", "o2n",
                "ivdd", "ivrefp", "ivrefn"]
 SETTLE_COLUMNS = ["time", "ph2", "ph2d", "o1p", "o1n"]
+OFFSET_TRIALS = 10
+OFFSET_RESOLUTION_MV = 0.1
+OFFSET_TRIAL = re.compile(r"^offset_trial\b(.*)$")
 
 
 def env_float(name):
@@ -135,6 +139,69 @@ def settle_figures(folder, vdd):
     }
 
 
+# COMPARATOR OFFSET
+
+def offset_trials(text):
+    """(mV after a 1, bit, mV after a 0, bit) of each trial that the deck echoed."""
+    trials = []
+    for line in text.splitlines():
+        match = OFFSET_TRIAL.match(line.strip())
+        if not match:
+            continue
+        fields = match.group(1).split()
+        if len(fields) != 7:
+            raise MeasureError(f"offset trial line with {len(fields)} fields, need 7: {line.strip()}")
+        try:
+            values = [float(field) for field in fields]
+        except ValueError:
+            raise MeasureError(f"not a number in offset trial line: {line.strip()}") from None
+        trial, before_high, mv_high, bit_high, before_low, mv_low, bit_low = values
+        if not all(map(math.isfinite, values)) or {before_high, bit_high, before_low, bit_low} - {0, 1}:
+            raise MeasureError(f"offset trial line out of range: {line.strip()}")
+        # Each test input must follow a decision of known sign, or the flip points mix the two cases.
+        if (before_high, before_low) != (1, 0):
+            raise MeasureError(f"trial {trial:g}: the decisions before the tests were "
+                               f"{before_high:g} and {before_low:g}, not 1 and 0")
+        trials.append((trial, mv_high, int(bit_high), mv_low, int(bit_low)))
+
+    if [trial[0] for trial in trials] != list(range(OFFSET_TRIALS)):
+        raise MeasureError(f"offset trials {[trial[0] for trial in trials]}, "
+                           f"need 0 to {OFFSET_TRIALS - 1} in order")
+    return [trial[1:] for trial in trials]
+
+
+def flip_mv(points, label):
+    """Midpoint and width of the gap between the inputs decided 0 and those decided 1."""
+    zeros = [mv for mv, bit in points if bit == 0]
+    ones = [mv for mv, bit in points if bit == 1]
+    if not zeros or not ones:
+        raise MeasureError(f"{label}: every trial decided {1 if ones else 0}, "
+                           "so the offset is outside the bracket")
+    below, above = max(zeros), min(ones)
+    if below >= above:
+        raise MeasureError(f"{label}: {below:g} mV decided 0 but {above:g} mV decided 1")
+    if above - below > OFFSET_RESOLUTION_MV:
+        raise MeasureError(f"{label}: bracket of {above - below:g} mV is wider than "
+                           f"{OFFSET_RESOLUTION_MV:g} mV")
+    return (below + above) / 2, above - below
+
+
+def offset_figures(path):
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: no such file")
+    trials = offset_trials(path.read_text(errors="replace"))
+    after_one, width_one = flip_mv([(mv, bit) for mv, bit, _, _ in trials], "after a 1")
+    after_zero, width_zero = flip_mv([(mv, bit) for _, _, mv, bit in trials], "after a 0")
+    return {
+        "offset_mv": (after_one + after_zero) / 2,
+        "offset_after_one_mv": after_one,
+        "offset_after_zero_mv": after_zero,
+        "hysteresis_mv": after_zero - after_one,
+        "resolution_mv": max(width_one, width_zero),
+    }
+
+
 # COMMAND LINE
 
 def print_figures(figures):
@@ -144,19 +211,20 @@ def print_figures(figures):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dsm.post")
-    parser.add_argument("kind", choices=["mod", "dc", "settle"])
+    parser.add_argument("kind", choices=["mod", "dc", "settle", "offset"])
     args = parser.parse_args(argv)
 
     try:
         folder = run_dir()
-        vdd = env_float("SIGNOFF_VDD")
         if args.kind == "mod":
-            figures = mod_figures(folder / "mod.txt", vdd,
+            figures = mod_figures(folder / "mod.txt", env_float("SIGNOFF_VDD"),
                                   env_float("SIGNOFF_VREFP"), env_float("SIGNOFF_VREFN"))
         elif args.kind == "dc":
-            figures = dc_figures(folder / "mod.txt", vdd, env_float("SIGNOFF_U"))
+            figures = dc_figures(folder / "mod.txt", env_float("SIGNOFF_VDD"), env_float("SIGNOFF_U"))
+        elif args.kind == "settle":
+            figures = settle_figures(folder, env_float("SIGNOFF_VDD"))
         else:
-            figures = settle_figures(folder, vdd)
+            figures = offset_figures(folder / "run.log")
     except MeasureError as error:
         print(f"dsm.post {args.kind}: {error}", file=sys.stderr)
         return 1
