@@ -188,3 +188,78 @@ def test_settle_fails_without_a_whole_phase_before_the_step(tmp_path):
     code, figures, error = run_post(tmp_path, "settle")
     assert code != 0 and not figures
     assert "need the step and one before it" in error
+
+
+# COMPARATOR OFFSET
+
+def offset_lines(source):
+    return (CASES / source).read_text().splitlines()
+
+
+def run_offset(tmp_path, lines):
+    (tmp_path / "run.log").write_text("\n".join(lines) + "\n")
+    return run_post(tmp_path, "offset")
+
+
+def test_offset_case_above_zero(tmp_path):
+    code, figures, _ = run_offset(tmp_path, offset_lines("post_offset_pos.log"))
+    assert code == 0
+    # flip points of 2.34 mV after a 1 and 2.66 mV after a 0
+    assert figures["offset_mv"] == pytest.approx(2.50, abs=0.05)
+    assert figures["offset_after_one_mv"] == pytest.approx(2.34, abs=0.05)
+    assert figures["offset_after_zero_mv"] == pytest.approx(2.66, abs=0.05)
+    assert figures["hysteresis_mv"] == pytest.approx(0.32, abs=0.1)
+    assert figures["resolution_mv"] == pytest.approx(100 / 2 ** 10, abs=1e-5)
+
+
+def test_offset_case_below_zero(tmp_path):
+    code, figures, _ = run_offset(tmp_path, offset_lines("post_offset_neg.log"))
+    assert code == 0
+    assert figures["offset_mv"] == pytest.approx(-7.30, abs=0.05)
+    assert figures["hysteresis_mv"] == pytest.approx(0.22, abs=0.1)
+
+
+def edit_trial(lines, trial, field, value):
+    out = []
+    for line in lines:
+        fields = line.split()
+        if line.startswith("offset_trial") and fields[1] == str(trial):
+            fields[field] = value
+            line = " ".join(fields)
+        out.append(line)
+    return out
+
+
+def test_offset_fails_on_garbled_or_missing_trials(tmp_path):
+    lines = offset_lines("post_offset_pos.log")
+    assert run_offset(tmp_path, edit_trial(lines, 4, 4, "l"))[0] != 0
+    assert run_offset(tmp_path, edit_trial(lines, 4, 4, "0.5"))[0] != 0
+    assert run_offset(tmp_path, [line for line in lines if not line.startswith("offset_trial 9")])[0] != 0
+    assert run_offset(tmp_path, [line[:-2] if line.startswith("offset_trial 3") else line
+                                 for line in lines])[0] != 0
+    assert run_offset(tmp_path, [line for line in lines if not line.startswith("offset_trial")])[0] != 0
+    (tmp_path / "run.log").unlink()
+    code, figures, error = run_post(tmp_path, "offset")
+    assert code != 0 and not figures and "no such file" in error
+
+
+def test_offset_fails_on_contradicting_decisions(tmp_path):
+    # 3.125 mV decided 0 although 2.34375 mV decided 1
+    code, figures, error = run_offset(tmp_path, edit_trial(offset_lines("post_offset_pos.log"), 4, 4, "0"))
+    assert code != 0 and not figures
+    assert "decided 0 but" in error
+
+
+def test_offset_fails_without_a_known_decision_before_the_test(tmp_path):
+    code, figures, error = run_offset(tmp_path, edit_trial(offset_lines("post_offset_pos.log"), 6, 2, "0"))
+    assert code != 0 and not figures
+    assert "not 1 and 0" in error
+
+
+def test_offset_fails_outside_the_bracket(tmp_path):
+    lines = offset_lines("post_offset_pos.log")
+    for trial in range(10):
+        lines = edit_trial(lines, trial, 4, "1")
+    code, figures, error = run_offset(tmp_path, lines)
+    assert code != 0 and not figures
+    assert "outside the bracket" in error

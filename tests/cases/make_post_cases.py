@@ -92,8 +92,32 @@ def settle_case(name, tau, step):
     })
 
 
+# COMPARATOR OFFSET
+
+def offset_case(name, flip_after_one, flip_after_zero):
+    """The deck's bisection against a comparator that decides 1 above each flip point, in mV."""
+    bracket = {"high": [-50.0, 50.0], "low": [-50.0, 50.0]}
+    flips = {"high": flip_after_one, "low": flip_after_zero}
+    lines = ["Note: Compatibility modes selected: hs a", "Circuit: * run at tt, 1.8 v, 27 c"]
+    for trial in range(10):
+        tested = {}
+        for side in ("high", "low"):
+            mv = sum(bracket[side]) / 2
+            bit = int(mv > flips[side])
+            bracket[side][bit] = mv
+            tested[side] = (mv, bit)
+        lines += ["Reset re-loads circuit * run at tt, 1.8 v, 27 c",
+                  "Doing analysis at TEMP = 27.000000 and TNOM = 27.000000",
+                  f"offset_trial {trial} 1 {tested['high'][0]:g} {tested['high'][1]} "
+                  f"0 {tested['low'][0]:g} {tested['low'][1]}"]
+    lines += ["", "Total analysis time (seconds) = 221.5"]
+    (HERE / name).write_text("\n".join(lines) + "\n")
+
+
 if __name__ == "__main__":
     mod_case()
     settle_case("post_settle_pos.txt", 6e-9, 0.19)
     settle_case("post_settle_neg.txt", 7e-9, -0.19)
     print("settle_pos_ns", 6 * math.log(1000), "settle_neg_ns", 7 * math.log(1000))
+    offset_case("post_offset_pos.log", 2.34, 2.66)
+    offset_case("post_offset_neg.log", -7.41, -7.19)
