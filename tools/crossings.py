@@ -19,11 +19,11 @@ DOC = ROOT / "doc" / "crossings.md"
 PROCESSES = 3
 
 CROSSINGS = {
-    "ff_low_supply_hot": "ff at 1.62 V and 85 C, low resistors and capacitors",
-    "ss_low_rc_cold": "ss at 1.62 V and -20 C, low resistors and capacitors",
-    "ss_low_rc_hot": "ss at 1.62 V and 85 C, low resistors and capacitors",
-    "ff_high_rc_cold": "ff at 1.98 V and -20 C, high resistors and capacitors",
-    "ff_high_rc_hot": "ff at 1.98 V and 85 C, high resistors and capacitors",
+    "ff_low_supply_hot": "Fast transistors at 1.62 V and 85 C, low resistors and capacitors",
+    "ss_low_rc_cold": "Slow transistors at 1.62 V and -20 C, low resistors and capacitors",
+    "ss_low_rc_hot": "Slow transistors at 1.62 V and 85 C, low resistors and capacitors",
+    "ff_high_rc_cold": "Fast transistors at 1.98 V and -20 C, high resistors and capacitors",
+    "ff_high_rc_hot": "Fast transistors at 1.98 V and 85 C, high resistors and capacitors",
 }
 BLOCKS = {
     "startup": "dsm_bias",
@@ -52,17 +52,20 @@ SHOWN = {
     "cmloop": ["pm_deg", "cm_settle_ns"],
 }
 
-# Budgets of the plan's Timing section for the benches that carry no row (name, min, max).
+# Budgets of the plan's Timing section for the benches that carry no row (name, min, max, label).
+TIMING = "timing budget"
 BUDGETS = {
-    "clkgen": [("gap_min_ns", 1.5, None), ("gap_max_ns", None, 3.0),
-               ("bpdelay_min_ns", 0.5, None), ("bpdelay_max_ns", None, 1.0),
-               ("window_ns", 70.0, None)],
-    "settle": [("window_ns", 70.0, None)],
-    "tgate": [("ron_ohm", None, 1000.0)],
-    "comparator": [("resolve_ns", None, 20.0), ("decision_pos", 1, 1), ("decision_neg", 0, 0),
-                   ("dac_pos", 1, 1), ("dac_neg", 1, 1)],
+    "clkgen": [("gap_min_ns", 1.5, None, TIMING), ("gap_max_ns", None, 3.0, TIMING),
+               ("bpdelay_min_ns", 0.5, None, TIMING), ("bpdelay_max_ns", None, 1.0, TIMING),
+               ("window_ns", 70.0, None, TIMING)],
+    "settle": [("window_ns", 70.0, None, TIMING)],
+    "tgate": [("ron_ohm", None, 1000.0, TIMING)],
+    "comparator": [("resolve_ns", None, 20.0, TIMING), ("decision_pos", 1, 1, TIMING),
+                   ("decision_neg", 0, 0, TIMING), ("dac_pos", 1, 1, TIMING),
+                   ("dac_neg", 1, 1, TIMING)],
     # k at or above 1 leaves a mirror diode without current
-    "bias_trim": [("k_code0", None, 0.999), ("k_code9", None, 0.999), ("k_code15", None, 0.999)],
+    "bias_trim": [("k_code0", None, 0.999, "k below 1"), ("k_code9", None, 0.999, "k below 1"),
+                  ("k_code15", None, 0.999, "k below 1")],
 }
 
 SUMMARY = re.compile(r"^(\w+) (\S+): (.*)$")
@@ -92,8 +95,8 @@ def run_job(job, cores, tree):
     folder.mkdir(parents=True, exist_ok=True)
     command = ["signoff", "sim", job["config"], job["bench"], "--corner", job["corner"],
                "-j", str(cores), "--out", str(folder / "sim")]
-    if job["samples"]:
-        command += ["--samples", str(job["samples"])]
+    # --samples 0 keeps a single run single even where a row would add samples
+    command += ["--samples", str(job["samples"])]
 
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -125,13 +128,13 @@ def summary_figures(text, bench, corner):
 
 
 def sample_figures(folder, corner):
-    """Figures of each sample, from the post script's log or else the run's own."""
+    """Figures of each sample, from the post script's or the command's log."""
     samples = {}
     for path in sorted(folder.glob(f"{corner}_sample_*")):
         index = int(path.name.rsplit("_", 1)[1])
-        log = path / "post.log" if (path / "post.log").is_file() else path / "run.log"
+        logs = [path / name for name in ("post.log", "command.log") if (path / name).is_file()]
         figures = {}
-        if log.is_file():
+        for log in logs[:1]:
             for line in log.read_text(errors="replace").splitlines():
                 match = LOG_FIGURE.match(line.strip())
                 if match:
@@ -193,9 +196,9 @@ def checks(bench, figures, rows):
         met = within(value, row.get("min"), row.get("max"))
         found.append((f"row {row['name']}", limit_text(row.get("min"), row.get("max"), row.get("unit", "")),
                       row["name_in_bench"], value, met, not row.get("stretch", False)))
-    for name, low, high in BUDGETS.get(bench, []):
+    for name, low, high, label in BUDGETS.get(bench, []):
         value = figures.get(name)
-        found.append(("plan budget", limit_text(low, high), name, value, within(value, low, high), True))
+        found.append((label, limit_text(low, high), name, value, within(value, low, high), True))
     return found
 
 
@@ -213,6 +216,10 @@ def fmt(value):
 
 def wall(seconds):
     return f"{seconds / 60:.1f} min" if seconds >= 90 else f"{seconds:.0f} s"
+
+
+def shown_command(record):
+    return record["command"].replace(f"{ROOT}/", "")
 
 
 def load(name):
@@ -242,9 +249,11 @@ def single_table(records, rows, misses):
                 result = "met" if found else "no row or budget"
             if stretch:
                 result += " (" + "; ".join(stretch) + ")"
-        names = sorted({f"{label.replace('row ', '')}" for label, *_ in found if label != "plan budget"})
-        if any(label == "plan budget" for label, *_ in found):
-            names.append("plan budget")
+        names = []
+        for label, *_ in found:
+            label = label.removeprefix("row ")
+            if label not in names:
+                names.append(label)
         lines.append(f"| `{bench}` | {BLOCKS[bench]} | {shown} | {', '.join(names) or 'none'} | "
                      f"{result} | {wall(record['seconds'])} |")
     return lines
@@ -263,7 +272,7 @@ def trim_section(record, rows, misses):
     met = len(usable) == SAMPLES and share >= yield_row["min"]
 
     lines += [f"The trim ran on {len(samples)} of {SAMPLES} fixed-seed mismatch samples in "
-              f"{wall(record['seconds'])} (`{record['command']}`, exit {record['returncode']}).", ""]
+              f"{wall(record['seconds'])} (`{shown_command(record)}`, exit {record['returncode']}).", ""]
     lines += ["| Figure | Least | Mean | Greatest |", "|---|---|---|---|"]
     for name in ["code", "gain_db", "ugbw_mhz", "pm_deg"]:
         values = [figures[name] for figures in samples.values() if name in figures]
@@ -300,7 +309,7 @@ def offset_section(record, misses):
               f"`dsm_comparator` turns from 0 to 1, by bisection in steps down to 0.098 mV, once "
               f"after a decision of 1 and once after a decision of 0. offset_mv is the mean of the "
               f"two. It ran at tt on the schematic netlists with {SAMPLES} fixed-seed mismatch "
-              f"samples in {wall(record['seconds'])} (`{record['command']}`, exit "
+              f"samples in {wall(record['seconds'])} (`{shown_command(record)}`, exit "
               f"{record['returncode']}).", ""]
     if len(offsets) != SAMPLES:
         missing = sorted(set(range(1, SAMPLES + 1)) - set(offsets))
@@ -347,8 +356,9 @@ def write_doc():
         "that the specification's ranges allow. CI does not run them. Every figure here comes from "
         f"the schematic netlists (xschem, estimated wire loads) at {tree}, through `signoff sim` on "
         f"`{CONFIG}`, which holds the crossing corners below and no rows. The comparator offset "
-        f"runs on `{LOCKED_CONFIG}` at tt. The rows are those of `signoff/dsm.limits.toml` that apply "
-        "at every corner, and the budgets are the plan's Timing section. Wall times are for one "
+        f"runs on `{LOCKED_CONFIG}` at tt. Each figure is judged against the specification's rows "
+        "that hold at every corner and, for the benches without a row, against the timing budgets "
+        "of the plan (Plan of the audio delta-sigma modulator, Timing). Wall times are for one "
         "ngspice thread each, three at once, on 8 cores shared with other work.",
         "",
         "This file was generated by `tools/crossings.py` (`make crossings`). The run folders are "
@@ -367,7 +377,7 @@ def write_doc():
     misses = []
     for corner, title in CROSSINGS.items():
         records = [load(job["name"]) for job in single if job["corner"] == corner]
-        lines += [f"## {title[0].upper()}{title[1:]} (`{corner}`)", ""]
+        lines += [f"## {title} (`{corner}`)", ""]
         done = [record for record in records if record]
         if not done:
             lines += ["Not run.", ""]
