@@ -196,6 +196,10 @@ def checks(bench, figures, rows):
         met = within(value, row.get("min"), row.get("max"))
         found.append((f"row {row['name']}", limit_text(row.get("min"), row.get("max"), row.get("unit", "")),
                       row["name_in_bench"], value, met, not row.get("stretch", False)))
+    if bench == "trim" and "code" in figures:
+        # the decks hold one code, so a part that trims to another is not what they simulate
+        found.append(("code as the decks", "= deck_code", "code", figures["code"],
+                      figures["code"] == figures.get("deck_code"), True))
     for name, low, high, label in BUDGETS.get(bench, []):
         value = figures.get(name)
         found.append((label, limit_text(low, high), name, value, within(value, low, high), True))
@@ -290,10 +294,14 @@ def trim_section(record, rows, misses):
     if not met:
         misses.append(f"`trim` with {SAMPLES} samples at `{TRIM_SAMPLES_AT}`: trim_yield {fmt(share)} "
                       f"against {limit_text(yield_row['min'], None)}")
-    gains = [(figures.get("gain_db", math.nan), index) for index, figures in samples.items()]
+    codes = [int(figures["code"]) for figures in samples.values() if "code" in figures]
+    if codes:
+        counts = ", ".join(f"code {code} in {codes.count(code)}" for code in sorted(set(codes)))
+        lines.append(f"The samples trim to {counts}.")
+    gains = [(figures["gain_db"], index) for index, figures in samples.items() if "gain_db" in figures]
     if gains:
         low, index = min(gains)
-        lines.append(f"The lowest gain is {fmt(low)} dB (sample {index}).")
+        lines.append(f"The lowest gain is {low:.2f} dB (sample {index}).")
     return lines + [""]
 
 

@@ -67,7 +67,8 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make test` | build, unit tests and `signoff run`, as CI runs it after the installs |
-| `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets and carry no row |
+| `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets, and `comparator_offset` gives the comparator's input offset for the model; none carries a row |
+| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high ones (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` (about an hour on three ngspice processes) |
 
 ## Layout of the repository
 
@@ -79,5 +80,6 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configuration, the locked limits and the pending list |
+| `crossings/` | the configuration of the crossing corners, which only `make crossings` runs |
 | `doc/` | the design review table, the notes on design failures and the rendered schematic of `dsm_ota` |
-| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards. `render_schematic.sh` prints a cell's schematic to `doc/` as PNG |
+| `tools/` | `crossings.py`, which runs `make crossings` and writes its document; `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards. `render_schematic.sh` prints a cell's schematic to `doc/` as PNG |
