@@ -35,7 +35,7 @@ check: build
 test: build unit check
 
 # CROSSINGS
-# Outside CI: about an hour on three ngspice processes.
+# Outside CI: about 40 minutes on three ngspice processes.
 crossings: build
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py doc

@@ -68,7 +68,7 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make test` | build, unit tests and `signoff run`, as CI runs it after the installs |
 | `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets, and `comparator_offset` gives the comparator's input offset for the model; none carries a row |
-| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high ones (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` (about an hour on three ngspice processes) |
+| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high resistors and capacitors (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` (39 minutes on three ngspice processes at 35d8f73, 29 of them for the comparator offset) |
 
 ## Layout of the repository
 
