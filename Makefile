@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # a *.limits.toml is the locked rows that a configuration includes, not a run of its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check unit test clean
+.PHONY: all build layout sim check unit test crossings clean
 
 all: build
 
@@ -40,6 +40,12 @@ check: build
 	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
 
 test: build layout unit check
+
+# CROSSINGS
+# Outside CI: about 40 minutes on three ngspice processes.
+crossings: build
+	$(PYTHON) tools/crossings.py run
+	$(PYTHON) tools/crossings.py doc
 
 clean:
 	rm -rf build

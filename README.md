@@ -68,7 +68,8 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds` |
 | `make test` | build, layout, unit tests and `signoff run`, as CI runs it after the installs |
-| `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets and carry no row |
+| `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets, and `comparator_offset` gives the comparator's input offset for the model; none carries a row |
+| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high resistors and capacitors (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` |
 
 ## Layout of the repository
 
@@ -81,5 +82,6 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`dsm.toml`, and `dsm_ota.toml` for the drawn OTA), the locked limits and the pending list |
-| `doc/` | the design review table, the notes on design failures, the rendered schematic of `dsm_ota`, and the OTA layout note with its picture |
-| `tools/` | `spice2sch.py`, which draws a first label-connected schematic from a SPICE device list; the schematics are edited directly afterwards. `render_schematic.sh` prints a cell's schematic to `doc/` as PNG, and `render_layout.py` generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
+| `crossings/` | the configuration of the crossing corners, which only `make crossings` runs |
+| `doc/` | the design review table, the notes on design failures, the crossings, the rendered schematic of `dsm_ota`, and the OTA layout note with its picture |
+| `tools/` | `crossings.py`, which runs `make crossings` and writes its document; `spice2sch.py`, which drew the first label-connected schematics of the leaves other than `dsm_ota`; `render_schematic.sh`, which prints a cell's schematic to `doc/` as PNG; `render_layout.py`, which generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
