@@ -44,3 +44,5 @@ We keep the 5 um sense capacitors. The 5.5 um ones bring the CM time constant un
 ## What is left
 
 At ff_hot the CM error is set in phase 2. The output CM is thrown up by 70 mV at the start of every phase 2, even for small steps, because the PMOS output of the rising side can source far more than the other side's PMOS can give up while the NMOS gates follow the diode nodes only weakly. The throw then decays with about 30 ns in the integrator, whose CM load (Ci in series with the floating sum node) is about twice the bench's 1 pF. PH1 falling adds 14 mV even with the dummies. The runs above show the trade: more m5 current speeds the CM loop and lowers the gain at ss_hot.
+
+The full run at 10a2ba1 (`signoff run signoff/dsm.toml`, schematic, code 11) adds a second miss. At ss_cold both OTAs' output CM sits 22 to 30 mV low at the end of phase 1 and 40 mV low at the end of phase 2 (cm_pos 45.4 mV). At the end of phase 1 the SC CMFB holds the output CM at VCMO plus the difference between the NMOS output gate and vbnr, so this is the replica: at ss_cold the output stage needs a gate voltage 30 mV below vbnr. With the 2.5 um level shifter at code 13 the same corner read 26.9 mV, so the larger level shifter or the lower code moved it. Its cause is not found yet.
