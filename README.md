@@ -18,43 +18,48 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the first cut at the schematic level. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The whole modulator runs from a supply ramp at every corner and meets every built row at tt. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`) and has its own configuration, `signoff/dsm_ota.toml`. The whole-modulator benches still run its schematic. The real-number model and the decimator are not built yet, so their rows stand in `signoff/pending` with the reason, as does every figure not met yet. Nothing here is signed off.
+This is the second cut. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA now has output current sources that k does not scale, gate dummies on its SC CMFB, a larger level shifter, and a hand-drawn wired schematic (`doc/dsm_ota_schematic.png`). It is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`) and is DRC and LVS clean in its own configuration, `signoff/dsm_ota.toml`. The whole-modulator configuration `signoff/dsm.toml` still simulates the OTA's schematic, because on the extracted layout the trim lands at codes 1 and 2 and the gain after trim misses 50 dB. The real-number model and the decimator are not built yet. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
-Every figure below comes from the schematic (xschem netlists with junction areas and estimated wire loads) in one run, `signoff run signoff/dsm.toml` at af04a9e (27 minutes on 8 cores); the clean-clone CI run of `bash .ci/run` at 038c206 gave the same figures and ended SIGNOFF OPEN in 23 minutes. Each is the worst over the corners that the row names. The whole-modulator rows run at the nominal trim code 12.
+The figures below come from one run, `signoff run signoff/dsm.toml` at 10a2ba1, on the schematic (xschem netlists with junction areas and estimated wire loads), run in a clean clone on a shared machine (37 minutes). Each is the worst over the corners that the row names. The whole-modulator rows run at code 11, which the trim picks for the tt, ss and ff processes on the schematic.
 
-| Row | Limit | Worst | Corner | Status |
-|---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 52.1 dB | ss_hot | met |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 90.3 MHz | ss_hot | met |
-| First OTA phase margin after trim | 55 deg min | 58.4 deg | ff_cold | met |
-| Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | met |
-| Unity-gain bandwidth, stretch | 55 MHz min | 90.3 MHz | ss_hot | met |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 87.3 deg | ss_cold | met |
-| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | met |
-| First integrator settling, worst step | 70 ns max | 75.6 ns (50.4 ns at ss_hot, 47.5 ns at tt) | ss_cold | missed, pending |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | every corner | met |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.4 % | ss_cold | met |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 49.7 mV (14.2 mV at tt) | ff_hot | missed, pending |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 49.6 mV (13.6 mV at tt) | ff_hot | missed, pending |
-| Power, supply and reference | 1.8 mW max | 0.543 mW | tt | met |
-| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | met |
-| SNDR on the model, model agreement, decimator rows | | not built | | pending |
+| Row | Limit | Worst | Corner | Source | Status |
+|---|---|---|---|---|---|
+| First OTA DC gain after trim | 50 dB min | 50.85 dB (gain at 25 kHz 50.55 dB) | ss_hot | schematic | met |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 90.2 MHz | ss_hot | schematic | met |
+| First OTA phase margin after trim | 55 deg min | 58.1 deg | ff_cold | schematic | met |
+| Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | schematic | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | 90.2 MHz | ss_hot | schematic | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 85.8 deg | ss_cold | schematic | met |
+| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | schematic | met |
+| First integrator settling, worst step | 70 ns max | 66.9 ns (59.3 ns at ss_hot, 51.0 ns at tt) | ss_cold | schematic | met |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | every corner | schematic | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.4 % | ff_hot | schematic | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 48.9 mV (45.4 mV at ss_cold, 13.1 mV at tt) | ff_hot | schematic | missed, pending |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 49.1 mV (45.5 mV at ss_cold, 13.1 mV at tt) | ff_hot | schematic | missed, pending |
+| Power, supply and reference | 1.8 mW max | 0.695 mW | tt | schematic | met |
+| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp (one bit in 256) | tt, u = -0.25 | schematic | met |
+| First OTA phase margin after trim, drawn OTA | 55 deg min | 57.4 deg | ff_cold | extracted | printed as ota_pm/schematic, pending (see below) |
+| SNDR on the model, model agreement, decimator rows | | not built | | | pending |
 
-The CM and settling misses, their causes and three recorded attempts are in `doc/notes/dsm_ota-corner-cm-and-settling.md`. The planted fault that removes the bias start-up device fails the start-up row, as it must.
+On the extracted OTA (`signoff run signoff/dsm_ota.toml` at 10c518b) the trim picks code 2 at tt and ff and code 1 at ss, and the gain after trim is 46.6 to 49.7 dB, against 50.9 to 53.4 dB on the schematic. The phase margin row holds at 57.4 deg, but signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too, so it stays open with a reason that starts with 'tool:'. The drawn cell is 82.2 um x 121.2 um (9963 um^2). The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
 
-The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e).
+The CM misses, the causes found so far and the attempts are in `doc/notes/dsm_ota-output-source-and-cm.md` and `doc/notes/dsm_ota-corner-cm-and-settling.md`. The CM time constant of the `cmloop` bench is 21.1 to 24.2 ns against the plan's 20 ns.
+
+The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c).
 
 | Budget | Plan | Figure | Corner |
 |---|---|---|---|
 | Non-overlap gap | 1.5 ns at ff_cold, 3 ns at ss_hot at most | 1.56 ns, 2.90 ns (2.96 ns at ss_cold) | ff_cold, ss_hot |
 | Bottom-plate delay | 0.5 to 1 ns | 0.52 to 0.99 ns | ff_cold to ss_hot |
-| Integration window | 70 ns min | 70.9 ns | ss_cold |
+| Integration window | 70 ns min | 70.9 ns in `clkgen`, 71.3 ns in `settle` | ss_cold |
 | Switch on-resistance at 0.9 V | 1 kohm max at ss_cold | 920 ohm | ss_cold |
 | Comparator, +-1 mV | resolves within 20 ns at ss_hot | 0.76 ns | ss_hot |
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. It is 12 for the tt, ss and ff processes (`signoff sim signoff/dsm.toml trim` at tt, ss_hot and ff_cold, 6ca8f07), so 12 is the nominal code of the whole-modulator decks.
+The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from.
+
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the schematic it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; each takes about 4.3 minutes at ss_cold (`doc/notes/loop-deck-step-and-clock.md`).
 
 ## Set-up and commands
 
@@ -63,7 +68,7 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages (apt and pip), builds every netlist from the schematics, runs the unit tests and `signoff run` on each configuration in `signoff/`; this is the test command |
-| `bash .ci/run sim` | the same set-up, then the main job: the whole modulator at +0.5 of full scale at tt (`make sim`, about 9 minutes) |
+| `bash .ci/run sim` | the same set-up, then the main job: the whole modulator at +0.5 of full scale at tt (`make sim`, about 5 minutes) |
 | `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
 | `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds` |
