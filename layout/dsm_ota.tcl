@@ -62,6 +62,23 @@ proc place {name kind x y {fingers 1}} {
     return [umbox [instance list celldef $name]]
 }
 
+# Width of a row of units, as row would place them.
+proc span {units} {
+    global size
+    set total 0.0
+    set last ""
+    foreach unit $units {
+        lassign $unit inst kind gate even odd fingers
+        if {$fingers eq ""} {set fingers 1}
+        lassign $size($kind) model w l
+        if {$last ne "" && $w != $last} {set total [expr {$total + 0.5}]}
+        set last $w
+        set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1]
+        set total [expr {$total + [lindex [umbox $cell] 0]}]
+    }
+    return $total
+}
+
 # ROWS
 # A row is units abutted on their guard rings. Every unit is {name kind gate even odd ?fingers?}:
 # even and odd are the nets of the even and odd source/drain strips, counted from the left.
@@ -294,41 +311,47 @@ foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
 lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
 set roof [expr {$roof + 1.0}]
 
-# N1: INPUT PAIR BETWEEN THE TAIL HALVES
-# Single-finger units in ABBA order, so the two centroids are 1/9 of a unit pitch apart
-# (nine fingers a side cannot share one centroid on a line).
-set units [list [list mtl tail VBN VSS tail 9] {dpl pair -}]
+# N1: TAIL AND INPUT PAIR
+# Three-finger units in ABBAAB order, so the two centroids are one finger apart (nine fingers
+# a side cannot share one centroid on a line). The drains are the inner and right strips.
+set units [list [list mt tail VBN VSS tail 18] {dpl pair -}]
 set k 0
-foreach side [split ABBAABBAABBAABBAAB ""] {
+foreach side [split ABBAAB ""] {
     if {$side eq "A"} {
-        lappend units [list m1p_$k pair INP tail dp]
+        lappend units [list m1p_$k pair INP tail dp 3]
     } else {
-        lappend units [list m1n_$k pair INN tail dn]
+        lappend units [list m1n_$k pair INN tail dn 3]
     }
     incr k
 }
-lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
+lappend units {dpr pair -}
 set strips {VSS dn tail dp}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
+
+# The shunt and mirror arrays are centred over the pair, so that all buses of dp and dn
+# share one span and their links stay inside it.
+set centre [expr {([lindex $bus(N1.dp) 1] + [lindex $bus(N1.dn) 2]) / 2.0}]
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
 set units {{dsl shunt -}}
 set k 0
-foreach side [split ABBAABBAABBAABBAAB ""] {
+foreach side [split ABBAAB ""] {
     if {$side eq "A"} {
-        lappend units [list msp_$k shunt VBSH VDD dp]
+        lappend units [list msp_$k shunt VBSH VDD dp 3]
     } else {
-        lappend units [list msn_$k shunt VBSH VDD dn]
+        lappend units [list msn_$k shunt VBSH VDD dn 3]
     }
     incr k
 }
-lappend units {dsr shunt -} {msr rshunt VBSH VDD rt}
+lappend units {dsr shunt -}
+set start [expr {$centre - [span $units] / 2.0}]
+lappend units {msr rshunt VBSH VDD rt}
 set strips {dp VDD dn rt}
-lassign [row P2 $left [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
+lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
-# a m2p, b m3p, c m2n, d m3n. The order keeps equal units apart and every centroid within
-# 1/9 of a unit pitch of the others.
+# a m2p, b m3p, c m2n, d m3n, three-finger units. The order keeps equal units apart, the two
+# diodes on one centroid and the two copies on another, one finger away.
 array set mirror {
     a {m2p diode dp VDD dp}
     b {m3p copy dp VDD OUTP}
@@ -337,14 +360,16 @@ array set mirror {
 }
 set units {{dml diode -}}
 set k 0
-foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
+foreach side [split abcdbdcadcab ""] {
     lassign $mirror($side) name kind gate even odd
-    lappend units [list ${name}_$k $kind $gate $even $odd]
+    lappend units [list ${name}_$k $kind $gate $even $odd 3]
     incr k
 }
-lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
+lappend units {dmr diode -}
+set start [expr {$centre - [span $units] / 2.0}]
+lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
 set strips {dn VDD dp rt OUTP vbnr OUTN}
-lassign [row P1 $left [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
+lassign [row P1 $start [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
 # Six rows of six, in a checkerboard: both centroids sit at the centre of the array.
@@ -396,7 +421,6 @@ bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
-# Quiet nets run between the two sides of the mirror and the outputs.
 set plan {
     vbnr  {N2.vbnr N2.g.vbnr R2.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
@@ -417,9 +441,25 @@ set plan {
 }
 set x $xlink
 foreach {net keys} $plan {
+    if {$net in {dp dn}} continue
     set linkx($net) $x
     set x [expr {$x + $linkpitch}]
 }
+
+# dp and dn links
+# Both stand inside the span that all eight of their buses share, a third of it apart, so no
+# bus of theirs reaches beyond its array. Their capacitor wires come to them in m4.
+set lo 0.0
+set hi $width
+foreach net {dp dn} {
+    foreach key [dict get $plan $net] {
+        lassign $bus($key) yb x1 x2
+        set lo [expr {max($lo, $x1 + 0.2)}]
+        set hi [expr {min($hi, $x2 - 0.2)}]
+    }
+}
+set linkx(dp) [expr {$lo + ($hi - $lo) / 3.0}]
+set linkx(dn) [expr {$lo + 2.0 * ($hi - $lo) / 3.0}]
 foreach row $outputs {
     lappend keys_OUTP $row.OUTP
     lappend keys_OUTN $row.OUTN
