@@ -4,8 +4,7 @@ array set size {
     pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
     tail    {sky130_fd_pr__nfet_01v8      4     1     18  1}
     nout    {sky130_fd_pr__nfet_01v8      3     3     2   2}
-    diode   {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
-    copy    {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
+    mirror  {sky130_fd_pr__pfet_01v8      0.6   0.5   9   4}
     shunt   {sky130_fd_pr__pfet_01v8      2     2     9   2}
     pout    {sky130_fd_pr__pfet_01v8      2     8     18  2}
     rtail   {sky130_fd_pr__nfet_01v8      4     1     1   1}
@@ -82,6 +81,7 @@ proc span {units} {
 # ROWS
 # A row is units abutted on their guard rings. Every unit is {name kind gate even odd ?fingers?}:
 # even and odd are the nets of the even and odd source/drain strips, counted from the left.
+# A list of nets is taken in turn, so that two devices with one gate can share a diffusion.
 # Strips leave downwards in m1 to buses below the row, gates upwards to buses above it.
 # A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
 # Rows that share their bus heights give the same height, the tallest unit of either.
@@ -138,7 +138,8 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$sx - 0.085}] $y [expr {$sx + 0.085}] [expr {$bottom + 0.2}]
                 continue
             }
-            set net [expr {$i % 2 ? $odd : $even}]
+            set nets [expr {$i % 2 ? $odd : $even}]
+            set net [lindex $nets [expr {$i / 2 % [llength $nets]}]]
             set ys [dict get $level $net]
             rect m1 [expr {$sx - 0.115}] [expr {$ys - 0.13}] [expr {$sx + 0.115}] [expr {$bottom + 0.2}]
             via 1 $sx $ys
@@ -157,6 +158,8 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$gx - 0.085}] $pad [expr {$gx + 0.085}] [expr {$y + $height}]
                 continue
             }
+            # A multi-finger unit has its pads joined by an m1 bar, so one riser is enough.
+            if {$fingers > 1 && $i != $fingers / 2} continue
             set yg [dict get $level g.$gate]
             rect m1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] [expr {$yg + 0.13}]
             via 1 $gx $yg
@@ -312,19 +315,18 @@ lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bott
 set roof [expr {$roof + 1.0}]
 
 # N1: TAIL AND INPUT PAIR
-# Three-finger units in ABBAAB order, so the two centroids are one finger apart (nine fingers
-# a side cannot share one centroid on a line). The drains are the inner and right strips.
-set units [list [list mt tail VBN VSS tail 18] {dpl pair -}]
-set k 0
-foreach side [split ABBAAB ""] {
-    if {$side eq "A"} {
-        lappend units [list m1p_$k pair INP tail dp 3]
-    } else {
-        lappend units [list m1n_$k pair INN tail dn 3]
-    }
-    incr k
+# ABBA in units of four and five fingers, the five-finger ones with their drain strip on the
+# outer edge. The two centroids are one finger apart, which is as close as nine fingers a
+# side allow on a line.
+set units {
+    {mt tail VBN VSS tail 18}
+    {dpl pair -}
+    {m1p_0 pair INP tail dp 4}
+    {m1n_1 pair INN dn tail 5}
+    {m1n_2 pair INN tail dn 4}
+    {m1p_3 pair INP tail dp 5}
+    {dpr pair -}
 }
-lappend units {dpr pair -}
 set strips {VSS dn tail dp}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
@@ -333,39 +335,26 @@ lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bo
 set centre [expr {([lindex $bus(N1.dp) 1] + [lindex $bus(N1.dn) 2]) / 2.0}]
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
-set units {{dsl shunt -}}
-set k 0
-foreach side [split ABBAAB ""] {
-    if {$side eq "A"} {
-        lappend units [list msp_$k shunt VBSH VDD dp 3]
-    } else {
-        lappend units [list msn_$k shunt VBSH VDD dn 3]
-    }
-    incr k
-}
-lappend units {dsr shunt -}
+# msp and msn share one diffusion of 18 fingers. Their drains alternate on the even strips
+# and the centroids are 1/9 of a finger apart.
+set units {{dsl shunt -} {ms shunt VBSH {dp dn} VDD 18} {dsr shunt -}}
 set start [expr {$centre - [span $units] / 2.0}]
 lappend units {msr rshunt VBSH VDD rt}
 set strips {dp VDD dn rt}
 lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
-# a m2p, b m3p, c m2n, d m3n, three-finger units. The order keeps equal units apart, the two
-# diodes on one centroid and the two copies on another, one finger away.
-array set mirror {
-    a {m2p diode dp VDD dp}
-    b {m3p copy dp VDD OUTP}
-    c {m2n diode dn VDD dn}
-    d {m3n copy dn VDD OUTN}
+# The diode and the copy of one side share a diffusion of nine fingers, with their drains
+# alternating. The four units stand in ABBA order, the two outer ones mirrored, so the
+# sides share one centroid, and diode and copy of a side are 2.6 fingers apart.
+set units {
+    {dml mirror -}
+    {mp_0 mirror dp {dp OUTP} VDD 9}
+    {mn_1 mirror dn {dn OUTN} VDD 9}
+    {mn_2 mirror dn VDD {OUTN dn} 9}
+    {mp_3 mirror dp VDD {OUTP dp} 9}
+    {dmr mirror -}
 }
-set units {{dml diode -}}
-set k 0
-foreach side [split abcdbdcadcab ""] {
-    lassign $mirror($side) name kind gate even odd
-    lappend units [list ${name}_$k $kind $gate $even $odd 3]
-    incr k
-}
-lappend units {dmr diode -}
 set start [expr {$centre - [span $units] / 2.0}]
 lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
 set strips {dn VDD dp rt OUTP vbnr OUTN}
@@ -394,8 +383,8 @@ set width $extent
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
 # left in m4 to its link.
 set column {
-    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     clsp load dp ngp  clsn load dn ngn
+    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
 set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
