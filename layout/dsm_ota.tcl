@@ -345,14 +345,15 @@ lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom r
 
 # P1: MIRROR DIODES AND COPIES
 # The diode and the copy of one side share a diffusion of nine fingers, with their drains
-# alternating. The four units stand in ABBA order, the two outer ones mirrored, so the
-# sides share one centroid, and diode and copy of a side are 2.6 fingers apart.
+# alternating. The four units stand in ABBA order with the right pair mirrored, so both
+# sides share one centroid. Diode and copy are 0.3 fingers apart on the inner side (dp) and
+# 2.6 on the outer one (dn), which has the longer buses of this row while dp has them in N1.
 set units {
     {dml mirror -}
-    {mp_0 mirror dp {dp OUTP} VDD 9}
-    {mn_1 mirror dn {dn OUTN} VDD 9}
-    {mn_2 mirror dn VDD {OUTN dn} 9}
-    {mp_3 mirror dp VDD {OUTP dp} 9}
+    {mn_0 mirror dn {dn OUTN} VDD 9}
+    {mp_1 mirror dp {dp OUTP} VDD 9}
+    {mp_2 mirror dp VDD {OUTP dp} 9}
+    {mn_3 mirror dn VDD {OUTN dn} 9}
     {dmr mirror -}
 }
 set start [expr {$centre - [span $units] / 2.0}]
