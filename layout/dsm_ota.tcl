@@ -345,9 +345,10 @@ lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom r
 
 # P1: MIRROR DIODES AND COPIES
 # The diode and the copy of one side share a diffusion of nine fingers, with their drains
-# alternating. The four units stand in ABBA order with the right pair mirrored, so both
-# sides share one centroid. Diode and copy are 0.3 fingers apart on the inner side (dp) and
-# 2.6 on the outer one (dn), which has the longer buses of this row while dp has them in N1.
+# alternating. The four units stand in ABBA order, the right two drawn as mirror images of
+# the left two, so both sides share one centroid. Diode and copy are 0.3 fingers apart on the
+# inner side (dp) and 2.6 on the outer one (dn). The dn side is outside because dp has the
+# longer buses in N1.
 set units {
     {dml mirror -}
     {mn_0 mirror dn {dn OUTN} VDD 9}
@@ -450,6 +451,7 @@ foreach net {dp dn} {
 }
 set linkx(dp) [expr {$lo + ($hi - $lo) / 3.0}]
 set linkx(dn) [expr {$lo + 2.0 * ($hi - $lo) / 3.0}]
+
 foreach row $outputs {
     lappend keys_OUTP $row.OUTP
     lappend keys_OUTN $row.OUTN

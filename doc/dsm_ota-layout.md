@@ -72,7 +72,7 @@ The layout picks one code at every corner, and the gain after trim meets 50 dB a
 
 ## Open points
 
-- The extracted layout still picks code 9 instead of the schematic's 11, and the gain at ss_hot is only 0.03 dB above 50 dB. The remaining wiring on dp and dn is spread over the pair row with its link and capacitor wire, the shunt drains, the mirror drains and the mirror gates. One guard ring around each of these arrays instead of one per unit is the next step (see the note on the trim shift).
+- The extracted layout still picks code 9 instead of the schematic's 11, and the gain at ss_hot is only 0.03 dB above 50 dB. The remaining wiring on dp and dn is spread over the pair row with its link and capacitor wire, the shunt drains, the mirror drains and the mirror gates. One guard ring around each of these arrays instead of one per unit is the next step (see "dsm_ota layout: the trim code falls on the extracted layout", section Open).
 - dn carries about 2 fF more wiring than dp.
 - Antenna and density rules are not run by this configuration.
 - dsm_bias and dsm_refdiv are not drawn, so the phase margin row stays open.
