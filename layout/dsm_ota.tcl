@@ -53,11 +53,11 @@ proc umbox {cell} {
 }
 
 # One device of the kit, lower left corner of its guard ring at x y. Returns its width and height.
-proc place {name kind x y {fingers 1}} {
+proc place {name kind x y {fingers 1} {options {}}} {
     global size
     lassign $size($kind) model w l
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1
+    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1 {*}$options
     return [umbox [instance list celldef $name]]
 }
 
@@ -103,7 +103,12 @@ proc row {name x y units gates strips rail {height 0}} {
             set x [expr {$x + 0.5}]
         }
         set last $w
-        lassign [place $inst $kind $x $y $fingers] width height
+        # The strips of the pair and the shunt sources get m1 only at their lower end, where
+        # the risers leave, so that drain and source metal do not face each other along the
+        # finger. A dummy keeps full strips, since its stubs would fail the m1 area rule.
+        set options {}
+        if {$kind in {pair shunt} && $gate ne "-"} {set options {viasrc +10 viadrn +10}}
+        lassign [place $inst $kind $x $y $fingers $options] width height
         if {$gate ne "-"} {incr drawn($kind) $fingers}
         lappend placed [list $inst $kind $gate $even $odd $fingers $x $width $height]
         set x [expr {$x + $width}]
