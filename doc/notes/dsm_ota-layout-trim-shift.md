@@ -32,9 +32,10 @@ These were made on the netlist of 10c518b, with the layout of 10c518b as the sta
 | Shunt and mirror arrays centred over the pair, links inside the common span (d457c18) | 58, 56 | 5.1 | 13.2 um^2, 102 um | 7 at ss_hot, 49.05 dB |
 | One riser per multi-finger unit, msp and msn in one diffusion with alternating drains, each mirror side in shared-diffusion units, pair in ABBA units of 4 and 5 fingers, level-shift capacitors at the bottom of the column (308d2d6) | 48, 41 | 3.3 | 11.0 um^2, 85 um | 9 at ss_hot (50.03 dB) and tt (51.6 dB) |
 | Mirror units with the dn side outside (e5244a0) | 44, 46 | 3.3 | 11.0 um^2, 85 um | 9 at all five corners, 50.03 dB worst (ss_hot) |
+| m1 only over the lowest contact of the pair and shunt strips (d882998) | 40, 42 | 3.2 | 11.0 um^2, 85 um | 9 at all five corners, 50.03 dB worst (ss_hot) |
 
-The drain junction is now the schematic's. Other orders of the strip buses in N1, P2 and P1 and other link positions moved the wiring of either node by 1 to 2 fF, and none was kept. Moving the mirror's dn side outside did not change the trim, because it shifts about 4 fF from dp to dn. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 56.58 deg at 308d2d6 and 56.57 deg at e5244a0, which suggests that the two nodes count through their sum.
+The drain junction is now the schematic's. Other orders of the strip buses in N1, P2 and P1 and other link positions moved the wiring of either node by 1 to 2 fF, and none was kept. Moving the mirror's dn side outside did not change the trim, because it shifts about 4 fF from dp to dn. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 56.58 deg at 308d2d6, 56.57 deg at e5244a0, which suggests that the two nodes count through their sum, and 57.11 deg at d882998. The mirror row keeps full strips. Its first try with short strip metal failed the m1 area rule and was not repeated, because its 0.6 um strips carry little metal anyway.
 
 ## Open
 
-The extracted layout of e5244a0 picks code 9 at all five corners, against 11 on the schematic, and the gain after trim at ss_hot is 50.03 dB, so the margin to 50 dB is 0.03 dB. At ss_hot the phase margin at code 10 is 56.6 deg against the 58 deg that the trim requires. From d457c18 to 308d2d6, two codes took 25 fF of wiring and 4.4 um^2 of junction off the two nodes together, so code 10 needs roughly 10 to 15 fF less. An extraction of e5244a0 with the four parts of dn labelled apart puts its wiring on the pair row with the link and the capacitor wire (19 fF, of which 5 fF couple to the tail node inside the pair), the shunt drains (11 fF), the mirror drains (8 fF) and the mirror gates (9 fF). About half of each of the last three couples to VDD, through the guard rings, the wells and the VDD buses. One guard ring around each array, with units of the kit's generator drawn without rings and abutted on shared end strips, is the next step.
+The extracted layout of d882998 picks code 9 at all five corners, against 11 on the schematic, and the gain after trim at ss_hot is 50.03 dB, so the margin to 50 dB is 0.03 dB. At ss_hot the phase margin at code 10 is 57.1 deg against the 58 deg that the trim requires. The last 7 fF taken off the two nodes together (e5244a0 to d882998) gained 0.54 deg at code 10, so code 10 needs roughly 12 fF less again. An extraction of e5244a0 with the four parts of dn labelled apart puts its wiring on the pair row with the link and the capacitor wire (19 fF, of which 5 fF couple to the tail node inside the pair), the shunt drains (11 fF), the mirror drains (8 fF) and the mirror gates (9 fF). About half of each of the last three couples to VDD, through the guard rings, the wells and the VDD buses. One guard ring around each array, with units of the kit's generator drawn without rings and abutted on shared end strips, is the next step.
