@@ -4,8 +4,7 @@ array set size {
     pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
     tail    {sky130_fd_pr__nfet_01v8      4     1     18  1}
     nout    {sky130_fd_pr__nfet_01v8      3     3     2   2}
-    diode   {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
-    copy    {sky130_fd_pr__pfet_01v8      0.6   0.5   9   2}
+    mirror  {sky130_fd_pr__pfet_01v8      0.6   0.5   9   4}
     shunt   {sky130_fd_pr__pfet_01v8      2     2     9   2}
     pout    {sky130_fd_pr__pfet_01v8      2     8     18  2}
     rtail   {sky130_fd_pr__nfet_01v8      4     1     1   1}
@@ -54,17 +53,35 @@ proc umbox {cell} {
 }
 
 # One device of the kit, lower left corner of its guard ring at x y. Returns its width and height.
-proc place {name kind x y {fingers 1}} {
+proc place {name kind x y {fingers 1} {options {}}} {
     global size
     lassign $size($kind) model w l
     box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1
+    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1 {*}$options
     return [umbox [instance list celldef $name]]
+}
+
+# Width of a row of units, as row would place them.
+proc span {units} {
+    global size
+    set total 0.0
+    set last ""
+    foreach unit $units {
+        lassign $unit inst kind gate even odd fingers
+        if {$fingers eq ""} {set fingers 1}
+        lassign $size($kind) model w l
+        if {$last ne "" && $w != $last} {set total [expr {$total + 0.5}]}
+        set last $w
+        set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1]
+        set total [expr {$total + [lindex [umbox $cell] 0]}]
+    }
+    return $total
 }
 
 # ROWS
 # A row is units abutted on their guard rings. Every unit is {name kind gate even odd ?fingers?}:
 # even and odd are the nets of the even and odd source/drain strips, counted from the left.
+# A list of nets is taken in turn, so that two devices with one gate can share a diffusion.
 # Strips leave downwards in m1 to buses below the row, gates upwards to buses above it.
 # A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
 # Rows that share their bus heights give the same height, the tallest unit of either.
@@ -86,7 +103,12 @@ proc row {name x y units gates strips rail {height 0}} {
             set x [expr {$x + 0.5}]
         }
         set last $w
-        lassign [place $inst $kind $x $y $fingers] width height
+        # The strips of the pair and the shunt sources get m1 only at their lower end, where
+        # the risers leave, so that drain and source metal do not face each other along the
+        # finger. A dummy keeps full strips, since its stubs would fail the m1 area rule.
+        set options {}
+        if {$kind in {pair shunt} && $gate ne "-"} {set options {viasrc +10 viadrn +10}}
+        lassign [place $inst $kind $x $y $fingers $options] width height
         if {$gate ne "-"} {incr drawn($kind) $fingers}
         lappend placed [list $inst $kind $gate $even $odd $fingers $x $width $height]
         set x [expr {$x + $width}]
@@ -121,7 +143,8 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$sx - 0.085}] $y [expr {$sx + 0.085}] [expr {$bottom + 0.2}]
                 continue
             }
-            set net [expr {$i % 2 ? $odd : $even}]
+            set nets [expr {$i % 2 ? $odd : $even}]
+            set net [lindex $nets [expr {$i / 2 % [llength $nets]}]]
             set ys [dict get $level $net]
             rect m1 [expr {$sx - 0.115}] [expr {$ys - 0.13}] [expr {$sx + 0.115}] [expr {$bottom + 0.2}]
             via 1 $sx $ys
@@ -140,6 +163,8 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$gx - 0.085}] $pad [expr {$gx + 0.085}] [expr {$y + $height}]
                 continue
             }
+            # A multi-finger unit has its pads joined by an m1 bar, so one riser is enough.
+            if {$fingers > 1 && $i != $fingers / 2} continue
             set yg [dict get $level g.$gate]
             rect m1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] [expr {$yg + 0.13}]
             via 1 $gx $yg
@@ -294,57 +319,53 @@ foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
 lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
 set roof [expr {$roof + 1.0}]
 
-# N1: INPUT PAIR BETWEEN THE TAIL HALVES
-# Single-finger units in ABBA order, so the two centroids are 1/9 of a unit pitch apart
-# (nine fingers a side cannot share one centroid on a line).
-set units [list [list mtl tail VBN VSS tail 9] {dpl pair -}]
-set k 0
-foreach side [split ABBAABBAABBAABBAAB ""] {
-    if {$side eq "A"} {
-        lappend units [list m1p_$k pair INP tail dp]
-    } else {
-        lappend units [list m1n_$k pair INN tail dn]
-    }
-    incr k
+# N1: TAIL AND INPUT PAIR
+# ABBA in units of four and five fingers, the five-finger ones with their drain strip on the
+# outer edge. The two centroids are one finger apart, which is as close as nine fingers a
+# side allow on a line.
+set units {
+    {mt tail VBN VSS tail 18}
+    {dpl pair -}
+    {m1p_0 pair INP tail dp 4}
+    {m1n_1 pair INN dn tail 5}
+    {m1n_2 pair INN tail dn 4}
+    {m1p_3 pair INP tail dp 5}
+    {dpr pair -}
 }
-lappend units {dpr pair -} [list mtr_ tail VBN VSS tail 9]
 set strips {VSS dn tail dp}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
 
+# The shunt and mirror arrays are centred over the pair, so that all buses of dp and dn
+# share one span and their links stay inside it.
+set centre [expr {([lindex $bus(N1.dp) 1] + [lindex $bus(N1.dn) 2]) / 2.0}]
+
 # P2: SHUNT SOURCES AND THEIR REPLICA
-set units {{dsl shunt -}}
-set k 0
-foreach side [split ABBAABBAABBAABBAAB ""] {
-    if {$side eq "A"} {
-        lappend units [list msp_$k shunt VBSH VDD dp]
-    } else {
-        lappend units [list msn_$k shunt VBSH VDD dn]
-    }
-    incr k
-}
-lappend units {dsr shunt -} {msr rshunt VBSH VDD rt}
+# msp and msn share one diffusion of 18 fingers. Their drains alternate on the even strips
+# and the centroids are 1/9 of a finger apart.
+set units {{dsl shunt -} {ms shunt VBSH {dp dn} VDD 18} {dsr shunt -}}
+set start [expr {$centre - [span $units] / 2.0}]
+lappend units {msr rshunt VBSH VDD rt}
 set strips {dp VDD dn rt}
-lassign [row P2 $left [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
+lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
-# a m2p, b m3p, c m2n, d m3n. The order keeps equal units apart and every centroid within
-# 1/9 of a unit pitch of the others.
-array set mirror {
-    a {m2p diode dp VDD dp}
-    b {m3p copy dp VDD OUTP}
-    c {m2n diode dn VDD dn}
-    d {m3n copy dn VDD OUTN}
+# The diode and the copy of one side share a diffusion of nine fingers, with their drains
+# alternating. The four units stand in ABBA order, the right two drawn as mirror images of
+# the left two, so both sides share one centroid. Diode and copy are 0.3 fingers apart on the
+# inner side (dp) and 2.6 on the outer one (dn). The dn side is outside because dp has the
+# longer buses in N1.
+set units {
+    {dml mirror -}
+    {mn_0 mirror dn {dn OUTN} VDD 9}
+    {mp_1 mirror dp {dp OUTP} VDD 9}
+    {mp_2 mirror dp VDD {OUTP dp} 9}
+    {mn_3 mirror dn VDD {OUTN dn} 9}
+    {dmr mirror -}
 }
-set units {{dml diode -}}
-set k 0
-foreach side [split cbdcdacacbdadababcbdbadbabcdadcbcdac ""] {
-    lassign $mirror($side) name kind gate even odd
-    lappend units [list ${name}_$k $kind $gate $even $odd]
-    incr k
-}
-lappend units {dmr diode -} {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
+set start [expr {$centre - [span $units] / 2.0}]
+lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
 set strips {dn VDD dp rt OUTP vbnr OUTN}
-lassign [row P1 $left [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
+lassign [row P1 $start [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
 # Six rows of six, in a checkerboard: both centroids sit at the centre of the array.
@@ -369,8 +390,8 @@ set width $extent
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
 # left in m4 to its link.
 set column {
-    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     clsp load dp ngp  clsn load dn ngn
+    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
 set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
@@ -396,7 +417,6 @@ bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
-# Quiet nets run between the two sides of the mirror and the outputs.
 set plan {
     vbnr  {N2.vbnr N2.g.vbnr R2.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
@@ -417,9 +437,26 @@ set plan {
 }
 set x $xlink
 foreach {net keys} $plan {
+    if {$net in {dp dn}} continue
     set linkx($net) $x
     set x [expr {$x + $linkpitch}]
 }
+
+# dp and dn links
+# Both stand inside the span that all eight of their buses share, a third of it apart, so no
+# bus of theirs reaches beyond its array. Their capacitor wires come to them in m4.
+set lo 0.0
+set hi $width
+foreach net {dp dn} {
+    foreach key [dict get $plan $net] {
+        lassign $bus($key) yb x1 x2
+        set lo [expr {max($lo, $x1 + 0.2)}]
+        set hi [expr {min($hi, $x2 - 0.2)}]
+    }
+}
+set linkx(dp) [expr {$lo + ($hi - $lo) / 3.0}]
+set linkx(dn) [expr {$lo + 2.0 * ($hi - $lo) / 3.0}]
+
 foreach row $outputs {
     lappend keys_OUTP $row.OUTP
     lappend keys_OUTN $row.OUTN
