@@ -69,11 +69,11 @@ Trim bench, extracted layout against schematic (the schematic figures from `sign
 | ff_cold | 9 | 52.3 | 100.9 | 58.2 | 11 | 53.4 | 58.1 |
 | ff_hot | 9 | 50.8 | 99.1 | 58.8 | 11 | 52.0 | 59.0 |
 
-The layout picks one code at every corner, and the gain after trim meets 50 dB at every corner. The phase margin row holds at every corner (58.2 deg worst, ff_cold). The decks' code is 11.
+The layout picks one code at every corner, and the gain after trim meets 50 dB at every corner. The phase margin row holds at every corner (58.2 deg worst, ff_cold). The whole-modulator decks hold code 9 from d9f3b28 on, and `signoff/dsm.toml` simulates this extracted layout in every bench.
 
 ## Open points
 
 - The extracted layout still picks code 9 instead of the schematic's 11, and the gain at ss_hot is only 0.03 dB above 50 dB. The remaining wiring on dp and dn is spread over the pair row with its link and capacitor wire, the shunt drains, the mirror drains and the mirror gates. One guard ring around each of these arrays instead of one per unit is the next step (see "dsm_ota layout: the trim code falls on the extracted layout", section Open).
 - dn carries about 2 fF more wiring than dp.
 - Antenna and density rules are not run by this configuration.
-- dsm_bias and dsm_refdiv are not drawn, so the phase margin row stays open.
+- dsm_bias and dsm_refdiv are not drawn, and signoff judges the phase margin row on the extracted layout only when every cell of its bench is drawn, so the row stays open although its OTA is the extracted one.
