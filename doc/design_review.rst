@@ -147,7 +147,9 @@ stands in ``signoff/pending``.
      - Output current sources m5p and m5n on VBSH carry k of the half-tail, so the standing
        current no longer falls with (1-k). They are 8 um long to keep the gain, and the replica
        gains m5r so that vbnr still matches the NMOS output gate.
-     - ``cmloop`` cm_settle_ns at every corner and code (CMLOOP_FIGURE).
+     - ``cmloop`` cm_settle_ns at every corner and code: 21.1 to 24.2 ns on the schematic at
+       10a2ba1, down from 28.6 to 38.1 ns but still above 20 ns, so the item stands in
+       ``signoff/pending``.
    * - F2
      - At ff_hot the output CM sits about 40 mV high at the end of every phase 2, from the NMOS
        gate refresh switches, so cm_pos and cm_neg read 49.7 mV.
@@ -172,15 +174,19 @@ stands in ``signoff/pending``.
        circuit's.
      - medium
      - The hold is 1/(fclk Cr) = 6.25 Mohm with both refresh capacitors of a gate, and the
-       trim prints gain_25k_db beside gain_db.
+       trim prints gain_25k_db beside gain_db. With the hold the dummies no longer upset the
+       AC response.
      - ``trim`` at every corner; ``tests/test_trim.py`` checks the hold in the deck.
    * - F5
      - The gain after trim is 52.1 dB at ss_hot with one code of margin, and extraction lowers
        the code.
      - medium
-     - Not met. The output sources of F1 and the larger level shifter of F3 both cost gain, and
-       the gain at ss_hot is 50.85 dB at code 11 on the schematic (a502fe8).
-     - ``trim`` on the extracted OTA at every corner (TRIM_FIGURE).
+     - Not met as aimed. The output sources of F1 and the larger level shifter of F3 both cost
+       gain: 50.85 dB at ss_hot at code 11 on the schematic (a502fe8). The first layout moved the
+       trim to codes 1 and 2 (46.6 to 49.7 dB). Denser mirror arrays brought the extracted layout
+       to code 9 at every corner and 50.03 dB at ss_hot (d882998), so the row holds with no
+       margin.
+     - ``trim`` on the extracted OTA at every corner in ``signoff/dsm.toml``.
    * - F6
      - Each whole-modulator run takes 10 to 12 minutes.
      - medium
@@ -196,7 +202,9 @@ stands in ``signoff/pending``.
    * - F8
      - At ss with low resistors and capacitors, 1.62 V and 85 C, the trim yield is at its limit.
      - high
-     - The gain did not rise (F5), so the crossing is rerun as it stands.
+     - Not fixed. The gain did not rise (F5), and at 84ff2ec (schematic, code 11) the crossing
+       reads 49.66 dB and a trim yield of 0.25 (5 of 20 samples, 49.00 dB lowest). The item
+       stands in ``signoff/pending``.
      - ``make crossings``, recorded in doc/crossings.md.
    * - F9
      - The trim's input-CM guard reads a node that the bench forces to VCMI.
@@ -212,9 +220,9 @@ stands in ``signoff/pending``.
    * - F11
      - Every loop deck runs code 12 whatever the trim picks.
      - high
-     - The trim prints deck_code beside code. The decks hold code 11, which tt, ss and ff pick on
-       the schematic (a502fe8).
-     - ``trim`` at every corner (CODE_FIGURE).
+     - The trim prints deck_code beside code. The decks hold code 9, which tt, ss and ff pick on
+       the extracted layout (d882998). The schematic picks code 11.
+     - ``trim`` at every corner on the extracted OTA.
    * - F12
      - The model's settling cannot see the bias-line kick.
      - high
