@@ -86,9 +86,9 @@ N -1120 -650 -1100 -650 {lab=rt}
 N -1280 -560 -1280 -430 {lab=rt}
 C {devices/lab_wire.sym} -1160 -560 0 0 {name=l0 sig_type=std_logic lab=rt}
 C {sky130_fd_pr/pfet_01v8.sym} -1080 -650 0 0 {name=m3r
-W=0.6
+W=1.8
 L=0.5
-nf=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -99,7 +99,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {one finger of m3p} -1050 -620 0 0 0.2 0.2 {}
+T {three fingers of m3p} -1050 -620 0 0 0.2 0.2 {}
 N -1060 -650 -1060 -680 {lab=VDD}
 N -1060 -680 -1060 -760 {lab=VDD}
 N -1060 -620 -1060 -500 {lab=vbnr}
@@ -107,9 +107,9 @@ N -1060 -500 -1060 -460 {lab=vbnr}
 N -1060 -460 -1060 -430 {lab=vbnr}
 N -1060 -500 -840 -500 {lab=vbnr}
 C {sky130_fd_pr/pfet_01v8.sym} -860 -650 0 0 {name=m5r
-W=4
+W=12
 L=8
-nf=1
+nf=6
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -120,16 +120,16 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {m5p over 9 so vbnr tracks ngp} -830 -620 0 0 0.2 0.2 {}
+T {m5p over 3, same units} -830 -620 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -880 -650 0 0 {name=l58 sig_type=std_logic lab=VBSH}
 N -840 -650 -840 -680 {lab=VDD}
 N -840 -680 -840 -760 {lab=VDD}
 N -840 -620 -840 -500 {lab=vbnr}
 N -840 -500 -780 -500 {lab=vbnr}
 C {devices/lab_pin.sym} -780 -500 0 1 {name=l1 sig_type=std_logic lab=vbnr}
-C {sky130_fd_pr/nfet_01v8.sym} -1080 -400 0 0 {name=m4r
-W=0.67
-L=3
+C {sky130_fd_pr/nfet_01v8.sym} -1080 -260 0 0 {name=m4r
+W=2
+L=1
 nf=1
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
@@ -141,12 +141,31 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {W/L of m4p over 9, sets vbnr} -1050 -370 0 0 0.2 0.2 {}
-N -1100 -400 -1120 -400 {lab=vbnr}
-N -1120 -400 -1120 -460 {lab=vbnr}
+T {one unit of m4p, sets vbnr} -1050 -230 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1040 -400 0 1 {name=mcr
+W=6
+L=0.5
+nf=3
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {one unit of mcp} -1020 -370 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} -1020 -400 0 1 {name=l59 sig_type=std_logic lab=VCMO}
+N -1100 -260 -1120 -260 {lab=vbnr}
+N -1120 -260 -1120 -460 {lab=vbnr}
 N -1120 -460 -1060 -460 {lab=vbnr}
-N -1060 -400 -1060 -370 {lab=VSS}
-N -1060 -370 -1060 -100 {lab=VSS}
+N -1060 -370 -1060 -290 {lab=cr}
+C {devices/lab_wire.sym} -1060 -330 0 0 {name=l60 sig_type=std_logic lab=cr}
+N -1060 -260 -1060 -230 {lab=VSS}
+N -1060 -230 -1060 -100 {lab=VSS}
 C {sky130_fd_pr/nfet3_01v8_lvt.sym} -1300 -400 0 0 {name=m1r
 W=5
 L=0.9
@@ -335,7 +354,7 @@ N 720 -650 760 -650 {lab=dp}
 N 640 -500 640 -380 {lab=dp}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=clsp model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 T {drives ngp for class-AB slewing,
-kept small for the dp pole} 655 -305 0 0 0.2 0.2 {}
+kept small for the dp pole} 450 -300 0 0 0.2 0.2 {}
 N 640 -320 640 -200 {lab=ngp}
 N 640 -200 760 -200 {lab=ngp}
 N 640 -200 640 440 {lab=ngp}
@@ -380,13 +399,33 @@ N 800 -620 800 -590 {lab=OUTP}
 N 1020 -620 1020 -590 {lab=OUTP}
 N 800 -590 1020 -590 {lab=OUTP}
 N 800 -590 800 -460 {lab=OUTP}
-N 800 -460 800 -230 {lab=OUTP}
+N 800 -460 800 -360 {lab=OUTP}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 780 -330 0 0 {name=mcp
+W=18
+L=0.5
+nf=9
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {lvt, gate at VCMO,
+keeps m4p saturated} 830 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 760 -330 0 0 {name=l61 sig_type=std_logic lab=VCMO}
+N 800 -300 800 -230 {lab=cp}
+C {devices/lab_wire.sym} 800 -265 0 0 {name=l62 sig_type=std_logic lab=cp}
 N 800 -460 860 -460 {lab=OUTP}
 C {devices/lab_pin.sym} 860 -460 0 1 {name=l11 sig_type=std_logic lab=OUTP}
 C {sky130_fd_pr/nfet_01v8.sym} 780 -200 0 0 {name=m4p
 W=6
-L=3
-nf=2
+L=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -397,7 +436,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L = 3 for gain, small gate load} 810 -120 0 0 0.2 0.2 {}
+T {short for a light gate,
+the cascode gives the gain} 810 -120 0 0 0.2 0.2 {}
 N 800 -200 800 -170 {lab=VSS}
 N 800 -170 800 -150 {lab=VSS}
 C {devices/lab_pin.sym} 800 -150 0 1 {name=l12 sig_type=std_logic lab=VSS}
@@ -408,7 +448,7 @@ N 1360 -650 1400 -650 {lab=dn}
 N 1280 -560 1280 -380 {lab=dn}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -350 0 0 {name=clsn model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
 T {drives ngn for class-AB slewing,
-kept small for the dn pole} 1295 -305 0 0 0.2 0.2 {}
+kept small for the dn pole} 1090 -300 0 0 0.2 0.2 {}
 N 1280 -320 1280 -200 {lab=ngn}
 N 1280 -200 1400 -200 {lab=ngn}
 N 1280 -200 1280 -40 {lab=ngn}
@@ -454,11 +494,31 @@ N 1440 -620 1440 -590 {lab=OUTN}
 N 1660 -620 1660 -590 {lab=OUTN}
 N 1440 -590 1660 -590 {lab=OUTN}
 N 1440 -590 1440 -460 {lab=OUTN}
-N 1440 -460 1440 -230 {lab=OUTN}
+N 1440 -460 1440 -360 {lab=OUTN}
+C {sky130_fd_pr/nfet3_01v8_lvt.sym} 1420 -330 0 0 {name=mcn
+W=18
+L=0.5
+nf=9
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8_lvt
+spiceprefix=X
+}
+T {lvt, gate at VCMO,
+keeps m4n saturated} 1470 -430 0 0 0.2 0.2 {}
+C {devices/lab_pin.sym} 1400 -330 0 0 {name=l63 sig_type=std_logic lab=VCMO}
+N 1440 -300 1440 -230 {lab=cn}
+C {devices/lab_wire.sym} 1440 -265 0 0 {name=l64 sig_type=std_logic lab=cn}
 C {sky130_fd_pr/nfet_01v8.sym} 1420 -200 0 0 {name=m4n
 W=6
-L=3
-nf=2
+L=1
+nf=3
 mult=1
 ad="'int((nf+1)/2) * W/nf * 0.29'"
 pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
@@ -469,7 +529,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {L = 3 for gain, small gate load} 1450 -120 0 0 0.2 0.2 {}
+T {short for a light gate,
+the cascode gives the gain} 1450 -120 0 0 0.2 0.2 {}
 N 1440 -200 1440 -170 {lab=VSS}
 N 1440 -170 1440 -150 {lab=VSS}
 C {devices/lab_pin.sym} 1440 -150 0 1 {name=l15 sig_type=std_logic lab=VSS}
