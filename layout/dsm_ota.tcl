@@ -47,43 +47,86 @@ proc via {kind x y} {
     sky130::via${kind}_draw
 }
 
-proc umbox {cell} {
-    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
-    return [list [expr {($x2 - $x1) * 0.005}] [expr {($y2 - $y1) * 0.005}]]
-}
-
-# One device of the kit, lower left corner of its guard ring at x y. Returns its width and height.
-proc place {name kind x y {fingers 1} {options {}}} {
+# Ring of a unit of the kit around its origin: half width, lower side and height of the ring's
+# centre line.
+proc frame {kind fingers} {
     global size
     lassign $size($kind) model w l
-    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
-    magic::gencell sky130::$model $name w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1 {*}$options
-    return [umbox [instance list celldef $name]]
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1]
+    lassign [cellname list property $cell FIXED_BBOX] x1 y1 x2 y2
+    return [list [expr {$x2 * 0.005}] [expr {$y1 * 0.005}] [expr {($y2 - $y1) * 0.005}]]
 }
 
-# Width of a row of units, as row would place them.
-proc span {units} {
+# One device of the kit with its origin at x y, with or without its own ring.
+proc place {name kind x y fingers guard options} {
     global size
-    set total 0.0
+    lassign $size($kind) model w l
+    set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard $guard topc 1 botc 0 full_metal 1 {*}$options]
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
+    identify $name
+}
+
+# UNITS
+# A unit is {name kind gate even odd ?fingers?}: even and odd are the nets of the even and odd
+# source/drain strips, counted from the left. A list of nets is taken in turn, so that two
+# devices with one gate can share a diffusion. A unit whose gate is "-" is a dummy, tied to the
+# ring around it in li.
+proc fingers {unit} {
+    set count [lindex $unit 5]
+    return [expr {$count eq "" ? 1 : $count}]
+}
+
+proc strip {unit i} {
+    lassign $unit inst kind gate even odd
+    set nets [expr {$i % 2 ? $odd : $even}]
+    return [lindex $nets [expr {$i / 2 % [llength $nets]}]]
+}
+
+# A row is a list of groups: a unit on its own ring, or a list of units that share one ring.
+# Units of a shared ring have none of their own. Neighbours whose facing strips carry one net
+# share that strip, other neighbours stand a diffusion space apart. Groups abut on their rings.
+# Returns the left and right ring sides and the unit centres of every group, from the row's start.
+proc arrange {units} {
+    global size
+    set x 0.0
     set last ""
-    foreach unit $units {
-        lassign $unit inst kind gate even odd fingers
-        if {$fingers eq ""} {set fingers 1}
-        lassign $size($kind) model w l
-        if {$last ne "" && $w != $last} {set total [expr {$total + 0.5}]}
+    set groups {}
+    foreach group $units {
+        if {[llength [lindex $group 0]] == 1} {set group [list $group]}
+        lassign $size([lindex $group 0 1]) model w l
+        # Rings of unequal height would overlap in misaligned contacts, so they stand apart
+        # and only their bottom sides are joined in li.
+        if {$last ne "" && $w != $last} {set x [expr {$x + 0.5}]}
         set last $w
-        set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard 1 topc 1 botc 0 full_metal 1]
-        set total [expr {$total + [lindex [umbox $cell] 0]}]
+        set left $x
+        set centres {}
+        set previous ""
+        foreach unit $group {
+            lassign [frame [lindex $unit 1] [fingers $unit]] half
+            if {$previous eq ""} {
+                set x [expr {$x + $half}]
+            } else {
+                set x [expr {$x + ([fingers $previous] + [fingers $unit]) * ($l + 0.29) / 2.0}]
+                set shared [expr {[lindex $previous 2] ne "-" && [lindex $unit 2] ne "-" &&
+                    [strip $previous [fingers $previous]] eq [strip $unit 0]}]
+                if {!$shared} {set x [expr {$x + 0.57}]}
+            }
+            lappend centres $x
+            set previous $unit
+        }
+        set x [expr {$x + $half}]
+        lappend groups [list $left $x $centres]
     }
-    return $total
+    return $groups
+}
+
+proc span {units} {
+    return [lindex [arrange $units] end 1]
 }
 
 # ROWS
-# A row is units abutted on their guard rings. Every unit is {name kind gate even odd ?fingers?}:
-# even and odd are the nets of the even and odd source/drain strips, counted from the left.
-# A list of nets is taken in turn, so that two devices with one gate can share a diffusion.
 # Strips leave downwards in m1 to buses below the row, gates upwards to buses above it.
-# A unit whose gate is "-" is a dummy, tied to its own guard ring in li.
 # Rows that share their bus heights give the same height, the tallest unit of either.
 proc row {name x y units gates strips rail {height 0}} {
     global size track bus extent drawn
@@ -92,29 +135,36 @@ proc row {name x y units gates strips rail {height 0}} {
     set users [dict create]
     set placed {}
     set last ""
-    foreach unit $units {
-        lassign $unit inst kind gate even odd fingers
-        if {$fingers eq ""} {set fingers 1}
-        lassign $size($kind) model w
-        # Rings of unequal height would overlap in misaligned contacts, so they stand
-        # apart and only their bottom sides are joined in li.
-        if {$last ne "" && $w != $last} {
-            rect li [expr {$x - 0.085}] [expr {$y - 0.085}] [expr {$x + 0.585}] [expr {$y + 0.085}]
-            set x [expr {$x + 0.5}]
+    foreach group $units layout [arrange $units] {
+        lassign $layout left right centres
+        set single [expr {[llength [lindex $group 0]] == 1}]
+        if {$single} {set group [list $group]}
+        if {$last ne "" && $x + $left > $last} {
+            rect li [expr {$last - 0.085}] [expr {$y - 0.085}] [expr {$x + $left + 0.085}] [expr {$y + 0.085}]
         }
-        set last $w
-        # The strips of the pair and the shunt sources get m1 only at their lower end, where
-        # the risers leave, so that drain and source metal do not face each other along the
-        # finger. A dummy keeps full strips, since its stubs would fail the m1 area rule.
-        set options {}
-        if {$kind in {pair shunt} && $gate ne "-"} {set options {viasrc +10 viadrn +10}}
-        lassign [place $inst $kind $x $y $fingers $options] width height
-        if {$gate ne "-"} {incr drawn($kind) $fingers}
-        lappend placed [list $inst $kind $gate $even $odd $fingers $x $width $height]
-        set x [expr {$x + $width}]
-        set top [expr {max($top, $y + $height)}]
+        set last [expr {$x + $right}]
+        foreach unit $group centre $centres {
+            lassign $unit inst kind gate
+            set fingers [fingers $unit]
+            set centre [expr {$x + $centre}]
+            lassign [frame $kind $fingers] half low height
+            # The strips of the pair and the shunt sources get m1 only at their lower end, where
+            # the risers leave, so that drain and source metal do not face each other along the
+            # finger. A dummy keeps full strips, since its stubs would fail the m1 area rule.
+            set options {}
+            if {$kind in {pair shunt} && $gate ne "-"} {set options {viasrc +10 viadrn +10}}
+            place $inst $kind $centre [expr {$y - $low}] $fingers $single $options
+            if {$gate ne "-"} {incr drawn($kind) $fingers}
+            lappend placed [list $unit $centre $height]
+            set top [expr {max($top, $y + $height)}]
+        }
+        if {!$single} {
+            lassign $size($kind) model
+            box [grid [expr {$x + $left}]]um [grid $y]um [grid [expr {$x + $right}]]um [grid [expr {$y + $height}]]um
+            if {[string match *pfet* $model]} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
+        }
     }
-    set right $x
+    set right $last
     set extent [expr {max($extent, $right)}]
 
     # bus heights
@@ -130,11 +180,12 @@ proc row {name x y units gates strips rail {height 0}} {
     }
 
     # strips and gates
-    foreach unit $placed {
-        lassign $unit inst kind gate even odd fingers x width height
+    foreach item $placed {
+        lassign $item unit centre height
+        lassign $unit inst kind gate even odd
+        set fingers [fingers $unit]
         lassign $size($kind) model w l
         set pitch [expr {$l + 0.29}]
-        set centre [expr {$x + $width / 2.0}]
         set bottom [expr {$y + 0.475}]
         set pad [expr {$y + $height - 0.55}]
         for {set i 0} {$i <= $fingers} {incr i} {
@@ -143,8 +194,7 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$sx - 0.085}] $y [expr {$sx + 0.085}] [expr {$bottom + 0.2}]
                 continue
             }
-            set nets [expr {$i % 2 ? $odd : $even}]
-            set net [lindex $nets [expr {$i / 2 % [llength $nets]}]]
+            set net [strip $unit $i]
             set ys [dict get $level $net]
             rect m1 [expr {$sx - 0.115}] [expr {$ys - 0.13}] [expr {$sx + 0.115}] [expr {$bottom + 0.2}]
             via 1 $sx $ys
@@ -172,9 +222,9 @@ proc row {name x y units gates strips rail {height 0}} {
         }
     }
 
-    # guard ring ties at both ends
+    # ring ties at both ends
     set yr [dict get $level $rail]
-    set shortest [expr {min([lindex [lindex $placed 0] 8], [lindex [lindex $placed end] 8])}]
+    set shortest [expr {min([lindex $placed 0 2], [lindex $placed end 2])}]
     foreach xr [list $start $right] {
         box [grid [expr {$xr - 0.085}]]um [grid [expr {$y + 0.3}]]um [grid [expr {$xr + 0.085}]]um [grid [expr {$y + $shortest - 0.3}]]um
         sky130::mcon_draw
@@ -287,8 +337,7 @@ lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rn
 set strips {VSS VDD OUTP OUTN rs rt vbnr}
 set gates {VBN ngp ngn VCMI vbnr VBSH}
 set y [above 0 $strips]
-lassign $size(rpair) model w l
-set height [lindex [umbox [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+set height [lindex [frame rpair 1] 2]
 lassign [row N2 $left $y $units $gates $strips VSS $height] bottom roof right
 
 # The PMOS output replica stands on its own ring right of N2, on the same bus heights.
@@ -307,8 +356,7 @@ lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
 set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
 set gates {PH1 PH2 PH1B PH2B}
 set y [expr {[above $roof $strips] + 1.0}]
-lassign $size(pswitch) model w l
-set height [lindex [umbox [magic::gencell_makecell sky130::$model w $w l $l nf 1 guard 1 topc 1 botc 0 full_metal 1]] 1]
+set height [lindex [frame pswitch 1] 2]
 lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
 
 set units {}
@@ -320,17 +368,19 @@ lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bott
 set roof [expr {$roof + 1.0}]
 
 # N1: TAIL AND INPUT PAIR
-# ABBA in units of four and five fingers, the five-finger ones with their drain strip on the
-# outer edge. The two centroids are one finger apart, which is as close as nine fingers a
-# side allow on a line.
+# ABBA in units of four and five fingers inside one ring. The inner units share their tail
+# strips, and m1p_0 stands a diffusion space from m1n_1, whose drain strip faces it. The two
+# centroids are 0.8 fingers apart, since nine fingers a side cannot share one on a line.
 set units {
     {mt tail VBN VSS tail 18}
-    {dpl pair -}
-    {m1p_0 pair INP tail dp 4}
-    {m1n_1 pair INN dn tail 5}
-    {m1n_2 pair INN tail dn 4}
-    {m1p_3 pair INP tail dp 5}
-    {dpr pair -}
+    {
+        {dpl pair -}
+        {m1p_0 pair INP tail dp 4}
+        {m1n_1 pair INN dn tail 5}
+        {m1n_2 pair INN tail dn 4}
+        {m1p_3 pair INP tail dp 5}
+        {dpr pair -}
+    }
 }
 set strips {VSS dn tail dp}
 lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bottom roof
@@ -340,28 +390,28 @@ lassign [row N1 $left [above $roof $strips] $units {VBN INP INN} $strips VSS] bo
 set centre [expr {([lindex $bus(N1.dp) 1] + [lindex $bus(N1.dn) 2]) / 2.0}]
 
 # P2: SHUNT SOURCES AND THEIR REPLICA
-# msp and msn share one diffusion of 18 fingers. Their drains alternate on the even strips
-# and the centroids are 1/9 of a finger apart.
-set units {{dsl shunt -} {ms shunt VBSH {dp dn} VDD 18} {dsr shunt -}}
+# msp and msn share one diffusion of 18 fingers, inside one ring with its dummies. Their
+# drains alternate on the even strips and the centroids are 1/9 of a finger apart.
+set units {{{dsl shunt -} {ms shunt VBSH {dp dn} VDD 18} {dsr shunt -}}}
 set start [expr {$centre - [span $units] / 2.0}]
 lappend units {msr rshunt VBSH VDD rt}
 set strips {dp VDD dn rt}
 lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
-# The diode and the copy of one side share a diffusion of nine fingers, with their drains
-# alternating. The four units stand in ABBA order, the right two drawn as mirror images of
-# the left two, so both sides share one centroid. Diode and copy are 0.3 fingers apart on the
-# inner side (dp) and 2.6 on the outer one (dn). The dn side is outside because dp has the
-# longer buses in N1.
-set units {
+# The diode and the copy of one side share units of nine fingers, with their drains
+# alternating. The four units stand in ABBA order inside one ring, the right two drawn as
+# mirror images of the left two, so both sides share one centroid. The dp units share their
+# middle VDD strip. Diode and copy are 0.1 fingers apart on the inner side (dp) and 2.3 on
+# the outer one (dn). The dn side is outside because dp has the longer buses in N1.
+set units {{
     {dml mirror -}
     {mn_0 mirror dn {dn OUTN} VDD 9}
     {mp_1 mirror dp {dp OUTP} VDD 9}
     {mp_2 mirror dp VDD {OUTP dp} 9}
     {mn_3 mirror dn VDD {OUTN dn} 9}
     {dmr mirror -}
-}
+}}
 set start [expr {$centre - [span $units] / 2.0}]
 lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
 set strips {dn VDD dp rt OUTP vbnr OUTN}
