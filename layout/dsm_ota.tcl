@@ -234,11 +234,14 @@ proc row {name x y units gates strips rail {height 0}} {
     }
 
     # buses
+    # The buses of dp and dn are 0.3 um wide, just over a via pad, because their own
+    # capacitance to the substrate is most of what they carry.
     dict for {net xs} $users {
         set yb [dict get $level $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        rect m2 $x1 [expr {$yb - 0.2}] $x2 [expr {$yb + 0.2}]
+        set half [expr {[string trimleft $net g.] in {dp dn} ? 0.15 : 0.2}]
+        rect m2 $x1 [expr {$yb - $half}] $x2 [expr {$yb + $half}]
         set bus($name.$net) [list $yb $x1 $x2]
     }
     set bottom [expr {$y - 0.75 - ([llength $strips] - 1) * $track - 0.2}]
