@@ -402,17 +402,18 @@ set strips {dp VDD dn rt}
 lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom roof
 
 # P1: MIRROR DIODES AND COPIES
-# The diode and the copy of one side share units of nine fingers, with their drains
-# alternating. The four units stand in ABBA order inside one ring, the right two drawn as
-# mirror images of the left two, so both sides share one centroid. The dp units share their
-# middle VDD strip. Diode and copy are 0.1 fingers apart on the inner side (dp) and 2.3 on
-# the outer one (dn). The dn side is outside because dp has the longer buses in N1.
+# The diode and the copy of one side share units of nine fingers. The four units stand in
+# ABBA order inside one ring, the right two drawn as mirror images of the left two, so both
+# sides share one centroid. The dp units share their middle VDD strip and alternate their
+# drains, which puts diode and copy 0.1 fingers apart. The dn units take their drains in
+# pairs, the best order for units a diffusion space from their neighbours, which puts diode
+# and copy 0.5 fingers apart. The dn side is outside because dp has the longer buses in N1.
 set units {{
     {dml mirror -}
-    {mn_0 mirror dn {dn OUTN} VDD 9}
+    {mn_0 mirror dn {dn OUTN OUTN dn dn} VDD 9}
     {mp_1 mirror dp {dp OUTP} VDD 9}
     {mp_2 mirror dp VDD {OUTP dp} 9}
-    {mn_3 mirror dn VDD {OUTN dn} 9}
+    {mn_3 mirror dn VDD {OUTN OUTN dn dn OUTN} 9}
     {dmr mirror -}
 }}
 set start [expr {$centre - [span $units] / 2.0}]
