@@ -310,6 +310,17 @@ proc cap {name kind x y} {
     return [list $ytop $xt $ybot [expr {$x + 0.5}]]
 }
 
+# The same, not mirrored: the via strip is on the right, and both wires leave at the middle
+# height of the plate, the top plate's to the left and the bottom plate's to the right.
+proc plate {name kind x y} {
+    global capsize
+    lassign $capsize($kind) w l
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
+    set middle [expr {$y + 0.2 + $l / 2.0}]
+    return [list $middle [expr {$x + 0.2 + $w / 2.0}] $middle [expr {$x + $w + 1.6}]]
+}
+
 proc capwire {y x1 x2} {
     rect m4 [expr {min($x1, $x2) - 0.2}] [expr {$y - 0.2}] [expr {max($x1, $x2) + 0.2}] [expr {$y + 0.2}]
 }
@@ -440,11 +451,10 @@ for {set r 0} {$r < 6} {incr r} {
 }
 set width $extent
 
-# CMFB AND LEVEL-SHIFT CAPACITORS
+# CMFB CAPACITORS
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
 # left in m4 to its link.
 set column {
-    clsp load dp ngp  clsn load dn ngn
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
@@ -510,6 +520,17 @@ foreach net {dp dn} {
 }
 set linkx(dp) [expr {$lo + ($hi - $lo) / 3.0}]
 set linkx(dn) [expr {$lo + 2.0 * ($hi - $lo) / 3.0}]
+
+# level-shift capacitors
+# clsn and clsp stand one above the other over the first P5 rows, just right of the dn link,
+# so that the wires of dp and dn stay a few um long. A MIM plate keeps 1.2 um from other m3.
+set x [expr {$linkx(dn) + 1.4}]
+set y [expr {[lindex $bus(P1.g.dn) 0] + 0.7}]
+foreach {name top bottom} {clsn dn ngn clsp dp ngp} {
+    lassign [plate x$name load $x $y] ytop xtop ybot xstrip
+    lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
+    set y [expr {$y + [lindex $capsize(load) 1] + 1.6}]
+}
 
 foreach row $outputs {
     lappend keys_OUTP $row.OUTP
