@@ -155,7 +155,7 @@ proc row {name x y units gates strips rail {height 0}} {
             if {$kind in {pair shunt} && $gate ne "-"} {set options {viasrc +10 viadrn +10}}
             place $inst $kind $centre [expr {$y - $low}] $fingers $single $options
             if {$gate ne "-"} {incr drawn($kind) $fingers}
-            lappend placed [list $unit $centre $height]
+            lappend placed [list $unit $centre $height [expr {$x + ($left + $right) / 2.0}]]
             set top [expr {max($top, $y + $height)}]
         }
         if {!$single} {
@@ -181,7 +181,7 @@ proc row {name x y units gates strips rail {height 0}} {
 
     # strips and gates
     foreach item $placed {
-        lassign $item unit centre height
+        lassign $item unit centre height middle
         lassign $unit inst kind gate even odd
         set fingers [fingers $unit]
         lassign $size($kind) model w l
@@ -213,8 +213,10 @@ proc row {name x y units gates strips rail {height 0}} {
                 rect li [expr {$gx - 0.085}] $pad [expr {$gx + 0.085}] [expr {$y + $height}]
                 continue
             }
-            # A multi-finger unit has its pads joined by an m1 bar, so one riser is enough.
-            if {$fingers > 1 && $i != $fingers / 2} continue
+            # A multi-finger unit has its pads joined by an m1 bar, so one riser is enough. It
+            # stands at the finger nearest the middle of the ring, which keeps gate buses short.
+            set nearest [expr {min($fingers - 1, max(0, round(($middle - $centre) / $pitch + ($fingers - 1) / 2.0)))}]
+            if {$fingers > 1 && $i != $nearest} continue
             set yg [dict get $level g.$gate]
             rect m1 [expr {$gx - 0.115}] $pad [expr {$gx + 0.115}] [expr {$yg + 0.13}]
             via 1 $gx $yg
@@ -234,13 +236,13 @@ proc row {name x y units gates strips rail {height 0}} {
     }
 
     # buses
-    # The buses of dp and dn are 0.3 um wide, just over a via pad, because their own
+    # The strip buses of dp and dn are 0.3 um wide, just over a via pad, because their own
     # capacitance to the substrate is most of what they carry.
     dict for {net xs} $users {
         set yb [dict get $level $net]
         set x1 [expr {[tcl::mathfunc::min {*}$xs] - 0.25}]
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
-        set half [expr {[string trimleft $net g.] in {dp dn} ? 0.15 : 0.2}]
+        set half [expr {$net in {dp dn} ? 0.15 : 0.2}]
         rect m2 $x1 [expr {$yb - $half}] $x2 [expr {$yb + $half}]
         set bus($name.$net) [list $yb $x1 $x2]
     }
@@ -270,6 +272,8 @@ proc link {net x keys} {
         lassign $bus($key) yb x1 x2
         if {$x < $x1 + 0.2} {rect m2 [expr {$x - 0.2}] [expr {$yb - 0.2}] $x2 [expr {$yb + 0.2}]}
         if {$x > $x2 - 0.2} {rect m2 $x1 [expr {$yb - 0.2}] [expr {$x + 0.2}] [expr {$yb + 0.2}]}
+        # The via2 pad would stick out of a narrow bus and leave notches next to via1 pads.
+        if {$net in {dp dn}} {rect m2 [expr {$x - 0.5}] [expr {$yb - 0.2}] [expr {$x + 0.5}] [expr {$yb + 0.2}]}
         via 2 $x $yb
         lappend ys $yb
     }
@@ -507,19 +511,19 @@ foreach {net keys} $plan {
 }
 
 # dp and dn links
-# Both stand inside the span that all eight of their buses share, a third of it apart, so no
-# bus of theirs reaches beyond its array. Their capacitor wires come to them in m4.
-set lo 0.0
-set hi $width
+# Each stands inside the span that its own buses share, so no bus reaches beyond its array.
+# The span of dp is the short gate bus in the middle of the mirror. dn is 2.4 um right of dp.
 foreach net {dp dn} {
+    set lo($net) 0.0
+    set hi($net) $width
     foreach key [dict get $plan $net] {
         lassign $bus($key) yb x1 x2
-        set lo [expr {max($lo, $x1 + 0.2)}]
-        set hi [expr {min($hi, $x2 - 0.2)}]
+        set lo($net) [expr {max($lo($net), $x1 + 0.2)}]
+        set hi($net) [expr {min($hi($net), $x2 - 0.2)}]
     }
 }
-set linkx(dp) [expr {$lo + ($hi - $lo) / 3.0}]
-set linkx(dn) [expr {$lo + 2.0 * ($hi - $lo) / 3.0}]
+set linkx(dp) [expr {($lo(dp) + $hi(dp)) / 2.0}]
+set linkx(dn) [expr {min($hi(dn), $linkx(dp) + 2.4)}]
 
 # level-shift capacitors
 # clsn and clsp stand one above the other over the first P5 rows, just right of the dn link,
