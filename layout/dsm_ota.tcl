@@ -423,6 +423,8 @@ lassign [row P2 $start [above $roof $strips] $units {VBSH} $strips VDD] bottom r
 # drains, which puts diode and copy 0.1 fingers apart. The dn units take their drains in
 # pairs, the best order for units a diffusion space from their neighbours, which puts diode
 # and copy 0.5 fingers apart. The dn side is outside because dp has the longer buses in N1.
+# dp takes the nearest strip bus. It spans only the inner units, so no drain riser of either
+# node crosses the other node's bus.
 set units {{
     {dml mirror -}
     {mn_0 mirror dn {dn OUTN OUTN dn dn} VDD 9}
@@ -433,7 +435,7 @@ set units {{
 }}
 set start [expr {$centre - [span $units] / 2.0}]
 lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
-set strips {dn VDD dp rt OUTP vbnr OUTN}
+set strips {dp VDD dn rt OUTP vbnr OUTN}
 lassign [row P1 $start [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
 # P5: PMOS OUTPUT SOURCES
