@@ -33,9 +33,23 @@ These were made on the netlist of 10c518b, with the layout of 10c518b as the sta
 | One riser per multi-finger unit, msp and msn in one diffusion with alternating drains, each mirror side in shared-diffusion units, pair in ABBA units of 4 and 5 fingers, level-shift capacitors at the bottom of the column (308d2d6) | 48, 41 | 3.3 | 11.0 um^2, 85 um | 9 at ss_hot (50.03 dB) and tt (51.6 dB) |
 | Mirror units with the dn side outside (e5244a0) | 44, 46 | 3.3 | 11.0 um^2, 85 um | 9 at all five corners, 50.03 dB worst (ss_hot) |
 | m1 only over the lowest contact of the pair and shunt strips (d882998) | 40, 42 | 3.2 | 11.0 um^2, 85 um | 9 at all five corners, 50.03 dB worst (ss_hot) |
+| One guard ring around each of the pair, shunt and mirror arrays, their units drawn without rings and abutted, sharing an end strip where both neighbours put one net on it (bcb2f50) | 39.0, 41.0 | 3.4 | 11.0 um^2, 85 um | 9 at ss_hot, 50.03 dB |
+| Buses of dp and dn 0.3 um wide (4bd618b), dn-side mirror drains in pairs (f3ed6c8) | 38.2, 39.9 | 3.2 | 11.0 um^2, 85 um | 9 at ss_hot, 50.03 dB |
+| Every bus 0.3 um wide (not kept) | 38.1, 39.8 | 3.2 | 11.0 um^2, 85 um | not run |
+| Shunt-row buses in the order dp, rt, dn, VDD, or VDD, dp, rt, dn (not kept) | 37.2, 40.2 or 38.7, 39.3 | 4.1 | 11.0 um^2, 85 um | not run |
+| Level-shift capacitors moved from the capacitor column to beside the dn link (351e75d) | 35.6, 36.7 | 3.0 | 11.0 um^2, 85 um | 9 at ss_hot, 50.03 dB |
+| The same with the two links at the ends of their common span (not kept) | 35.7, 36.5 | 2.3 | 11.0 um^2, 85 um | not run |
+| Gate risers at the finger nearest the array middle, each link inside the span of its own buses (6bb1dc7) | 35.0, 36.1 | 2.6 | 11.0 um^2, 85 um | 9 at ss_hot, 50.03 dB |
+| dp on the nearest strip bus of the mirror row (f81ba73) | 33.7, 36.8 | 2.4 | 11.0 um^2, 85 um | 10 at all five corners, 50.54 dB worst (ss_hot) |
 
-The drain junction is now the schematic's. Other orders of the strip buses in N1, P2 and P1 and other link positions moved the wiring of either node by 1 to 2 fF, and none was kept. Moving the mirror's dn side outside did not change the trim, because it shifts about 4 fF from dp to dn. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 56.58 deg at 308d2d6, 56.57 deg at e5244a0, which suggests that the two nodes count through their sum, and 57.11 deg at d882998. The mirror row keeps full strips. Its first try with short strip metal failed the m1 area rule and was not repeated, because its 0.6 um strips carry little metal anyway.
+The drain junction is now the schematic's. Up to d882998, other orders of the strip buses in N1, P2 and P1 and other link positions moved the wiring of either node by 1 to 2 fF, and none was kept. Moving the mirror's dn side outside did not change the trim, because it shifts about 4 fF from dp to dn. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 56.58 deg at 308d2d6, 56.57 deg at e5244a0, which suggests that the two nodes count through their sum, and 57.11 deg at d882998. The mirror row keeps full strips. Its first try with short strip metal failed the m1 area rule and was not repeated, because its 0.6 um strips carry little metal anyway.
+
+An extraction of e5244a0 with the four parts of dn labelled apart put its wiring on the pair row with the link and the capacitor wire (19 fF, of which 5 fF couple to the tail node inside the pair), the shunt drains (11 fF), the mirror drains (8 fF) and the mirror gates (9 fF), with about half of each of the last three coupled to VDD. This made one guard ring around each array the next step, which the rows after d882998 record.
+
+The rings took only about 1 fF off each node. An extraction of 4bd618b with the parts of dp and dn labelled apart (links and their vias cut) shows why. Its per-layer areas and the kit's capacitance rules suggest that the coupling to VDD comes mostly from the n-well under the poly and pads of the mirror gates, from the risers beside the VDD risers, and from the buses next to the well edge and the VDD bus, not from the rings.
+
+The same extraction put about 4 fF of each node on the 35 um m4 wire from the capacitor column, which moving clsp and clsn beside the links took off. Reordering or narrowing the neighbouring buses only moved capacitance between VDD, VSS and the other node. For the differential loop the capacitance between dp and dn counts twice, and the last two rows cut it. The gate buses of dp and dn went back to 0.4 um in 6bb1dc7, because a via2 pad on a 0.3 um bus left m2 notches next to the via1 pads. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 57.27 deg at bcb2f50, 57.44 deg at f3ed6c8, 57.82 deg at 351e75d, 57.98 deg at 6bb1dc7 and 58.18 deg at f81ba73.
 
 ## Open
 
-The extracted layout of d882998 picks code 9 at all five corners, against 11 on the schematic, and the gain after trim at ss_hot is 50.03 dB, so the margin to 50 dB is 0.03 dB. At ss_hot the phase margin at code 10 is 57.1 deg against the 58 deg that the trim requires. The last 7 fF taken off the two nodes together (e5244a0 to d882998) gained 0.54 deg at code 10, so code 10 needs roughly 12 fF less again. An extraction of e5244a0 with the four parts of dn labelled apart puts its wiring on the pair row with the link and the capacitor wire (19 fF, of which 5 fF couple to the tail node inside the pair), the shunt drains (11 fF), the mirror drains (8 fF) and the mirror gates (9 fF). About half of each of the last three couples to VDD, through the guard rings, the wells and the VDD buses. One guard ring around each array, with units of the kit's generator drawn without rings and abutted on shared end strips, is the next step.
+The extracted layout of f81ba73 picks code 10 at all five corners, against 11 on the schematic. The gain after trim at ss_hot is 50.54 dB, and the phase margin at code 10 under the trim condition is 58.18 deg for the ss process, 0.18 deg above what the trim requires. The whole-modulator decks still hold code 9 and have not been rerun on this layout, so the settling at ss_cold is not known at code 10. Code 11 would need the phase margin at code 11, 56.6 deg at ss, to rise by another 1.4 deg.
