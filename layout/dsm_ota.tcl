@@ -110,7 +110,7 @@ proc arrange {units} {
                 set x [expr {$x + ([fingers $previous] + [fingers $unit]) * ($l + 0.29) / 2.0}]
                 set shared [expr {[lindex $previous 2] ne "-" && [lindex $unit 2] ne "-" &&
                     [strip $previous [fingers $previous]] eq [strip $unit 0]}]
-                if {!$shared} {set x [expr {$x + 0.57}]}
+                if {!$shared} {set x [expr {$x + 0.57}]}   ;# two strip halves and a diffusion space
             }
             lappend centres $x
             set previous $unit
@@ -121,6 +121,7 @@ proc arrange {units} {
     return $groups
 }
 
+# Width of a row, as row would place it.
 proc span {units} {
     return [lindex [arrange $units] end 1]
 }
@@ -158,6 +159,7 @@ proc row {name x y units gates strips rail {height 0}} {
             lappend placed [list $unit $centre $height [expr {$x + ($left + $right) / 2.0}]]
             set top [expr {max($top, $y + $height)}]
         }
+        # ring of an array, on the centre line that the units' own rings would have
         if {!$single} {
             lassign $size($kind) model
             box [grid [expr {$x + $left}]]um [grid $y]um [grid [expr {$x + $right}]]um [grid [expr {$y + $height}]]um
