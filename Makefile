@@ -28,7 +28,7 @@ layout:
 	test -s build/layout/dsm_ota.gds
 
 # MAIN JOB
-sim: build
+sim: build layout
 	signoff sim signoff/dsm.toml mod_pos --corner tt
 
 # TESTS
@@ -43,7 +43,7 @@ test: build layout unit check
 
 # CROSSINGS
 # Outside CI: about 40 minutes on three ngspice processes.
-crossings: build
+crossings: build layout
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py doc
 

@@ -370,7 +370,8 @@ def write_doc():
     lines += [
         "Besides the five locked corners, we run each block's shortest bench once at the crossings "
         "that the specification's ranges allow. CI does not run them. Every figure here comes from "
-        f"the schematic netlists (xschem, estimated wire loads) at {tree}, through `signoff sim` on "
+        f"the extracted layout of the first OTA and the schematic netlists of the other cells (xschem, "
+        f"estimated wire loads) at {tree}, through `signoff sim` on "
         f"`{CONFIG}`, which holds the crossing corners below and no rows. The comparator offset "
         f"runs on `{LOCKED_CONFIG}` at tt. Each figure is judged against the specification's rows "
         "that hold at every corner and, for the benches without a row, against the timing budgets "
