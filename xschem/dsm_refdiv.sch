@@ -86,20 +86,20 @@ L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -730 0 1 {name=l27 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -730 0 1 {name=l27 sig_type=std_logic lab=T8}
 C {devices/lab_pin.sym} 0 -670 0 1 {name=l28 sig_type=std_logic lab=T7}
 C {devices/lab_pin.sym} -20 -700 0 0 {name=l29 sig_type=std_logic lab=VSS}
-T {VCMI tap at 0.80 V, 8 of 20 segments above VREFN, for tail headroom at ss_cold} 50 -710 0 0 0.2 0.2 {}
+T {unit segment} 50 -710 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -800 0 0 {name=R9
 W=1.41
 L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-C {devices/lab_pin.sym} 0 -830 0 1 {name=l30 sig_type=std_logic lab=T9}
-C {devices/lab_pin.sym} 0 -770 0 1 {name=l31 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -830 0 1 {name=l30 sig_type=std_logic lab=VCMI}
+C {devices/lab_pin.sym} 0 -770 0 1 {name=l31 sig_type=std_logic lab=T8}
 C {devices/lab_pin.sym} -20 -800 0 0 {name=l32 sig_type=std_logic lab=VSS}
-T {unit segment} 50 -810 0 0 0.2 0.2 {}
+T {VCMI tap at 0.85 V, 9 of 20 segments above VREFN, for tail headroom at ss_cold} 50 -810 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -900 0 0 {name=R10
 W=1.41
 L=9
@@ -107,7 +107,7 @@ model=res_high_po
 spiceprefix=X
 mult=1}
 C {devices/lab_pin.sym} 0 -930 0 1 {name=l33 sig_type=std_logic lab=VCMO}
-C {devices/lab_pin.sym} 0 -870 0 1 {name=l34 sig_type=std_logic lab=T9}
+C {devices/lab_pin.sym} 0 -870 0 1 {name=l34 sig_type=std_logic lab=VCMI}
 C {devices/lab_pin.sym} -20 -900 0 0 {name=l35 sig_type=std_logic lab=VSS}
 T {unit segment} 50 -910 0 0 0.2 0.2 {}
 C {sky130_fd_pr/res_high_po.sym} 0 -1000 0 0 {name=R11
