@@ -3,7 +3,8 @@
 array set size {
     pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
     tail    {sky130_fd_pr__nfet_01v8      4     1     18  1}
-    nout    {sky130_fd_pr__nfet_01v8      3     3     2   2}
+    nout    {sky130_fd_pr__nfet_01v8      2     1     3   2}
+    cascode {sky130_fd_pr__nfet_01v8_lvt  2     0.5   9   2}
     mirror  {sky130_fd_pr__pfet_01v8      0.6   0.5   9   4}
     shunt   {sky130_fd_pr__pfet_01v8      2     2     9   2}
     pout    {sky130_fd_pr__pfet_01v8      2     8     18  2}
@@ -11,9 +12,10 @@ array set size {
     rpair   {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1   1}
     rshunt  {sky130_fd_pr__pfet_01v8      2     2     1   1}
     rdiode  {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
-    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
-    rnout   {sky130_fd_pr__nfet_01v8      0.67  3     1   1}
-    rpout   {sky130_fd_pr__pfet_01v8      4     8     1   1}
+    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   3   1}
+    rnout   {sky130_fd_pr__nfet_01v8      2     1     1   1}
+    rcascode {sky130_fd_pr__nfet_01v8_lvt 2     0.5   3   1}
+    rpout   {sky130_fd_pr__pfet_01v8      2     8     6   1}
     nswitch {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   18}
     pswitch {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   8}
 }
@@ -342,26 +344,36 @@ box 0 0 0 0
 # Rows from the bottom: NMOS outputs, CMFB switches, input pair, shunt sources, mirror, PMOS
 # outputs. The pair, the shunt sources and the mirror are neighbours, so dp and dn stay short.
 
-# N2: NMOS OUTPUT PAIR AND REPLICA
-set units {{dol nout -}}
-set k 0
-foreach side [split ABBA ""] {
-    if {$side eq "A"} {
-        lappend units [list m4p_$k nout ngp VSS OUTP]
-    } else {
-        lappend units [list m4n_$k nout ngn VSS OUTN]
+# N2: NMOS OUTPUTS, CASCODES AND REPLICA
+# The replica branch stands at the left, next to the VBN link, and the output arrays at the right,
+# next to the links, so that the gate buses of ngp and ngn stay short. m4p and m4n share one
+# diffusion on their VSS strips, fingers in the order ABBAAB, centroids a third of a finger
+# apart. The cascodes stand in ABBA units of four and five fingers like the pair. m4r and mcr
+# are one unit of m4 and three fingers of mcp.
+set units {
+    {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS cr} {mcr rcascode VCMO cr vbnr 3}
+    {
+        {dcl cascode -}
+        {mcp_0 cascode VCMO OUTP cp 4}
+        {mcn_1 cascode VCMO cn OUTN 5}
+        {mcn_2 cascode VCMO OUTN cn 4}
+        {mcp_3 cascode VCMO OUTP cp 5}
+        {dcr cascode -}
     }
-    incr k
+    {
+        {dol nout -}
+        {m4p_0 nout ngp cp VSS}
+        {m4n_1 nout ngn VSS cn 2}
+        {m4p_2 nout ngp VSS cp 2}
+        {m4n_3 nout ngn VSS cn}
+        {dor nout -}
+    }
 }
-lappend units {dor nout -} {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS vbnr}
-set strips {VSS VDD OUTP OUTN rs rt vbnr}
-set gates {VBN ngp ngn VCMI vbnr VBSH}
+set strips {VSS cp cn OUTP OUTN rs rt cr vbnr}
+set gates {ngp VCMO ngn vbnr VCMI VBN}
 set y [above 0 $strips]
 set height [lindex [frame rpair 1] 2]
 lassign [row N2 $left $y $units $gates $strips VSS $height] bottom roof right
-
-# The PMOS output replica stands on its own ring right of N2, on the same bus heights.
-lassign [row R2 [expr {$right + 3.0}] $y {{m5r rpout VBSH VDD vbnr}} $gates $strips VDD $height] bottom roof
 set roof [expr {$roof + 1.0}]
 
 # N3 AND P3: CMFB SWITCHES
@@ -436,7 +448,7 @@ set units {{
     {dmr mirror -}
 }}
 set start [expr {$centre - [span $units] / 2.0}]
-lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr}
+lappend units {m2r rdiode rt VDD rt} {m3r rcopy rt VDD vbnr 3}
 set strips {dp VDD dn rt OUTP vbnr OUTN}
 lassign [row P1 $start [above $roof $strips] $units {dp rt dn} $strips VDD] bottom roof
 
@@ -458,16 +470,26 @@ for {set r 0} {$r < 6} {incr r} {
     lappend outputs P5$r
 }
 set width $extent
+set array $roof
+
+# R5: PMOS OUTPUT REPLICA
+# m5r in six units of the array, between dummies, on the array's top row.
+set units {{drl pout -}}
+for {set c 0} {$c < 6} {incr c} {
+    lappend units [list m5r_$c rpout VBSH VDD vbnr]
+}
+lappend units {drr pout -}
+lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bottom roof
 
 # CMFB CAPACITORS
 # One column over the right end of the rows, where no m3 runs, with every terminal wired
-# left in m4 to its link.
+# left in m4 to its link. Its top stays at the roof of the P5 array, below the replica row.
 set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
 set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
-set yc $roof
+set yc $array
 foreach {name kind top bottom} $column {
     set yc [expr {$yc - [lindex $capsize($kind) 1] - 2.6}]
 }
@@ -482,15 +504,15 @@ set xlink [expr {$switches + 2.0}]
 # LINKS
 # left of the rows
 link VSS 1.0 {N1.VSS N2.VSS N3.VSS}
-link VDD 0.0 [concat {R2.VDD P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}]]
+link VDD 0.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}] R5.VDD]
 link VBN 2.0 {N1.g.VBN N2.g.VBN}
-link VBSH 3.0 [concat {R2.g.VBSH P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}]]
+link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}] R5.g.VBSH]
 bridge N3.VCMO P3.VCMO
 bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
 set plan {
-    vbnr  {N2.vbnr N2.g.vbnr R2.vbnr N3.vbnr P1.vbnr}
+    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr R5.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
@@ -506,6 +528,7 @@ set plan {
     gpn   {N3.gpn}
     rnn   {N3.rnn P3.rnn}
     gnn   {N3.gnn}
+    VCMO  {N2.g.VCMO N3.VCMO}
 }
 set x $xlink
 foreach {net keys} $plan {
