@@ -370,7 +370,7 @@ set units {
     }
 }
 set strips {VSS cp cn OUTP OUTN rs rt cr vbnr}
-set gates {ngp VCMO ngn vbnr VCMI VBN}
+set gates {ngp VCMI ngn VBN vbnr VCMO}
 set y [above 0 $strips]
 set height [lindex [frame rpair 1] 2]
 lassign [row N2 $left $y $units $gates $strips VSS $height] bottom roof right
@@ -512,7 +512,7 @@ bridge N3.g.PH1B P3.g.PH1B
 
 # between the switches and the capacitors
 set plan {
-    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr R5.vbnr}
+    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
@@ -536,6 +536,7 @@ foreach {net keys} $plan {
     set linkx($net) $x
     set x [expr {$x + $linkpitch}]
 }
+set spare $x
 
 # dp and dn links
 # Each stands inside the span that its own buses share, so no bus reaches beyond its array.
@@ -580,6 +581,10 @@ foreach wire $wires {
 dict for {net keys} $plan {
     link $net $linkx($net) $keys
 }
+
+# The replica row takes vbnr from P1 on a link of its own, right of the others, because the
+# vbnr link would cross the dn bus of P1 on its way up.
+link vbnr $spare {P1.vbnr R5.vbnr}
 
 # PORTS
 set n 1
