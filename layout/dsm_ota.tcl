@@ -533,8 +533,10 @@ set plan {
 set x $xlink
 foreach {net keys} $plan {
     if {$net in {dp dn}} continue
+    if {$net in {ngp ngn}} {set x [expr {$x + $linkpitch}]}
     set linkx($net) $x
     set x [expr {$x + $linkpitch}]
+    if {$net in {ngp ngn}} {set x [expr {$x + $linkpitch}]}
 }
 set spare $x
 
