@@ -396,7 +396,7 @@ foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
     set m [expr {$n + 4}]
     lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
 }
-lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] bottom roof switches
+lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] base roof switches
 set roof [expr {$roof + 1.0}]
 
 # N1: TAIL AND INPUT PAIR
@@ -470,7 +470,6 @@ for {set r 0} {$r < 6} {incr r} {
     lappend outputs P5$r
 }
 set width $extent
-set array $roof
 
 # R5: PMOS OUTPUT REPLICA
 # m5r in six units of the array, between dummies, on the array's top row.
@@ -482,17 +481,15 @@ lappend units {drr pout -}
 lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bottom roof
 
 # CMFB CAPACITORS
-# One column over the right end of the rows, where no m3 runs, with every terminal wired
-# left in m4 to its link. Its top stays at the roof of the P5 array, below the replica row.
+# One column right of the links, from the lowest switch bus upwards, with every terminal wired
+# left in m4 to its link. It stays below the wires of the level-shift capacitors, so that no
+# capacitor lengthens the ngp and ngn links, which those wires already take up to P1.
 set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
 set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
-set yc $array
-foreach {name kind top bottom} $column {
-    set yc [expr {$yc - [lindex $capsize($kind) 1] - 2.6}]
-}
+set yc $base
 set wires {}
 foreach {name kind top bottom} $column {
     lassign [cap x$name $kind $xc $yc] ytop xtop ybot xstrip
