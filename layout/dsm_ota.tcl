@@ -1,23 +1,23 @@
 # SIZES
-# name      model                       finger w  l     fingers  devices
+# name     model                        finger w  l     fingers  devices
 array set size {
-    pair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
-    tail    {sky130_fd_pr__nfet_01v8      4     1     18  1}
-    nout    {sky130_fd_pr__nfet_01v8      2     1     3   2}
-    cascode {sky130_fd_pr__nfet_01v8_lvt  2     0.5   9   2}
-    mirror  {sky130_fd_pr__pfet_01v8      0.6   0.5   9   4}
-    shunt   {sky130_fd_pr__pfet_01v8      2     2     9   2}
-    pout    {sky130_fd_pr__pfet_01v8      2     8     18  2}
-    rtail   {sky130_fd_pr__nfet_01v8      4     1     1   1}
-    rpair   {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1   1}
-    rshunt  {sky130_fd_pr__pfet_01v8      2     2     1   1}
-    rdiode  {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
-    rcopy   {sky130_fd_pr__pfet_01v8      0.6   0.5   3   1}
-    rnout   {sky130_fd_pr__nfet_01v8      2     1     1   1}
-    rcascode {sky130_fd_pr__nfet_01v8_lvt 2     0.5   3   1}
-    rpout   {sky130_fd_pr__pfet_01v8      2     8     6   1}
-    nswitch {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   18}
-    pswitch {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   8}
+    pair     {sky130_fd_pr__nfet_01v8_lvt  5     0.9   9   2}
+    tail     {sky130_fd_pr__nfet_01v8      4     1     18  1}
+    nout     {sky130_fd_pr__nfet_01v8      2     1     3   2}
+    cascode  {sky130_fd_pr__nfet_01v8_lvt  2     0.5   9   2}
+    mirror   {sky130_fd_pr__pfet_01v8      0.6   0.5   9   4}
+    shunt    {sky130_fd_pr__pfet_01v8      2     2     9   2}
+    pout     {sky130_fd_pr__pfet_01v8      2     8     18  2}
+    rtail    {sky130_fd_pr__nfet_01v8      4     1     1   1}
+    rpair    {sky130_fd_pr__nfet_01v8_lvt  5     0.9   1   1}
+    rshunt   {sky130_fd_pr__pfet_01v8      2     2     1   1}
+    rdiode   {sky130_fd_pr__pfet_01v8      0.6   0.5   1   1}
+    rcopy    {sky130_fd_pr__pfet_01v8      0.6   0.5   3   1}
+    rnout    {sky130_fd_pr__nfet_01v8      2     1     1   1}
+    rcascode {sky130_fd_pr__nfet_01v8_lvt  2     0.5   3   1}
+    rpout    {sky130_fd_pr__pfet_01v8      2     8     6   1}
+    nswitch  {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   18}
+    pswitch  {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   8}
 }
 # name      w     l
 array set capsize {
@@ -349,9 +349,11 @@ box 0 0 0 0
 # next to the links, so that the gate buses of ngp and ngn stay short. m4p and m4n share one
 # diffusion on their VSS strips, fingers in the order ABBAAB, centroids a third of a finger
 # apart. The cascodes stand in ABBA units of four and five fingers like the pair. m4r and mcr
-# are one unit of m4 and three fingers of mcp.
+# are one finger of m4 and three of mcp, each between dummies like the fingers they copy.
 set units {
-    {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt} {m4r rnout vbnr VSS cr} {mcr rcascode VCMO cr vbnr 3}
+    {mtr rtail VBN VSS rs} {m1r rpair VCMI rs rt}
+    {{drnl nout -} {m4r rnout vbnr VSS cr} {drnr nout -}}
+    {{drcl cascode -} {mcr rcascode VCMO cr vbnr 3} {drcr cascode -}}
     {
         {dcl cascode -}
         {mcp_0 cascode VCMO OUTP cp 4}
