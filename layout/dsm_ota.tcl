@@ -342,7 +342,8 @@ load dsm_ota
 box 0 0 0 0
 
 # Rows from the bottom: NMOS outputs, CMFB switches, input pair, shunt sources, mirror, PMOS
-# outputs. The pair, the shunt sources and the mirror are neighbours, so dp and dn stay short.
+# outputs and their replica. The pair, the shunt sources and the mirror are neighbours, so dp
+# and dn stay short.
 
 # N2: NMOS OUTPUTS, CASCODES AND REPLICA
 # The replica branch stands at the left, next to the VBN link, and the output arrays at the right,
@@ -484,8 +485,8 @@ lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bot
 
 # CMFB CAPACITORS
 # One column right of the links, from the lowest switch bus upwards, with every terminal wired
-# left in m4 to its link. It stays below the wires of the level-shift capacitors, so that no
-# capacitor lengthens the ngp and ngn links, which those wires already take up to P1.
+# left in m4 to its link. Its top then lies below the level-shift capacitors, whose wires take
+# the ngp and ngn links up to the P5 rows anyway, so the sense capacitors add no length to them.
 set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
@@ -529,6 +530,8 @@ set plan {
     gnn   {N3.gnn}
     VCMO  {N2.g.VCMO N3.VCMO}
 }
+# ngp and ngn keep a free track on either side, because coupling to the neighbouring links is
+# the largest part of their wiring.
 set x $xlink
 foreach {net keys} $plan {
     if {$net in {dp dn}} continue
