@@ -531,7 +531,7 @@ set plan {
     VCMO  {N2.g.VCMO N3.VCMO}
 }
 # ngp and ngn keep a free track on either side, because coupling to the neighbouring links is
-# the largest part of their wiring.
+# a large part of their wiring.
 set x $xlink
 foreach {net keys} $plan {
     if {$net in {dp dn}} continue
