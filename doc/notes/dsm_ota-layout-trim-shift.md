@@ -50,6 +50,34 @@ The rings took only about 1 fF off each node. An extraction of 4bd618b with the 
 
 The same extraction put about 4 fF of each node on the 35 um m4 wire from the capacitor column, which moving clsp and clsn beside the links took off. Reordering or narrowing the neighbouring buses only moved capacitance between VDD, VSS and the other node. For the differential loop the capacitance between dp and dn counts twice, and the last two rows cut it. The gate buses of dp and dn went back to 0.4 um in 6bb1dc7, because a via2 pad on a 0.3 um bus left m2 notches next to the via1 pads. At ss_hot the phase margin at code 10 (production condition of the trim bench) was 57.27 deg at bcb2f50, 57.44 deg at f3ed6c8, 57.82 deg at 351e75d, 57.98 deg at 6bb1dc7 and 58.18 deg at f81ba73.
 
+## Cascoded output stage
+
+The output stage of 0f2337c (m4 at L = 1 under lvt cascodes at VCMO, the replica in the output stage's units) was drawn in 8b9e631. The pair, shunt and mirror arrays and the dp and dn wiring were left as they were. The NMOS output arrays moved to the right end of N2 next to the links, the links of ngp and ngn got a free track on either side, and the CMFB capacitor column moved down beside the switch rows. The wiring comes from `signoff extract signoff/dsm_ota.toml dsm_ota`, the layout of f81ba73 extracted against the schematic that it was drawn for.
+
+| Net | f81ba73 (fF) | 8b9e631 (fF) |
+|---|---|---|
+| dp | 33.7 | 33.5 |
+| dn | 36.8 | 36.6 |
+| dp to dn | 2.4 | 2.4 |
+| ngp | 63.3 | 44.0 |
+| ngn | 61.8 | 41.8 |
+| cp, cn | | 11.0, 11.8 |
+
+On the extracted layout the trim picks code 7 at tt and ss and code 8 at ff, against code 9 at every corner on the schematic. The gain after trim is 52.51 dB at ss_hot (53.66 dB on the schematic) and 54.79 dB at tt (56.12 dB), the unity-gain frequency 80.8 MHz and 94.9 MHz, and the phase margin 60.5 deg and 59.1 deg. At the trim condition of the ss process the phase margin at code 8 is 57.64 deg, 0.36 deg short of what the trim requires.
+
+To find what costs the phase margin, the wiring capacitors of one pair of nets were deleted from the extracted netlist, and the trim bench's deck was run at code 9 under the trim condition of the ss process.
+
+| Wiring deleted | PM at code 9 (deg) | UGBW (MHz) |
+|---|---|---|
+| none | 56.32 | 83.7 |
+| dp and dn | 63.22 | 88.4 |
+| ngp and ngn | 55.80 | 86.6 |
+| cp and cn | 56.40 | 83.9 |
+| OUTP and OUTN | 54.25 | 91.7 |
+| schematic | 58.55 | 105.7 |
+
+The mirror nodes still set the code. The cascode nodes cost 0.1 deg. Less wiring on ngp and ngn raises the unity-gain frequency and so lowers the phase margin, by 0.5 deg for all of it. In proportion, the 19 fF taken off ngp and ngn in this step cost about 0.2 deg.
+
 ## Open
 
-The extracted layout of f81ba73 picks code 10 at all five corners, against 11 on the schematic. The gain after trim at ss_hot is 50.54 dB, and the phase margin at code 10 under the trim condition is 58.18 deg for the ss process, 0.18 deg above what the trim requires. The whole-modulator decks still hold code 9 and have not been rerun on this layout, so the settling at ss_cold is not known at code 10. Code 11 would need the phase margin at code 11, 56.6 deg at ss, to rise by another 1.4 deg.
+The extracted layout of 8b9e631 picks code 7 at tt and ss and code 8 at ff, against 9 on the schematic. The gain after trim at ss_hot is 52.51 dB. The whole-modulator decks hold code 9 and have not been rerun on this layout, so the settling at ss_cold is not known at code 7. Code 8 would need another 0.36 deg of phase margin at the trim condition. Of the layout's nets, only dp and dn can give that without slowing the OTA.
