@@ -37,3 +37,14 @@ The narrow 0.67 um fingers of m4 cost 1 dB of gain in their own bin, so the repl
 ## Open
 
 The NMOS output devices were the largest flicker term of the first cut (design review, F15), and they now have a third of the gate area of 77545fc. Their noise current reaches the output unchanged by the cascode. No noise run has been made, because the noise bench belongs to the real-number model.
+
+## On the extracted layout
+
+The drawn output stage (layout at 16b8b5d, see the layout note) moves the trim two codes down, as on the schematic before the cascode. Every run is `signoff sim signoff/dsm.toml BENCH --corner C` in a scratch copy of the tree.
+
+| Variant | Codes picked (tt, ss, ff) | Gain at ss_hot | settle ss_cold | cm_pos ff_hot | cm_neg ss_cold |
+|---|---|---|---|---|---|
+| VCMI 0.80 V, decks at code 7 | 7, 7, 8 | 52.51 dB | 68.4 ns | 12.2 mV | 34.6 mV |
+| VCMI 0.85 V, decks at code 7 | 8, 8, 8 | 52.96 dB | 67.8 ns | 12.2 mV | 32.9 mV |
+
+The static gap of the replica stays within -0.7 to -0.5 mV on the extracted OTA. At ss_cold the CM error is now set in phase 2 and has the opposite sign to the one at ff_hot before the change: OTA 1's output CM dips by 55 mV on average 20 ns into phase 2, by up to 80 mV after the largest steps, and is back to -19 mV on average and -35 mV at worst at the phase end. The error at the phase end follows the size of the step (correlation -0.99). With the light NMOS gate the falling side now sinks more than the rising side's PMOS adds at the slow corner and 1.62 V. The dip recovers with about 35 ns in the integrator, much slower than the `cmloop` bench's time constant, because the output CM drags the floating input CM with it through Ci. VCMI went up to 0.85 V (tap 9 of 20) to give the tail more headroom while the input CM dips. That was worth 1.7 mV and made the three processes pick the same code, so it was kept.
