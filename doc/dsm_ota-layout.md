@@ -79,7 +79,7 @@ The layout picks code 7 for the tt and ss processes and code 8 for ff, against 9
 
 ## Open points
 
-- The extracted layout picks code 7 or 8, two or one below the schematic's 9. The whole-modulator decks hold code 9, and `signoff/dsm.toml`, which simulates this extracted layout in every bench, has not been rerun on it.
+- The table above was run with VCMI at 0.80 V. With VCMI at 0.85 V (tap 9 of the reference divider), the extracted layout picks code 8 for all three processes, and the whole-modulator decks hold code 8. Those figures are in the README.
 - dn carries about 3 fF more wiring than dp, mostly in the mirror row, where the dn units are outside and their strip and gate buses span the whole array.
 - Most of the wiring left on ngp and ngn is their links from N2 up to the level-shift capacitors over the P5 rows, about 68 um and 61 um long.
 - Antenna and density rules are not run by this configuration.
