@@ -147,27 +147,35 @@ stands in ``signoff/pending``.
      - Output current sources m5p and m5n on VBSH carry k of the half-tail, so the standing
        current no longer falls with (1-k). They are 8 um long to keep the gain, and the replica
        gains m5r so that vbnr still matches the NMOS output gate.
-     - ``cmloop`` cm_settle_ns at every corner and code: 21.1 to 24.2 ns on the schematic at
-       10a2ba1, down from 28.6 to 38.1 ns but still above 20 ns, so the item stands in
-       ``signoff/pending``.
+       That alone left 21.1 to 24.2 ns on the schematic (10a2ba1). The NMOS output devices then
+       went to L = 1 under lvt cascodes (F2), which makes their gates light enough for the CM
+       loop.
+     - ``cmloop`` cm_settle_ns at every corner and code: 13.2 to 15.6 ns at the five corners, met on the extracted OTA in
+       the clean-clone CI run at ddb5058.
    * - F2
      - At ff_hot the output CM sits about 40 mV high at the end of every phase 2, from the NMOS
        gate refresh switches, so cm_pos and cm_neg read 49.7 mV.
      - high
      - One lvt dummy on each NMOS gate, clocked by PH1B, and CM sense capacitors of 5 um. The
        AC bench's nonsense with the dummies came from its 1 Gohm gate hold (F4), not from the
-       circuit. The CM error at ff_hot is now set by the class-AB throw at the start of phase 2
-       and the CM loop's speed in the integrator, and still misses (48.9 mV at ff_hot, code 11,
-       a502fe8). The attempts are in the note on the output source and CM.
-     - ``mod_pos`` and ``mod_neg`` cm_error_mv at every corner; the rows stand in
+       circuit. The replica was drawn in other finger widths than the devices it copies, a
+       static gap of -21 to +13 mV between corners, and is now a third of one output in the
+       output stage's own units (within 1 mV). The class-AB throw in phase 2 was cut by a light
+       NMOS gate: m4 at L = 1 under lvt cascodes at VCMO. On the extracted OTA at ddb5058
+       cm_pos reads 21.5 mV (ss_cold) and cm_neg 33.1 mV (ss_cold), with 12.4 to 18.7 mV at the
+       other corners. The attempts are in the note on the replica units and the cascoded output.
+     - ``mod_pos`` and ``mod_neg`` cm_error_mv at every corner; cm_neg stands in
        ``signoff/pending``.
    * - F3
      - Integrator 1 settles to 0.1 % at 75.6 ns at ss_cold.
      - high
      - VBSH and VBN now move by a few mV in the step, so the slow tail came from elsewhere: the
-       tail node stood at 70 mV at ss_cold, so VCMI moves to 0.80 V. The level-shift capacitors
-       grow to 3.5 um so that the falling output is sunk hard enough. 66.9 ns at ss_cold and
-       59.3 ns at ss_hot on the schematic (a502fe8), short of the 63 ns aim at ss_cold.
+       tail node stood at 70 mV at ss_cold, so VCMI moves to 0.80 V (later 0.85 V). The
+       level-shift capacitors grow to 3.5 um so that the falling output is sunk hard enough
+       (66.9 ns at ss_cold on the schematic, a502fe8). On the extracted OTA of 77545fc the step
+       took 80.1 ns. The light NMOS gate of F2 lets the level shifter drive the falling side
+       harder: 55.9 ns at ss_cold on the schematic and 68.0 ns on the extracted OTA at code 8
+       (34.2 to 59.6 ns at the other corners), met but short of the 63 ns aim.
      - ``settle`` at every corner.
    * - F4
      - The AC bench holds the NMOS gates through 1 Gohm, so its in-band gain is not the
@@ -181,11 +189,11 @@ stands in ``signoff/pending``.
      - The gain after trim is 52.1 dB at ss_hot with one code of margin, and extraction lowers
        the code.
      - medium
-     - Not met as aimed. The output sources of F1 and the larger level shifter of F3 both cost
-       gain: 50.85 dB at ss_hot at code 11 on the schematic (a502fe8). The first layout moved the
-       trim to codes 1 and 2 (46.6 to 49.7 dB). Denser mirror arrays brought the extracted layout
-       to code 9 at every corner and 50.03 dB at ss_hot (d882998), so the row holds with no
-       margin.
+     - The output sources of F1 and the larger level shifter of F3 first cost gain (50.85 dB
+       at ss_hot, code 11, schematic, a502fe8), and the first layout held only 50.03 dB. The
+       cascodes on the NMOS outputs (F2) cut the output conductance by nearly half: 53.66 dB
+       at ss_hot at code 9 on the schematic, and 52.96 dB at code 8 on the extracted OTA,
+       with one guard ring per array and the mirror-node wiring down to 34 and 37 fF.
      - ``trim`` on the extracted OTA at every corner in ``signoff/dsm.toml``.
    * - F6
      - Each whole-modulator run takes 10 to 12 minutes.
@@ -202,9 +210,10 @@ stands in ``signoff/pending``.
    * - F8
      - At ss with low resistors and capacitors, 1.62 V and 85 C, the trim yield is at its limit.
      - high
-     - Not fixed. The gain did not rise (F5), and at 84ff2ec (schematic, code 11) the crossing
-       reads 49.66 dB and a trim yield of 0.25 (5 of 20 samples, 49.00 dB lowest). The item
-       stands in ``signoff/pending``.
+     - At 84ff2ec (schematic, code 11, before the cascodes) the crossing read 49.66 dB and a
+       trim yield of 0.25 (5 of 20 samples, 49.00 dB lowest). The cascodes of F2 raised the gain
+       at ss_hot by 2.9 dB on the extracted OTA, but the crossings have not been rerun on it,
+       so the item stands in ``signoff/pending``.
      - ``make crossings``, recorded in doc/crossings.md.
    * - F9
      - The trim's input-CM guard reads a node that the bench forces to VCMI.
@@ -220,8 +229,8 @@ stands in ``signoff/pending``.
    * - F11
      - Every loop deck runs code 12 whatever the trim picks.
      - high
-     - The trim prints deck_code beside code. The decks hold code 9, which tt, ss and ff pick on
-       the extracted layout (d882998). The schematic picks code 11.
+     - The trim prints deck_code beside code. The decks hold code 8, which tt, ss and ff pick on
+       the extracted layout at ddb5058. The schematic picks code 9.
      - ``trim`` at every corner on the extracted OTA.
    * - F12
      - The model's settling cannot see the bias-line kick.
@@ -243,6 +252,7 @@ stands in ``signoff/pending``.
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
        output devices gave the largest flicker term.
      - high
-     - The NMOS output devices are 18 um^2 each (4 um^2 before) at about 2.5 times the current.
-       No noise run has been made on this cut, because the noise bench belongs to the model.
+     - The NMOS output devices are now 6 um^2 each under their cascodes (F2), at about 2.5
+       times the first cut's current, so their flicker term is likely larger again. No noise
+       run has been made on this cut, because the noise bench belongs to the model.
      - The model bench's noise_v2, not built yet.

@@ -18,34 +18,32 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA now has output current sources that k does not scale, gate dummies on its SC CMFB, a larger level shifter, and a hand-drawn wired schematic (`doc/dsm_ota_schematic.png`). It is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model and the decimator are not built yet. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA has output current sources that k does not scale, NMOS output devices under lvt cascodes, a replica drawn in the output stage's own units, gate dummies on its SC CMFB, and a hand-drawn wired schematic (`doc/dsm_ota_schematic.png`). It is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model and the decimator are not built yet. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
-The figures below come from the clean-clone CI run of `bash .ci/run` at 77545fc (42.6 minutes on 8 cores, SIGNOFF OPEN for both configurations). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 9, which the trim picks for the tt, ss and ff processes on the extracted OTA.
+The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 (63 minutes on 8 cores; SIGNOFF FAIL for `signoff/dsm.toml` only because `mod_pos` at ff_cold timed out, see below). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8, which the trim picks for the tt, ss and ff processes on the extracted OTA.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 50.03 dB (gain at 25 kHz 47.8 dB) | ss_hot | extracted | met |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 72.4 MHz | ss_hot | extracted | met |
-| First OTA phase margin after trim | 55 deg min | 58.2 deg | ff_cold | extracted | met |
+| First OTA DC gain after trim | 50 dB min | 52.96 dB (gain at 25 kHz 52.83 dB) | ss_hot | extracted | met |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 80.9 MHz | ss_hot | extracted | met |
+| First OTA phase margin after trim | 55 deg min | 57.9 deg | ff_cold | extracted | met |
 | Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | extracted | met |
-| Unity-gain bandwidth, stretch | 55 MHz min | 72.4 MHz | ss_hot | extracted | met |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 84.7 deg | ss_cold | extracted | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | 80.9 MHz | ss_hot | extracted | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 84.8 deg | ss_cold | extracted | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | schematic | met |
-| First integrator settling, worst step | 70 ns max | 80.1 ns (66.6 ns at ss_hot, 56.4 ns at tt) | ss_cold | extracted | missed, pending |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.0 % | every corner | extracted | met |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.4 % | ss_cold | extracted | met |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 66.0 mV (62.3 mV at ss_cold, 16.2 mV at tt) | ff_hot | extracted | missed, pending |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 79.5 mV (50.2 mV at ss_hot, 29.6 mV at tt) | ss_cold | extracted | missed, pending |
-| Power, supply and reference | 1.8 mW max | 0.704 mW | tt | extracted | met |
-| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp (one bit in 256) | tt | extracted | met |
-| First OTA phase margin, drawn OTA configuration | 55 deg min | 58.2 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
+| First integrator settling, worst step | 70 ns max | 68.0 ns (59.6 ns at ss_hot, 49.1 ns at tt) | ss_cold | extracted | met |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 74.6 % | tt, ff_hot | extracted | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.0 % | every corner | extracted | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 21.5 mV (12.3 mV at ff_hot, 8.1 mV at tt) | ss_cold | extracted | met |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 33.1 mV (18.7 mV at ss_hot, 16.7 mV at tt) | ss_cold | extracted | missed, pending |
+| Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
+| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | extracted | met |
+| First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
 | SNDR on the model, model agreement, decimator rows | | not built | | | pending |
 
-On the schematic (`signoff run signoff/dsm.toml` at 10a2ba1, code 11) the settling row was met at 66.9 ns and the gain after trim was 50.85 dB at ss_hot. The extracted OTA trims two codes lower and has less bandwidth, because its mirror nodes still carry about 40 fF of wiring each. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 121.2 um (9749 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
-
-The CM misses, the causes found so far and the attempts are in `doc/notes/dsm_ota-output-source-and-cm.md` and `doc/notes/dsm_ota-corner-cm-and-settling.md`. The CM time constant of the `cmloop` bench is 22.5 to 26.8 ns on the extracted OTA against the plan's 20 ns.
+The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.2 to 15.6 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
 
 The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c).
 
@@ -57,9 +55,9 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 | Switch on-resistance at 0.9 V | 1 kohm max at ss_cold | 920 ohm | ss_cold |
 | Comparator, +-1 mV | resolves within 20 ns at ss_hot | 0.76 ns | ss_hot |
 
-The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from.
+The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the schematic it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; each took about 4.3 minutes at ss_cold on the schematic (`doc/notes/loop-deck-step-and-clock.md`). CI took 42.6 minutes at 77545fc, above its 30-minute aim.
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The schematic picks 9. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; in the CI run each modulator deck took 10 to 13 minutes with eight of them sharing the 8 cores, and the settling deck 6 minutes, so the 5-minute aim for a deck at ss_cold is missed on the extracted, cascoded OTA. At ddb5058 `mod_pos` at ff_cold ran into its 15-minute time-out and CI failed after 63 minutes, so the loop benches now allow 30 minutes. The CI time of the final run is given below.
 
 ## Set-up and commands
 
