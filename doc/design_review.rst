@@ -246,7 +246,9 @@ stands in ``signoff/pending``.
    * - F14
      - CI will run 35 whole-modulator records.
      - medium
-     - Each deck takes 4.3 minutes at ss_cold on the schematic (F6).
+     - Each deck took 4.3 minutes at ss_cold on the schematic (F6). On the extracted, cascoded
+       OTA each modulator deck took 10 to 13 minutes in the CI run at ddb5058, eight at once on
+       8 cores, so the aim is missed and stands in ``signoff/pending``.
      - CI's wall time in the README.
    * - F15
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
