@@ -57,7 +57,7 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 
 The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The schematic picks 9. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; in the CI run each modulator deck took 10 to 13 minutes with eight of them sharing the 8 cores, and the settling deck 6 minutes, so the 5-minute aim for a deck at ss_cold is missed on the extracted, cascoded OTA. At ddb5058 `mod_pos` at ff_cold ran into its 15-minute time-out and CI failed after 63 minutes, so the loop benches now allow 30 minutes. The CI time of the final run is given below.
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The schematic picks 9. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; in the CI run each modulator deck took 10 to 13 minutes with eight of them sharing the 8 cores, and the settling deck 6 minutes, so the 5-minute aim for a deck at ss_cold is missed on the extracted, cascoded OTA. At ddb5058 `mod_pos` at ff_cold ran into its 15-minute time-out and CI failed after 63 minutes, so the loop benches now allow 30 minutes. The clean-clone CI run at 82d5578 ended SIGNOFF OPEN for both configurations in 57.5 minutes, above the 30-minute aim, with the same figures and `mod_pos` at ff_cold at 12.2 mV.
 
 ## Set-up and commands
 
