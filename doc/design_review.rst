@@ -192,7 +192,7 @@ stands in ``signoff/pending``.
      - The output sources of F1 and the larger level shifter of F3 first cost gain (50.85 dB
        at ss_hot, code 11, schematic, a502fe8), and the first layout held only 50.03 dB. The
        cascodes on the NMOS outputs (F2) cut the output conductance by nearly half: 53.66 dB
-       at ss_hot at code 9 on the schematic, and 52.96 dB at code 8 on the extracted OTA,
+       at ss_hot at code 9 on the schematic with VCMI at 0.80 V, and 52.96 dB at code 8 on the extracted OTA,
        with one guard ring per array and the mirror-node wiring down to 34 and 37 fF.
      - ``trim`` on the extracted OTA at every corner in ``signoff/dsm.toml``.
    * - F6

@@ -43,7 +43,7 @@ The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 
 | First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
 | SNDR on the model, model agreement, decimator rows | | not built | | | pending |
 
-The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.2 to 15.6 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
+The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.2 to 15.6 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9, with VCMI still at 0.80 V; not rerun at 0.85 V) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
 
 The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c).
 

@@ -32,7 +32,7 @@ The narrow 0.67 um fingers of m4 cost 1 dB of gain in their own bin, so the repl
 
 - m4p and m4n are 3 fingers of 2 um at L = 1 (6 um^2, about 50 fF of gate), under lvt cascodes mcp and mcn (9 fingers of 2 um at L = 0.5) with their gates on VCMO. Their sources (cp, cn) stand at 0.25 V at ss_cold and 0.32 V at ff_hot, so m4 stays saturated. VCMO carries 4 pF in the reference divider, so the cascode gates' kick on it is a few mV.
 - The replica's output branch is a third of one output: m3r 3 fingers, m5r 6 fingers of 2 um, m4r one finger of m4 under mcr, 3 fingers of mcp. The replica's input branch stays at a ninth.
-- On the schematic at code 9, which tt, ss and ff all pick, the gain after trim is 53.66 to 57.39 dB (ss_hot to ff_cold), the unity-gain frequency 100 to 141 MHz, the phase margin at least 58.3 deg, the CM time constant 12.3 ns at ff_cold and 14.2 ns at ss_hot, and the first integrator settles in 55.9 ns at ss_cold.
+- On the schematic with VCMI at 0.80 V, at code 9, which tt, ss and ff all pick, the gain after trim is 53.66 to 57.39 dB (ss_hot to ff_cold), the unity-gain frequency 100 to 141 MHz, the phase margin at least 58.3 deg, the CM time constant 12.3 ns at ff_cold and 14.2 ns at ss_hot, and the first integrator settles in 55.9 ns at ss_cold.
 
 ## Open
 
