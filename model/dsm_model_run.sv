@@ -1,0 +1,80 @@
+// Free-running clock around dsm_model that writes its output bits, one a line.
+`timescale 1ns / 1ps
+
+module dsm_model_run #(
+  parameter integer WARMUP = 96,           // clock cycles before the first written bit
+  parameter integer BITS = 65536,
+  parameter real INPUT_DC = 0.0,
+  parameter real INPUT_AMPLITUDE = 0.0,
+  parameter real INPUT_FREQ_HZ = 0.0,
+  parameter integer SEED = 1,
+  parameter real OTA_GAIN_DB = 53.0,
+  parameter real INTEGRATOR1_GAIN = 0.25,
+  parameter real WINDOW_NS = 71.0,
+  parameter real KICK_POS = 1.8,
+  parameter real SLEW_POS_V_PER_US = 60.0,
+  parameter real TAU_POS_NS = 5.0,
+  parameter real TAIL_POS = 0.0,
+  parameter real TAIL_TAU_POS_NS = 50.0,
+  parameter real KICK_NEG = 1.8,
+  parameter real SLEW_NEG_V_PER_US = 60.0,
+  parameter real TAU_NEG_NS = 5.0,
+  parameter real TAIL_NEG = 0.0,
+  parameter real TAIL_TAU_NEG_NS = 50.0,
+  parameter real OFFSET_MV = 0.0,
+  parameter real NOISE_V2 = 0.0
+);
+
+  localparam real PERIOD_NS = 156.25;      // 6.4 MHz
+  localparam real LOW_NS = 75.0;           // phase 2 gets the short half
+
+  logic clk = 1'b0;
+  logic rst_n = 1'b0;
+  logic dout;
+  integer file;
+  integer cycle;
+  string name;
+
+  dsm_model #(
+    .INPUT_DC(INPUT_DC), .INPUT_AMPLITUDE(INPUT_AMPLITUDE), .INPUT_FREQ_HZ(INPUT_FREQ_HZ),
+    .SEED(SEED), .OTA_GAIN_DB(OTA_GAIN_DB), .INTEGRATOR1_GAIN(INTEGRATOR1_GAIN),
+    .WINDOW_NS(WINDOW_NS),
+    .KICK_POS(KICK_POS), .SLEW_POS_V_PER_US(SLEW_POS_V_PER_US), .TAU_POS_NS(TAU_POS_NS),
+    .TAIL_POS(TAIL_POS), .TAIL_TAU_POS_NS(TAIL_TAU_POS_NS),
+    .KICK_NEG(KICK_NEG), .SLEW_NEG_V_PER_US(SLEW_NEG_V_PER_US), .TAU_NEG_NS(TAU_NEG_NS),
+    .TAIL_NEG(TAIL_NEG), .TAIL_TAU_NEG_NS(TAIL_TAU_NEG_NS),
+    .OFFSET_MV(OFFSET_MV), .NOISE_V2(NOISE_V2)
+  ) dut (.clk(clk), .rst_n(rst_n), .dout(dout));
+
+  // CLOCK AND RESET
+  // Reset is released in phase 2, so the first rising edge is cycle 0 of the count.
+  initial begin
+    #(PERIOD_NS - LOW_NS / 2.0) rst_n = 1'b1;
+    forever begin
+      #(LOW_NS / 2.0) clk = 1'b1;
+      #(PERIOD_NS - LOW_NS) clk = 1'b0;
+      #(LOW_NS / 2.0);
+    end
+  end
+
+  // BIT RECORD
+  // Each bit is read on CLK rising, as the decimator reads DOUT.
+  initial begin
+    if (!$value$plusargs("bits=%s", name)) begin
+      $display("dsm_model_run: no +bits=FILE given");
+      $fatal(1);
+    end
+    file = $fopen(name, "w");
+    if (file == 0) begin
+      $display("dsm_model_run: cannot open %s", name);
+      $fatal(1);
+    end
+    for (cycle = 0; cycle < WARMUP + BITS; cycle = cycle + 1) begin
+      @(posedge clk);
+      if (cycle >= WARMUP) $fdisplay(file, "%0d", dout);
+    end
+    $fclose(file);
+    $finish;
+  end
+
+endmodule
