@@ -117,7 +117,8 @@ def phase_ends(t, phase, vdd, t0, t1):
 
 # BIT DENSITY
 
-def density_pct(t, clk, dout, vdd, first=128, bits=256):
+def sampled_bits(t, clk, dout, vdd, first, bits):
+    """DOUT read on rising CLK edges first to first + bits - 1, as 0 and 1."""
     t, (clk, dout) = _series(t, clk, dout)
     _finite(vdd)
     if vdd <= 0 or first < 0 or bits < 1:
@@ -135,7 +136,11 @@ def density_pct(t, clk, dout, vdd, first=128, bits=256):
         bit = first + undecided[0]
         raise MeasureError(f"{len(undecided)} undecided bits, first at edge {bit} "
                            f"({samples[undecided[0]]:.3f} V)")
-    return 100.0 * np.mean(ones)
+    return ones.astype(int)
+
+
+def density_pct(t, clk, dout, vdd, first=128, bits=256):
+    return 100.0 * np.mean(sampled_bits(t, clk, dout, vdd, first, bits))
 
 
 # COMMON MODE

@@ -1,0 +1,361 @@
+import argparse
+import json
+import math
+import os
+import re
+import subprocess
+import sys
+import time
+from concurrent.futures import ThreadPoolExecutor
+from dataclasses import dataclass, field
+from pathlib import Path
+
+import numpy as np
+
+from dsm import post, spectrum, stepfit, trim
+from dsm.measure import MeasureError
+
+ROOT = Path(__file__).resolve().parent.parent
+MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "dsm_model_run.sv"]
+PARALLEL = 4
+OFFSET_SEEDS = range(1, 21)
+OSR = 128
+SNDR_BITS = 2 ** 17
+SNDR_AMPLITUDE = 0.5      # -6 dBFS
+DENSITY_INPUTS = {"pos": 0.5, "neg": -0.5}
+STEP_INPUT = 1.5          # u - v of the settle step, +0.5 against -1
+RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
+
+INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
+ERRORS = re.compile(r"^\s*error|fatal|aborted|singular matrix|timestep too small|no convergence",
+                    re.IGNORECASE)
+
+
+class ModelError(MeasureError):
+    pass
+
+
+@dataclass
+class Corner:
+    header: Path
+    netlist: Path
+    folder: Path
+    vdd: float
+    temp: float
+    vrefp: float
+    vrefn: float
+
+    @property
+    def full_scale(self):
+        return self.vrefp - self.vrefn
+
+
+@dataclass
+class Parameter:
+    name: str
+    value: float
+    unit: str
+    source: str
+
+
+# DECKS
+# The project's decks reach their includes through $ROOT, which only signoff expands, so the
+# bench inlines them and adds the corner's header and netlist under the title line.
+
+def expand(path):
+    lines = []
+    for line in Path(path).read_text().splitlines():
+        match = INCLUDE.match(line)
+        if match:
+            lines += expand(ROOT / match.group(1))
+        else:
+            lines.append(line.replace("$ROOT", str(ROOT)))
+    return lines
+
+
+def deck_text(path, header, netlist):
+    title, *body = expand(path)
+    return "\n".join([title, f'.include "{header}"', f'.include "{netlist}"', *body]) + "\n"
+
+
+def mismatch_header(text, seed):
+    """The corner's header with mismatch switched on and the sample's seed."""
+    text, switched = re.subn(r"^\.param\s+MC_MM_SWITCH\s*=\s*\S+", ".param MC_MM_SWITCH=1",
+                             text, flags=re.MULTILINE | re.IGNORECASE)
+    text, seeded = re.subn(r"^\.option\s+seed\s*=\s*\S+[ \t]*$", f".option seed={seed}",
+                           text, flags=re.MULTILINE | re.IGNORECASE)
+    if switched != 1 or seeded != 1:
+        raise ModelError("the header must set MC_MM_SWITCH and the seed once each")
+    return text
+
+
+def check_log(text, label):
+    for line in text.splitlines():
+        if ERRORS.search(line):
+            raise ModelError(f"{label}: ngspice: {line.strip()}")
+
+
+def ngspice(folder, deck, label):
+    folder.mkdir(parents=True, exist_ok=True)
+    (folder / "deck.sp").write_text(deck)
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=folder, capture_output=True, text=True)
+    log = result.stdout + result.stderr
+    (folder / "deck.log").write_text(log)
+    if result.returncode != 0:
+        raise ModelError(f"{label}: ngspice exited with {result.returncode}, see {folder}/deck.log")
+    check_log(log, label)
+    return log
+
+
+# BLOCK SIMULATIONS
+
+def run_trim(corner, code):
+    condition = trim.Condition(str(corner.header), str(corner.netlist), corner.vdd, corner.temp,
+                               corner.vrefp, corner.vrefn)
+    folder = corner.folder / "trim"
+    folder.mkdir(parents=True, exist_ok=True)
+    figures, reason = trim.run_code(condition, code, folder, "model")
+    if figures is None:
+        raise ModelError(f"trim at code {code}: broken operating point, {reason}")
+    return figures
+
+
+def run_settle(corner):
+    folder = corner.folder / "settle"
+    ngspice(folder, deck_text(ROOT / "benches" / "settle.sp", corner.header, corner.netlist), "settle")
+    figures = post.settle_figures(folder, corner.vdd)
+    records = {polarity: stepfit.record_from(folder / f"settle_{polarity}.txt", corner.vdd)
+               for polarity in ("pos", "neg")}
+    return figures, records
+
+
+def offset_deck(header, netlist):
+    # A 200 ps step cap in place of the comparator_offset bench's 50 ps cuts each sample from
+    # about 200 s to 80 s at tt, and moved the offset of seed 3 by 0.15 mV.
+    text, found = re.subn(r"^(\s*tran\s+\S+\s+\S+\s+0\s+)50p\s*$", r"\g<1>200p",
+                          deck_text(ROOT / "benches" / "comparator_offset.sp", header, netlist),
+                          flags=re.MULTILINE)
+    if found != 1:
+        raise ModelError("the comparator offset deck has no single tran line with a 50 ps cap")
+    return text
+
+
+def run_offset(corner, seed):
+    folder = corner.folder / "offset" / f"seed{seed:02d}"
+    folder.mkdir(parents=True, exist_ok=True)
+    header = folder / "header.spice"
+    header.write_text(mismatch_header(corner.header.read_text(), seed))
+    ngspice(folder, offset_deck(header, corner.netlist), f"comparator offset, seed {seed}")
+    return post.offset_figures(folder / "deck.log")["offset_mv"]
+
+
+def run_mod(corner, polarity):
+    folder = corner.folder / f"mod_{polarity}"
+    ngspice(folder, deck_text(ROOT / "benches" / f"mod_{polarity}.sp", corner.header, corner.netlist),
+            f"mod_{polarity}")
+    return post.mod_figures(folder / "mod.txt", corner.vdd, corner.vrefp, corner.vrefn)["density_pct"]
+
+
+def run_noise(corner, code):
+    from dsm import noise
+
+    folder = corner.folder / "noise"
+    folder.mkdir(parents=True, exist_ok=True)
+    return noise.run(folder, code)
+
+
+# MODEL IN ICARUS
+
+def model_bits(folder, parameters, bits, warmup=post.FIRST_BIT, **inputs):
+    folder.mkdir(parents=True, exist_ok=True)
+    values = {"WARMUP": warmup, "BITS": bits, **inputs, **{p.name: p.value for p in parameters}}
+    options = [f"-Pdsm_model_run.{name}={value!r}" for name, value in values.items()]
+    program = folder / "model.vvp"
+    compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program), *options,
+                                  *map(str, MODEL_SOURCES)], capture_output=True, text=True)
+    if compile_run.returncode != 0:
+        raise ModelError(f"iverilog: {compile_run.stderr.strip()}")
+    record = folder / "bits.txt"
+    record.unlink(missing_ok=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+bits={record}"], cwd=folder,
+                            capture_output=True, text=True)
+    (folder / "vvp.log").write_text(result.stdout + result.stderr)
+    if result.returncode != 0:
+        raise ModelError(f"vvp exited with {result.returncode}, see {folder}/vvp.log")
+    return read_bits(record, bits)
+
+
+def read_bits(path, count):
+    if not Path(path).is_file():
+        raise ModelError(f"{path}: no such file")
+    text = Path(path).read_text().split()
+    if len(text) != count or set(text) - {"0", "1"}:
+        raise ModelError(f"{path}: need {count} bits of 0 or 1, found {len(text)} "
+                         f"({', '.join(sorted(set(text) - {'0', '1'})[:3]) or 'no other values'})")
+    return np.array([int(bit) for bit in text])
+
+
+# FIGURES
+
+def step_parameters(records, full_scale):
+    gain = np.mean([abs(record.step) for record in records.values()]) / (STEP_INPUT * full_scale)
+    steps = {polarity: stepfit.fit(record) for polarity, record in records.items()}
+    return float(gain), steps
+
+
+def density_difference_pp(model_pct, transistor_pct):
+    if set(model_pct) != set(transistor_pct) or not model_pct:
+        raise ModelError("model and transistor densities are not given for the same inputs")
+    return max(abs(model_pct[key] - transistor_pct[key]) for key in model_pct)
+
+
+def worst_offset_mv(offsets):
+    """The sample of largest magnitude, with its sign."""
+    if not offsets:
+        raise ModelError("no comparator offset samples")
+    return max(offsets, key=lambda value: (abs(value), value))
+
+
+def parameter_list(gain_db, code, integrator_gain, window_ns, steps, offset_mv, noise_v2):
+    listed = [
+        Parameter("OTA_GAIN_DB", gain_db, "dB", f"trim bench at code {code}"),
+        Parameter("INTEGRATOR1_GAIN", integrator_gain, "V/V", "final value of the settle step"),
+        Parameter("WINDOW_NS", window_ns, "ns", "settle bench, shortest integration window"),
+    ]
+    for polarity, label in (("pos", "POS"), ("neg", "NEG")):
+        step = steps[polarity]
+        source = f"fit to the {'rising' if polarity == 'pos' else 'falling'} settle step"
+        listed += [
+            Parameter(f"KICK_{label}", step.kick, "of the step", source),
+            Parameter(f"SLEW_{label}_V_PER_US", step.slew_v_per_us, "V/us", source),
+            Parameter(f"TAU_{label}_NS", step.tau_ns, "ns", source),
+            Parameter(f"TAIL_{label}", step.tail, "of the travel", source),
+            Parameter(f"TAIL_TAU_{label}_NS", step.tail_tau_ns, "ns", source),
+        ]
+    listed += [
+        Parameter("OFFSET_MV", offset_mv, "mV", f"comparator, largest of {len(OFFSET_SEEDS)} mismatch samples"),
+        Parameter("NOISE_V2", noise_v2, "V^2", ".noise estimate, in band, referred to the input"),
+    ]
+    return listed
+
+
+def print_parameters(parameters):
+    print("MODEL PARAMETERS")
+    for parameter in parameters:
+        print(f"  {parameter.name:<22} {parameter.value:>12.5g}  {parameter.unit:<14} {parameter.source}")
+
+
+def print_residue(records, steps, window_ns):
+    times = np.array([*RESIDUE_TIMES_NS, window_ns])
+    print("STEP RESIDUE OF INTEGRATOR 1 (% of the step, from delayed phase 2 rising)")
+    print(f"  {'time_ns':>8} {'rising_model':>14} {'rising_transistors':>19} "
+          f"{'falling_model':>14} {'falling_transistors':>20}")
+    columns = {polarity: (stepfit.model_residue(steps[polarity], records[polarity], times),
+                          stepfit.residue(records[polarity], times)) for polarity in ("pos", "neg")}
+    for index, time_ns in enumerate(times):
+        (pos_model, pos_record), (neg_model, neg_record) = columns["pos"], columns["neg"]
+        print(f"  {time_ns:>8.1f} {100 * pos_model[index]:>14.4f} {100 * pos_record[index]:>19.4f} "
+              f"{100 * neg_model[index]:>14.4f} {100 * neg_record[index]:>20.4f}")
+    for polarity in ("pos", "neg"):
+        model, record = columns[polarity]
+        print(f"step_residue_{polarity}_pct = {100 * record[-1]:.4g}")
+        print(f"model_step_residue_{polarity}_pct = {100 * model[-1]:.4g}")
+
+
+def print_figure(name, value):
+    print(f"{name} = {value:.6g}")
+
+
+# BENCH
+
+def environment():
+    def value(name):
+        text = os.environ.get(f"SIGNOFF_{name}")
+        if not text:
+            raise ModelError(f"SIGNOFF_{name} is not set")
+        return text
+
+    return Corner(header=Path(value("HEADER")), netlist=Path(value("NETLIST")), folder=Path(value("DIR")),
+                  vdd=post.env_float("SIGNOFF_VDD"), temp=post.env_float("SIGNOFF_TEMP"),
+                  vrefp=post.env_float("SIGNOFF_VREFP"), vrefn=post.env_float("SIGNOFF_VREFN"))
+
+
+def simulate_blocks(corner, code, jobs=PARALLEL):
+    """Every transistor simulation of the bench, at most jobs at once, longest first."""
+    with ThreadPoolExecutor(max_workers=jobs) as pool:
+        mods = {polarity: pool.submit(run_mod, corner, polarity) for polarity in DENSITY_INPUTS}
+        settle = pool.submit(run_settle, corner)
+        offsets = [pool.submit(run_offset, corner, seed) for seed in OFFSET_SEEDS]
+        noise = pool.submit(run_noise, corner, code)
+        trimmed = pool.submit(run_trim, corner, code)
+        submitted = [*mods.values(), settle, *offsets, noise, trimmed]
+
+        failures = [job.exception() for job in submitted if job.exception() is not None]
+        if failures:
+            for error in failures:
+                print(f"dsm.model: {error}", file=sys.stderr)
+            raise ModelError(f"{len(failures)} of {len(submitted)} simulations failed")
+        return ({polarity: job.result() for polarity, job in mods.items()}, settle.result(),
+                [job.result() for job in offsets], noise.result(), trimmed.result())
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m dsm.model")
+    parser.add_argument("--jobs", type=int, choices=range(1, PARALLEL + 1), default=PARALLEL,
+                        help="simulations at once, one thread each")
+    args = parser.parse_args(argv)
+    start = time.monotonic()
+
+    try:
+        corner = environment()
+        code = trim.deck_code()
+        densities, (settle, records), offsets, estimate, figures = simulate_blocks(corner, code, args.jobs)
+
+        # BLOCK FIGURES
+        integrator_gain, steps = step_parameters(records, corner.full_scale)
+        offset_mv = worst_offset_mv(offsets)
+        parameters = parameter_list(figures.gain_db, code, integrator_gain, settle["window_ns"],
+                                    steps, offset_mv, estimate.total_v2)
+        print_parameters(parameters)
+        for line in estimate.lines():
+            print(line)
+        print("estimate")
+        print_residue(records, steps, settle["window_ns"])
+        print_figure("gain_db", figures.gain_db)
+        print_figure("integrator1_gain", integrator_gain)
+        print_figure("window_ns", settle["window_ns"])
+        for polarity, step in steps.items():
+            print_figure(f"kick_{polarity}", step.kick)
+            print_figure(f"slew_{polarity}_v_per_us", step.slew_v_per_us)
+            print_figure(f"tau_{polarity}_ns", step.tau_ns)
+            print_figure(f"tail_{polarity}", step.tail)
+            print_figure(f"tail_tau_{polarity}_ns", step.tail_tau_ns)
+        print_figure("offset_mv", offset_mv)
+        print_figure("offset_sigma_mv", float(np.std(offsets, ddof=1)))
+        (corner.folder / "model_parameters.json").write_text(
+            json.dumps({p.name: p.value for p in parameters}, indent=1) + "\n")
+
+        # MODEL RUNS
+        model_pct = {}
+        for polarity, u in DENSITY_INPUTS.items():
+            bits = model_bits(corner.folder / "model" / f"density_{polarity}", parameters,
+                              post.BITS, INPUT_DC=u)
+            model_pct[polarity] = 100.0 * bits.mean()
+            print_figure(f"density_{polarity}_pct", densities[polarity])
+            print_figure(f"model_density_{polarity}_pct", model_pct[polarity])
+        print_figure("density_diff_pp", density_difference_pp(model_pct, densities))
+
+        tone = spectrum.tone_bin(SNDR_BITS)
+        bits = model_bits(corner.folder / "model" / "sndr", parameters, SNDR_BITS,
+                          INPUT_AMPLITUDE=SNDR_AMPLITUDE,
+                          INPUT_FREQ_HZ=tone * spectrum.CLOCK_HZ / SNDR_BITS)
+        print_figure("sndr_db", spectrum.sndr_db(bits, tone))
+    except MeasureError as error:
+        print(f"dsm.model: {error}", file=sys.stderr)
+        return 1
+    print(f"wall time {time.monotonic() - start:.0f} s")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

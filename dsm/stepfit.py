@@ -1,0 +1,220 @@
+import math
+from dataclasses import dataclass, fields
+
+import numpy as np
+
+from dsm import measure
+from dsm.measure import MeasureError
+
+GRID_NS = 0.1
+KICK_NS = 5.0
+TAIL_NS = (50.0, 100.0)   # about the window end
+ARRIVAL = 0.1           # share of the step
+DECAY_FLOOR = 2e-3
+SLEW_RANGE_V_PER_US = (1.0, 1e4)
+FIT_ROUNDS = 3           # the tail and the decay are each fitted with the other taken out
+RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
+
+
+@dataclass
+class Step:
+    kick: float             # wrong-way output kick over the step
+    slew_v_per_us: float    # differential
+    tau_ns: float
+    tail: float             # bias-line tail over the travel
+    tail_tau_ns: float
+
+
+@dataclass
+class Record:
+    time_ns: np.ndarray     # from delayed phase 2 rising
+    output: np.ndarray      # differential output, V
+    start: float
+    final: float
+
+    @property
+    def step(self):
+        return self.final - self.start
+
+
+# WAVEFORM
+
+def pole_left(travel, tau_ns, slew_v_per_ns, time_ns):
+    """Travel left after time_ns of a single pole that slews while it would ask for more."""
+    time_ns = np.asarray(time_ns, dtype=float)
+    size = abs(travel)
+    sign = math.copysign(1.0, travel)
+    if size <= slew_v_per_ns * tau_ns:
+        return travel * np.exp(-time_ns / tau_ns)
+    linear_ns = (size - slew_v_per_ns * tau_ns) / slew_v_per_ns
+    return np.where(time_ns <= linear_ns,
+                    sign * (size - slew_v_per_ns * time_ns),
+                    sign * slew_v_per_ns * tau_ns * np.exp(-np.maximum(time_ns - linear_ns, 0) / tau_ns))
+
+
+def left(step, travel, time_ns):
+    """Output still to travel after time_ns: the pole's share and the bias-line tail."""
+    main = pole_left((1 - step.tail) * travel, step.tau_ns, step.slew_v_per_us * 1e-3, time_ns)
+    return main + step.tail * travel * np.exp(-np.asarray(time_ns, dtype=float) / step.tail_tau_ns)
+
+
+def waveform(step, start, final, time_ns):
+    travel = final - (start - step.kick * (final - start))
+    return final - left(step, travel, time_ns)
+
+
+# RECORD
+
+def record_from(path, vdd):
+    """The last integration phase of a settle record, held open, as a Record."""
+    from dsm.post import SETTLE_COLUMNS, integration_windows, read_columns
+
+    data = read_columns(path, SETTLE_COLUMNS)
+    t = data["time"]
+    windows = integration_windows(t, data["ph2d"], data["ph2"], vdd)
+    if len(windows) < 2:
+        raise MeasureError(f"{path}: {len(windows)} whole integration phases, need the step and one before it")
+    t_start, t_end = windows[-1]
+    if (t_end - t_start) * 1e9 < 2 * TAIL_NS[1]:
+        raise MeasureError(f"{path}: the last phase 2 lasts {(t_end - t_start) * 1e9:.1f} ns, "
+                           f"the fit needs {2 * TAIL_NS[1]:g} ns")
+    return record_between(t, data["o1p"] - data["o1n"], t_start, t_end - 1e-9)
+
+
+def record_between(t, output, t_start, t_final):
+    t, (output,) = measure._series(t, output)
+    measure._inside(t, t_start, t_final)
+    time_ns = np.arange(0.0, (t_final - t_start) * 1e9, GRID_NS)
+    values = np.interp(t_start + time_ns * 1e-9, t, output)
+    start = float(np.interp(t_start, t, output))
+    final = float(np.interp(t_final, t, output))
+    if abs(final - start) < 1e-3:
+        raise MeasureError(f"step of {final - start:.3g} V is too small to fit")
+    return Record(time_ns, values, start, final)
+
+
+# FIT
+# Each part is read off the record in turn: the kick is the largest wrong-way excursion, the
+# tail a single exponential about the window end, where the pole has died away, and the time
+# constant the decay of what is left after the output first comes within ARRIVAL of its step.
+# The tail and the decay are fitted in turn, each with the other taken out, and the slew rate
+# is then the one that brings the model to ARRIVAL when the record gets there. The transistor
+# step rings once on arrival, which a single pole cannot follow, so the model meets it on
+# the arrival time and the decay instead of a least-squares fit over the whole step.
+
+def kick_from(record):
+    early = record.time_ns <= KICK_NS
+    wrong_way = np.min((record.output[early] - record.start) / record.step)
+    return max(-wrong_way, 0.0)
+
+
+def tail_from(record, kick, decay=None):
+    """(share of the travel, time constant in ns) of the residue between TAIL_NS, less the
+    decay after arrival (share of the step at 0 ns, time constant) where one is given."""
+    first, last = TAIL_NS
+    if record.time_ns[-1] < last:
+        raise MeasureError(f"the record ends at {record.time_ns[-1]:.0f} ns, before {last:g} ns")
+    inside = (record.time_ns >= first) & (record.time_ns <= last)
+    time_ns = record.time_ns[inside]
+    residue = (record.output[inside] - record.final) / record.step
+    if decay is not None:
+        scale, tau = decay
+        residue = residue - scale * np.exp(-time_ns / tau)
+    if np.any(residue == 0) or np.any(np.sign(residue) != np.sign(residue[-1])):
+        raise MeasureError(f"the residue changes sign between {first:g} and {last:g} ns, "
+                           "so it holds no single tail")
+    slope, intercept = np.polyfit(time_ns, np.log(np.abs(residue)), 1)
+    if slope >= 0:
+        raise MeasureError(f"the residue grows between {first:g} and {last:g} ns")
+    amplitude = math.copysign(math.exp(intercept), residue[-1])
+    return -amplitude / (1 + kick), -1.0 / slope
+
+
+def arrival_ns(time_ns, residue):
+    """First time the residue comes within ARRIVAL of the final value after the kick."""
+    inside = np.nonzero(np.abs(residue) <= ARRIVAL)[0]
+    if len(inside) == 0 or inside[0] == 0:
+        raise MeasureError(f"the output never comes within {ARRIVAL:g} of its step from outside")
+    index = inside[0]
+    a, b = abs(residue[index - 1]), abs(residue[index])
+    return float(time_ns[index - 1] + (a - ARRIVAL) / (a - b) * (time_ns[index] - time_ns[index - 1]))
+
+
+def decay_from(record, kick, tail, tail_tau):
+    """(share of the step at 0 ns, time constant in ns) of the residue less the tail, over its
+    last swing before the tail window, from its largest value down to DECAY_FLOOR."""
+    travel = (1 + kick) * record.step
+    residue = (record.output - record.final) / record.step
+    pole = residue + tail * travel * np.exp(-record.time_ns / tail_tau) / record.step
+    after = np.nonzero((record.time_ns >= arrival_ns(record.time_ns, residue))
+                       & (record.time_ns <= TAIL_NS[0]))[0]
+    changes = np.nonzero(np.diff(np.sign(pole[after])) != 0)[0]
+    swing = after[changes[-1] + 1:] if len(changes) else after
+    peak = swing[np.argmax(np.abs(pole[swing]))]
+    stretch = swing[(swing >= peak) & (np.abs(pole[swing]) >= DECAY_FLOOR)]
+    stretch = stretch[: np.argmax(np.diff(stretch) > 1) + 1] if np.any(np.diff(stretch) > 1) else stretch
+    if len(stretch) < 2 or record.time_ns[stretch[-1]] - record.time_ns[stretch[0]] < 2.0:
+        raise MeasureError("the decay after arrival is shorter than 2 ns")
+    slope, intercept = np.polyfit(record.time_ns[stretch], np.log(np.abs(pole[stretch])), 1)
+    if slope >= 0:
+        raise MeasureError("the residue does not decay after arrival")
+    return math.copysign(math.exp(intercept), pole[peak]), -1.0 / slope
+
+
+def slew_from(record, kick, tau, tail, tail_tau):
+    """Slew rate that brings the model within ARRIVAL of its step when the record gets there."""
+    target = arrival_ns(record.time_ns, (record.output - record.final) / record.step)
+    time_ns = record.time_ns[record.time_ns <= 2 * target + 10]
+
+    def model_arrival(slew):
+        model = waveform(Step(kick, slew, tau, tail, tail_tau), record.start, record.final, time_ns)
+        residue = (model - record.final) / record.step
+        if np.all(np.abs(residue) > ARRIVAL):
+            return math.inf
+        return arrival_ns(time_ns, residue)
+
+    low, high = SLEW_RANGE_V_PER_US
+    if not model_arrival(high) <= target <= model_arrival(low):
+        raise MeasureError(f"no slew rate within {SLEW_RANGE_V_PER_US} V/us arrives at {target:.1f} ns")
+    for _ in range(60):
+        middle = math.sqrt(low * high)
+        if model_arrival(middle) > target:
+            low = middle
+        else:
+            high = middle
+    return math.sqrt(low * high)
+
+
+def fit(record):
+
+    kick = kick_from(record)
+    tail, tail_tau = tail_from(record, kick)
+    for _ in range(FIT_ROUNDS):
+        scale, tau = decay_from(record, kick, tail, tail_tau)
+        tail, tail_tau = tail_from(record, kick, (scale, tau))
+    slew = slew_from(record, kick, tau, tail, tail_tau)
+    step = Step(float(kick), float(slew), float(tau), float(tail), float(tail_tau))
+    if not all(math.isfinite(getattr(step, field.name)) for field in fields(step)):
+        raise MeasureError(f"the step fit gave a number that is not finite: {step}")
+    return step
+
+
+# RESIDUE
+
+def residue(record, time_ns):
+    """Share of the step still to go at each time, from the record."""
+    return (np.interp(time_ns, record.time_ns, record.output) - record.final) / record.step
+
+
+def model_residue(step, record, time_ns):
+    return (waveform(step, record.start, record.final, time_ns) - record.final) / record.step
+
+
+def settle_ns(time_ns, output, final, step, tol=1e-3):
+    """Time after which the output stays within tol of the step from its final value."""
+    outside = np.nonzero(np.abs(output - final) > tol * abs(step))[0]
+    if len(outside) == 0:
+        return 0.0
+    if outside[-1] == len(output) - 1:
+        raise MeasureError("the output has not settled by the end of the record")
+    return float(time_ns[outside[-1] + 1])

@@ -1,0 +1,159 @@
+import math
+import shutil
+import subprocess
+
+import numpy as np
+import pytest
+
+from dsm import model, spectrum, stepfit
+from dsm.measure import MeasureError
+from dsm.model import Parameter
+from dsm.stepfit import Record, Step
+
+ROOT = model.ROOT
+CASES = ROOT / "tests" / "cases"
+IDEAL = [Parameter("OTA_GAIN_DB", 400.0, "dB", ""), Parameter("KICK_POS", 0.0, "", ""),
+         Parameter("KICK_NEG", 0.0, "", ""), Parameter("SLEW_POS_V_PER_US", 1e9, "V/us", ""),
+         Parameter("SLEW_NEG_V_PER_US", 1e9, "V/us", ""), Parameter("TAU_POS_NS", 1e-3, "ns", ""),
+         Parameter("TAU_NEG_NS", 1e-3, "ns", ""), Parameter("TAIL_POS", 0.0, "", ""),
+         Parameter("TAIL_NEG", 0.0, "", ""), Parameter("NOISE_V2", 0.0, "V^2", "")]
+IDEAL_SQNR_DB = 85.1      # ideal loop, 2^17 samples, tone at 1/5 of the band, -6 dBFS
+icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
+
+
+def ideal_loop(u, cycles):
+    x1 = x2 = 0.0
+    decisions = []
+    for _ in range(cycles):
+        v = 1.0 if x2 > 0 else -1.0
+        decisions.append(v)
+        x1, x2 = x1 + 0.25 * (u - v), x2 + 0.5 * x1 - 0.25 * v
+    return np.array(decisions)
+
+
+def with_values(**values):
+    named = {parameter.name: parameter for parameter in IDEAL}
+    named.update({name: Parameter(name, value, "", "") for name, value in values.items()})
+    return list(named.values())
+
+
+def tone_sndr(tmp_path, parameters, bits=2 ** 17):
+    tone = spectrum.tone_bin(bits)
+    record = model.model_bits(tmp_path, parameters, bits, INPUT_AMPLITUDE=0.5,
+                              INPUT_FREQ_HZ=tone * spectrum.CLOCK_HZ / bits)
+    return spectrum.sndr_db(record, tone)
+
+
+# MODEL IN ICARUS
+
+@icarus
+def test_ideal_model_is_the_loop_of_the_plan(tmp_path):
+    bits = model.model_bits(tmp_path, IDEAL, 2000, warmup=96, INPUT_DC=0.3)
+    expected = (ideal_loop(0.3, 96 + 2000)[95:95 + 2000] + 1) / 2
+    assert np.array_equal(bits, expected)
+
+
+@icarus
+def test_ideal_model_sqnr(tmp_path):
+    assert tone_sndr(tmp_path, IDEAL) == pytest.approx(IDEAL_SQNR_DB, abs=3)
+
+
+@icarus
+def test_sampled_noise_lands_in_band_as_given(tmp_path):
+    quantization = 0.125 / 10 ** (tone_sndr(tmp_path, IDEAL) / 10)
+    noisy = tone_sndr(tmp_path, with_values(NOISE_V2=1e-8))
+    assert noisy == pytest.approx(10 * math.log10(0.125 / (1e-8 + quantization)), abs=1)
+
+
+@icarus
+def test_halved_integrator_gain_costs_sndr(tmp_path):
+    assert tone_sndr(tmp_path, with_values(INTEGRATOR1_GAIN=0.125)) < IDEAL_SQNR_DB - 3
+
+
+@icarus
+def test_settling_functions_match_the_fit(tmp_path):
+    program = tmp_path / "functions.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), str(ROOT / "model" / "dsm_model.sv"),
+                    str(CASES / "model_functions.sv")], check=True)
+    lines = subprocess.run(["vvp", "-n", str(program)], capture_output=True, text=True,
+                           check=True).stdout.split("\n")
+    values = [float(line.split()[1]) for line in lines if line.startswith(("pole", "tail"))]
+    step = Step(kick=0, slew_v_per_us=36, tau_ns=3.2, tail=-0.004, tail_tau_ns=18)
+    assert values == pytest.approx([
+        float(stepfit.pole_left(0.96, 3.2, 0.036, 40.0)),
+        float(stepfit.pole_left(-0.96, 3.2, 0.036, 20.0)),
+        float(stepfit.pole_left(0.05, 3.2, 0.036, 10.0)),
+        float(stepfit.left(step, 0.96, 71.0) - stepfit.pole_left(1.004 * 0.96, 3.2, 0.036, 71.0)),
+    ], rel=1e-6)
+
+
+def test_bits_file_must_hold_the_count(tmp_path):
+    path = tmp_path / "bits.txt"
+    path.write_text("0\n1\n1\n")
+    assert list(model.read_bits(path, 3)) == [0, 1, 1]
+    with pytest.raises(MeasureError):
+        model.read_bits(path, 4)
+    path.write_text("0\n1\nx\n")
+    with pytest.raises(MeasureError):
+        model.read_bits(path, 3)
+    with pytest.raises(MeasureError):
+        model.read_bits(tmp_path / "none.txt", 3)
+
+
+# FIGURES
+
+def test_density_difference_takes_the_larger_in_both_orders():
+    assert model.density_difference_pp({"pos": 75.0, "neg": 25.0},
+                                       {"pos": 74.2, "neg": 26.5}) == pytest.approx(1.5)
+    assert model.density_difference_pp({"pos": 75.0, "neg": 25.0},
+                                       {"pos": 73.5, "neg": 25.8}) == pytest.approx(1.5)
+    with pytest.raises(MeasureError):
+        model.density_difference_pp({"pos": 75.0}, {"pos": 74.0, "neg": 25.0})
+
+
+def test_worst_offset_keeps_its_sign_in_both_orders():
+    assert model.worst_offset_mv([3.0, -5.0, 4.0]) == -5.0
+    assert model.worst_offset_mv([4.0, -5.0, 3.0][::-1]) == -5.0
+    assert model.worst_offset_mv([-2.0, 6.0]) == 6.0
+    assert model.worst_offset_mv([6.0, -2.0]) == 6.0
+    with pytest.raises(MeasureError):
+        model.worst_offset_mv([])
+
+
+def test_integrator_gain_from_both_steps():
+    time_ns = np.arange(0.0, 300.0, stepfit.GRID_NS)
+    step = Step(kick=1.6, slew_v_per_us=36, tau_ns=3.2, tail=-0.004, tail_tau_ns=18)
+    records = {"pos": Record(time_ns, stepfit.waveform(step, 0.1, 0.47, time_ns), 0.1, 0.47),
+               "neg": Record(time_ns, stepfit.waveform(step, 0.1, -0.28, time_ns), 0.1, -0.28)}
+    gain, steps = model.step_parameters(records, 1.0)
+    assert gain == pytest.approx(0.25)
+    assert steps["neg"].kick == pytest.approx(1.6, rel=0.01)
+    assert model.step_parameters(records, 0.5)[0] == pytest.approx(0.5)
+
+
+# DECKS
+
+def test_decks_carry_the_corner_and_no_root():
+    text = model.deck_text(ROOT / "benches" / "mod_pos.sp", "/corner/header.spice", "/corner/cells.spice")
+    lines = text.splitlines()
+    assert lines[0].startswith("dsm_modulator at +0.5")
+    assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
+    assert "$ROOT" not in text
+    assert ".param u = 0.5" in lines
+    assert any(line.startswith("xmod ") for line in lines)
+
+
+def test_offset_deck_takes_the_wider_step_cap():
+    text = model.offset_deck("/h", "/n")
+    assert [line.split() for line in text.splitlines() if line.strip().startswith("tran ")] == \
+        [["tran", "10p", "555n", "0", "200p"]]
+
+
+def test_mismatch_header():
+    header = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+    text = model.mismatch_header(header, 17)
+    assert ".param MC_MM_SWITCH=1" in text.splitlines()
+    assert ".option seed=17" in text.splitlines()
+    assert ".param MC_PR_SWITCH=0" in text.splitlines()
+    with pytest.raises(MeasureError):
+        model.mismatch_header(".temp 27\n", 3)
