@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # a *.limits.toml is the locked rows that a configuration includes, not a run of its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check unit test crossings clean
+.PHONY: all build layout sim check unit test crossings tone clean
 
 all: build
 
@@ -46,6 +46,13 @@ test: build layout unit check
 crossings: build layout
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py doc
+
+# TONE
+# Outside CI: the transistor modulator with a sine at tt, 1 to 2 hours on one core, beside the
+# model bench at tt; writes doc/tone.md.
+tone: build layout
+	$(PYTHON) tools/tone.py run
+	$(PYTHON) tools/tone.py doc
 
 clean:
 	rm -rf build

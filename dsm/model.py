@@ -58,6 +58,16 @@ class Parameter:
     source: str
 
 
+# Infinite gain, no settling error, offset or noise: the loop of the plan.
+IDEAL_PARAMETERS = [Parameter("OTA_GAIN_DB", 400.0, "dB", ""), Parameter("INTEGRATOR1_GAIN", 0.25, "V/V", ""),
+                    Parameter("KICK_POS", 0.0, "", ""), Parameter("KICK_NEG", 0.0, "", ""),
+                    Parameter("SLEW_POS_V_PER_US", 1e9, "V/us", ""),
+                    Parameter("SLEW_NEG_V_PER_US", 1e9, "V/us", ""),
+                    Parameter("TAU_POS_NS", 1e-3, "ns", ""), Parameter("TAU_NEG_NS", 1e-3, "ns", ""),
+                    Parameter("TAIL_POS", 0.0, "", ""), Parameter("TAIL_NEG", 0.0, "", ""),
+                    Parameter("OFFSET_MV", 0.0, "mV", ""), Parameter("NOISE_V2", 0.0, "V^2", "")]
+
+
 # DECKS
 # The project's decks reach their includes through $ROOT, which only signoff expands, so the
 # bench inlines them and adds the corner's header and netlist under the title line.

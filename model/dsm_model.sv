@@ -8,21 +8,21 @@ module dsm_model #(
   parameter integer SEED = 1,
 
   // BLOCK PARAMETERS, TT DEFAULTS
-  parameter real OTA_GAIN_DB = 53.0,       // first OTA DC gain after trim
-  parameter real INTEGRATOR1_GAIN = 0.25,  // x1 step over (u - v), from the transistor step
-  parameter real WINDOW_NS = 71.0,         // delayed phase 2 rising to phase 2 falling
-  parameter real KICK_POS = 1.8,           // wrong-way output kick over the step, rising step
-  parameter real SLEW_POS_V_PER_US = 60.0, // differential
-  parameter real TAU_POS_NS = 5.0,
-  parameter real TAIL_POS = 0.0,           // bias-line tail over the travel
-  parameter real TAIL_TAU_POS_NS = 50.0,
-  parameter real KICK_NEG = 1.8,           // as above, falling step
-  parameter real SLEW_NEG_V_PER_US = 60.0,
-  parameter real TAU_NEG_NS = 5.0,
-  parameter real TAIL_NEG = 0.0,
-  parameter real TAIL_TAU_NEG_NS = 50.0,
-  parameter real OFFSET_MV = 0.0,          // comparator, differential input
-  parameter real NOISE_V2 = 0.0            // in band, differential, referred to the input
+  parameter real OTA_GAIN_DB = 55.2,       // first OTA DC gain after trim
+  parameter real INTEGRATOR1_GAIN = 0.249, // x1 step over (u - v), from the transistor step
+  parameter real WINDOW_NS = 72.4,         // delayed phase 2 rising to phase 2 falling
+  parameter real KICK_POS = 1.61,          // wrong-way output kick over the step, rising step
+  parameter real SLEW_POS_V_PER_US = 36.0, // differential
+  parameter real TAU_POS_NS = 3.18,
+  parameter real TAIL_POS = -0.0033,       // bias-line tail over the travel
+  parameter real TAIL_TAU_POS_NS = 19.2,
+  parameter real KICK_NEG = 1.56,          // as above, falling step
+  parameter real SLEW_NEG_V_PER_US = 36.4,
+  parameter real TAU_NEG_NS = 3.19,
+  parameter real TAIL_NEG = -0.0002,
+  parameter real TAIL_TAU_NEG_NS = 31.3,
+  parameter real OFFSET_MV = -10.8,        // comparator, differential input
+  parameter real NOISE_V2 = 3.2e-10        // in band, differential, referred to the input
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -70,14 +70,34 @@ module dsm_model #(
   localparam real NOISE_SIGMA = $sqrt(NOISE_V2 * OSR) / FULL_SCALE_V;
 
   // STATE
-  real x1;            // integrator 1 output at the end of phase 2, differential, V
-  real x1_sampled;    // the same as Cs2 holds it when phase 1 ends
-  real x2;            // integrator 2 output
-  real x1_left_main;  // settling left at the end of phase 2, carried into phase 1
-  real x1_left_tail;
-  real u;
-  real v;
-  integer seed;
+  // Every state has its reset value from time 0 as well, so that a bench that holds rst_n
+  // low from the start without a clock edge still begins from reset.
+  real x1 = 0.0;            // integrator 1 output at the end of phase 2, differential, V
+  real x1_sampled = 0.0;    // the same as Cs2 holds it when phase 1 ends
+  real x2 = 0.0;            // integrator 2 output
+  real x1_left_main = 0.0;  // settling left at the end of phase 2, carried into phase 1
+  real x1_left_tail = 0.0;
+  real x1_tau_ns = TAU_POS_NS;          // pole and tail of the step that left them
+  real x1_tail_tau_ns = TAIL_TAU_POS_NS;
+  real u = 0.0;
+  real v = -1.0;
+  integer seed = SEED;
+
+  initial dout = 1'b0;
+
+  task automatic clear();
+    x1 = 0.0;
+    x1_sampled = 0.0;
+    x2 = 0.0;
+    x1_left_main = 0.0;
+    x1_left_tail = 0.0;
+    x1_tau_ns = TAU_POS_NS;
+    x1_tail_tau_ns = TAIL_TAU_POS_NS;
+    u = 0.0;
+    v = -1.0;
+    seed = SEED;
+    dout <= 1'b0;
+  endtask
 
   // SETTLING
   // Output still to travel after time_ns, when the output starts travel away from its
@@ -111,37 +131,27 @@ module dsm_model #(
 
   // PHASE 1: COMPARATOR
   always @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      v <= -1.0;
-    end else begin
-      v <= (x2 > OFFSET_MV * 1e-3) ? 1.0 : -1.0;
-    end
+    if (!rst_n)
+      clear();
+    else
+      v = (x2 > OFFSET_MV * 1e-3) ? 1.0 : -1.0;
   end
 
   // PHASE 2: INTEGRATION
   // The input is sampled as phase 1 ends, and Cs2 then holds x1 as integrator 1 has settled
   // through phase 1 after the kick of Cs2 itself.
-  always @(negedge clk or negedge rst_n) begin
-    real target, step, travel, left, kick, slew, tau, tail, tail_tau;
+  always @(negedge clk) begin
+    real target, step, travel, kick, slew, tau, tail, tail_tau;
     real x1_phase1, x2_target, x2_travel, x2_left, tau1;
-    if (!rst_n) begin
-      x1 = 0.0;
-      x1_sampled = 0.0;
-      x2 = 0.0;
-      x1_left_main = 0.0;
-      x1_left_tail = 0.0;
-      u = 0.0;
-      seed = SEED;
-      dout <= 1'b0;
-    end else begin
+    if (rst_n) begin
       u = INPUT_DC + INPUT_AMPLITUDE * $sin(2.0 * PI * INPUT_FREQ_HZ * $realtime * 1e-9)
           + NOISE_SIGMA * normal();
 
       // integrator 1 through phase 1
-      tau1 = TAU1_PHASE1 * ((x1_left_main > 0.0) ? TAU_POS_NS : TAU_NEG_NS);
+      tau1 = TAU1_PHASE1 * x1_tau_ns;
       slew = ((x1 > 0.0) ? SLEW_POS_V_PER_US : SLEW_NEG_V_PER_US) * 1e-3;
       x1_phase1 = x1 - x1_left_main * $exp(-PHASE1_NS / tau1)
-                  - x1_left_tail * $exp(-PHASE1_NS / ((x1_left_tail > 0.0) ? TAIL_TAU_POS_NS : TAIL_TAU_NEG_NS));
+                  - x1_left_tail * $exp(-PHASE1_NS / x1_tail_tau_ns);
       x1_sampled = x1_phase1 - pole_left(SAMPLE_KICK * x1, tau1, slew, PHASE1_NS);
 
       // integrator 2 through phase 2
@@ -170,6 +180,8 @@ module dsm_model #(
       x1 = target - LOST1 * (x1_left_main + x1_left_tail);
       x1_left_main = (1.0 - LOST1) * x1_left_main;
       x1_left_tail = (1.0 - LOST1) * x1_left_tail;
+      x1_tau_ns = tau;
+      x1_tail_tau_ns = tail_tau;
 
       dout <= (v > 0.0);
     end

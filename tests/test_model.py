@@ -12,11 +12,7 @@ from dsm.stepfit import Record, Step
 
 ROOT = model.ROOT
 CASES = ROOT / "tests" / "cases"
-IDEAL = [Parameter("OTA_GAIN_DB", 400.0, "dB", ""), Parameter("KICK_POS", 0.0, "", ""),
-         Parameter("KICK_NEG", 0.0, "", ""), Parameter("SLEW_POS_V_PER_US", 1e9, "V/us", ""),
-         Parameter("SLEW_NEG_V_PER_US", 1e9, "V/us", ""), Parameter("TAU_POS_NS", 1e-3, "ns", ""),
-         Parameter("TAU_NEG_NS", 1e-3, "ns", ""), Parameter("TAIL_POS", 0.0, "", ""),
-         Parameter("TAIL_NEG", 0.0, "", ""), Parameter("NOISE_V2", 0.0, "V^2", "")]
+IDEAL = model.IDEAL_PARAMETERS
 IDEAL_SQNR_DB = 85.1      # ideal loop, 2^17 samples, tone at 1/5 of the band, -6 dBFS
 icarus = pytest.mark.skipif(shutil.which("iverilog") is None, reason="needs Icarus")
 

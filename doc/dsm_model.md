@@ -1,0 +1,84 @@
+# dsm_model
+
+`model/dsm_model.sv` is a real-number SystemVerilog model of the modulator for Icarus (`iverilog -g2012`). It carries the loop of the plan with the finite gain, the settling, the comparator offset and the sampled noise of the transistor circuit, and it runs 2^17 bits in a few seconds. The model bench takes every block parameter from transistor simulations at its own corner, so the `sndr` row is judged on the worst corner's parameters, and the `model_agreement` row compares the model with the transistor modulator at +-0.5 of full scale.
+
+## Ports and parameters
+
+| Port | Direction | Function |
+|---|---|---|
+| `clk` | input | 6.4 MHz clock, high is phase 1 |
+| `rst_n` | input | asynchronous reset, active low, clears both integrators |
+| `dout` | output | 1 for v = +1, changes on `clk` falling and is read on `clk` rising, as DOUT is |
+
+| Parameter | Unit | Source in the model bench | tt default |
+|---|---|---|---|
+| `INPUT_DC`, `INPUT_AMPLITUDE` | full scale | bench input (sine for the amplitude) | 0 |
+| `INPUT_FREQ_HZ` | Hz | bench input | 0 |
+| `SEED` | | seed of the noise generator | 1 |
+| `OTA_GAIN_DB` | dB | `dsm.trim` at the decks' code, at the corner | 55.2 |
+| `INTEGRATOR1_GAIN` | V/V | final value of the settle step over u - v | 0.249 |
+| `WINDOW_NS` | ns | shortest integration window of the settle bench | 72.4 |
+| `KICK_POS`, `KICK_NEG` | share of the step | fit to the settle step of each polarity | 1.61, 1.56 |
+| `SLEW_POS_V_PER_US`, `SLEW_NEG_V_PER_US` | V/us, differential | same fit | 36.0, 36.4 |
+| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.18, 3.19 |
+| `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit | -0.0033, -0.0002 |
+| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.2, 31.3 |
+| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -10.8 |
+| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 3.2e-10 |
+
+`model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`.
+
+## Model
+
+The states x1 and x2 are the differential outputs of the two integrators in volts, with full scale 1.0 V. On `clk` rising the comparator decides v = +1 when x2 is above the offset. On `clk` falling, which ends phase 1, the input is sampled with one draw of the noise and both integrators step through phase 2:
+
+    x1[n+1] = p1 x1[n] + g1 (u[n] - v[n]) - e1[n]
+    x2[n+1] = p2 x2[n] + b2 x1s[n] - c2 v[n] - e2[n]
+
+The leaks p1 and p2 and the reduced gains b2 and c2 follow from the OTA gain and the capacitor ratios of the plan (Cs2, Cd2 and Ci2 at 2, 1 and 4 units, about 0.3 pF of input pair and wire on each summing node). g1 is taken from the transistor step, so a change of Cs1 or Ci1 reaches the model. The sampled noise is white with a variance of `NOISE_V2` times the OSR, which puts `NOISE_V2` in the band.
+
+Each step settles in the window as follows:
+
+- The output is first kicked the wrong way by `KICK` times the charge step, as the bottom plate of Cs1 moves.
+- It then travels to its target with a single pole `TAU`, slewing at `SLEW` while the pole would ask for more.
+- A share `TAIL` of the travel decays apart with `TAIL_TAU`. This is the recovery of the bias lines, which the kick reaches through the shunt and tail gates.
+
+Only the charge still on Cs1 when phase 2 ends is lost, so e1 is the error left at `WINDOW_NS` times Cs1/(Cs1 + Ci1 + Cp). The rest of the error is already on Ci1 and is moved by the OTA in phase 1, where Cs2 samples x1 (x1s) after its own kick, with the pole scaled to the phase 1 load and the tail still decaying. Integrator 2 has no step of its own in the bench, so it takes the fitted pole, slew and tail of integrator 1, with its time constant scaled by its load and feedback factor and its kick from its capacitors.
+
+## Step fit
+
+`dsm/stepfit.py` reads the held integration phase of the settle bench (`benches/settle.sp`, u = +0.5 against v = -1 and its mirror) from delayed phase 2 rising:
+
+1. The kick is the largest wrong-way excursion in the first 5 ns.
+2. The tail is a single exponential fitted to the residue from 50 to 100 ns, around the window end.
+3. The time constant is the decay of what is left, less the tail, after the output first comes within 10 % of its step. Steps 2 and 3 are repeated three times, each with the other taken out.
+4. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
+
+The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on.
+
+## Model bench
+
+`python3 -m dsm.model` runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and at most four simulations at once on one thread each:
+
+- `mod_pos` and `mod_neg` as the loop decks run them, for the transistors' mean of 256 bits from cycle 96;
+- the settle bench, for the step fit, `INTEGRATOR1_GAIN` and `WINDOW_NS`;
+- the comparator offset bench on 20 header copies with mismatch on and seeds 1 to 20. It runs with a 200 ps step cap, not the bench's 50 ps, which cuts a sample from about 200 s to 80 s at tt and moved one offset by 0.15 mV;
+- `dsm.noise` at the decks' trim code;
+- `dsm.trim` at the decks' trim code, at the corner's supply and temperature.
+
+It then prints every parameter with its unit, runs the model at +-0.5 of full scale over the same counted bits, and runs 2^17 bits with a -6 dBFS sine on bin 103 (5.03 kHz, near a fifth of the band) for `sndr_db`. `density_diff_pp` is the larger difference in percentage points between the model's and the transistors' mean at the two inputs.
+
+| Figure | Meaning |
+|---|---|
+| `sndr_db` | SNDR of the model at -6 dBFS, 2^17 bits, 4-term Blackman-Harris window |
+| `density_diff_pp` | larger density difference between model and transistors at +-0.5 |
+| `noise_v2` | noise estimate from `.noise`, printed as an estimate |
+| `kick_*`, `slew_*_v_per_us`, `tau_*_ns`, `tail_*`, `tail_tau_*_ns` | step fit of each polarity |
+| `step_residue_*_pct`, `model_step_residue_*_pct` | residue at the window end, transistors and model |
+| `offset_mv`, `offset_sigma_mv` | worst comparator offset and the spread of the 20 samples |
+
+## Limits of the model
+
+- The transistor modulator has no device noise in transient, so the agreement figure compares densities without noise on one side. The noise itself is an estimate from `.noise` and is labelled so.
+- The comparator's hysteresis and its offset after a 1 or a 0 are not modelled apart. The model takes the worst mean offset.
+- Signal-dependent charge injection and the ringing on arrival are not modelled.
