@@ -7,7 +7,7 @@ NETLISTS := $(CELLS:%=build/%.spice)
 # a *.limits.toml is the locked rows that a configuration includes, not a run of its own
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 
-.PHONY: all build layout sim check unit test crossings clean
+.PHONY: all build layout sim check unit test crossings decimator decimator-bench decimator-reset decimator-flow clean
 
 all: build
 
@@ -46,6 +46,28 @@ test: build layout unit check
 crossings: build layout
 	$(PYTHON) tools/crossings.py run
 	$(PYTHON) tools/crossings.py doc
+
+# DECIMATOR
+# signoff runs the same targets with LOGIC_DIR in its own run folder.
+LOGIC_DIR ?= build/logic
+DECIMATOR_RTL := rtl/dsm_decimator.sv
+DECIMATOR_MODEL ?= model/dsm_model.sv
+
+decimator: decimator-bench decimator-reset decimator-flow
+
+decimator-bench:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/bench.vvp $(DECIMATOR_RTL) $(DECIMATOR_MODEL) tb/dsm_decimator_tb.sv
+	vvp -n $(LOGIC_DIR)/bench.vvp
+
+decimator-reset:
+	@mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/reset.vvp $(DECIMATOR_RTL) tb/dsm_decimator_reset_tb.sv
+	vvp -n $(LOGIC_DIR)/reset.vvp
+
+# About 3 minutes on one core.
+decimator-flow:
+	$(PYTHON) -m dsm.flow
 
 clean:
 	rm -rf build
