@@ -1,0 +1,25 @@
+export DESIGN_NAME = dsm_decimator
+export PLATFORM    = sky130hd
+
+export VERILOG_FILES      = $(DESIGN_DIR)/../rtl/dsm_decimator.sv
+export SDC_FILE           = $(DESIGN_DIR)/dsm_decimator.sdc
+export SYNTH_HDL_FRONTEND = slang
+
+export CORE_UTILIZATION = 40
+export PLACE_DENSITY    = 0.60
+
+# CORNERS
+# The kit has no Liberty at 1.62 V or 1.98 V, so the nearest lie outside the supply range:
+# 1.60 V for the slow corner and 1.95 V, cold, for the fast one.
+LIBERTY_DIR           = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib
+export CORNERS        = slow fast
+export SLOW_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ss_100C_1v60.lib
+export FAST_LIB_FILES = $(LIBERTY_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
+
+# REPAIR AFTER THE TREE
+# The stock repair after clock tree synthesis sees one corner, so it is replaced by post_cts.tcl,
+# which reads the SDC again with the tree built.
+export HOLD_SLACK_MARGIN      = 0.1
+export SKIP_CTS_REPAIR_TIMING = 1
+export POST_CTS_TCL           = $(DESIGN_DIR)/post_cts.tcl
+export DECIMATOR_SDC          = $(DESIGN_DIR)/dsm_decimator.sdc
