@@ -77,7 +77,7 @@ module dsm_decimator_tb;
     endfunction
 
     initial begin
-        int total;
+        int kernel_sum;
 
         // (1 + z^-1 + ... + z^-31)^3: ways to split each delay among three boxes
         for (int k = 0; k < TAPS; k++) begin
@@ -87,10 +87,11 @@ module dsm_decimator_tb;
                     if (k - a - b >= 0 && k - a - b < RATE) kernel[k]++;
         end
 
-        total = 0;
-        for (int k = 0; k < TAPS; k++) total += kernel[k];
-        if (total != RATE * RATE * RATE || kernel[0] != 1 || kernel[TAPS - 1] != 1 || kernel[46] != 768)
-            $fatal(1, "sinc^3 kernel is wrong: sum %0d, centre %0d", total, kernel[46]);
+        kernel_sum = 0;
+        for (int k = 0; k < TAPS; k++) kernel_sum += kernel[k];
+        if (kernel_sum != RATE * RATE * RATE || kernel[0] != 1 || kernel[TAPS - 1] != 1
+            || kernel[(TAPS - 1) / 2] != 768)
+            $fatal(1, "sinc^3 kernel is wrong: sum %0d, centre %0d", kernel_sum, kernel[(TAPS - 1) / 2]);
     end
 
     // CHECKS
