@@ -26,7 +26,7 @@ T {DACP SELECT} 2360 -820 0 0 0.4 0.4 {}
 T {DACN SELECT} 2360 180 0 0 0.4 0.4 {}
 T {OUTPUT FLIP-FLOP} -700 1150 0 0 0.4 0.4 {}
 N -800 -700 3620 -700 {lab=VDD}
-N -800 200 2000 200 {lab=VSS}
+N -800 200 1700 200 {lab=VSS}
 
 C {sky130_fd_pr/pfet3_01v8.sym} -460 -500 0 0 {name=MRP1
 W=0.84
