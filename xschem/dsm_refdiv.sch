@@ -28,7 +28,7 @@ L=9
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {unit segment, 2.35 kohm at tt} 140 -10 0 0 0.2 0.2 {}
+T {unit segment, 2.30 kohm at tt} 140 -10 0 0 0.2 0.2 {}
 N 0 -30 0 -70 {lab=T1}
 C {devices/lab_wire.sym} 0 -50 0 0 {name=l11 sig_type=std_logic lab=T1}
 
