@@ -95,8 +95,9 @@ stands in ``signoff/pending``.
    * - 12
      - The 16-bit decimator output wraps on a positive overload.
      - medium
-     - 17-bit registers with a saturated 16-bit output, in the decimator's description.
-     - A decimator bench case of 300 ones then 300 zeros, not built yet.
+     - 17-bit registers with a saturated 16-bit output (``rtl/dsm_decimator.sv``).
+     - ``decimator_bench`` runs 300 ones then 300 zeros, which must reach +32767 and -32768
+       with no sign flip; the planted fault with 16-bit registers fails it with 6 failures.
    * - 13
      - Regular-vt transmission gates at ss_cold are near cut-off at 0.9 V.
      - medium
@@ -138,8 +139,10 @@ stands in ``signoff/pending``.
      - medium
      - The DOUT flip-flop in ``dsm_comparator`` launches when delayed phase 1 falls, that is
        just after CLK falls, and the decimator captures on CLK rising. The flow script must take its
-       input delays from the simulated DOUT delay.
-     - The decimator's flow and its hold-slack row are not built yet.
+       input delays from the simulated DOUT delay. The SDC takes 2.836 ns (ss_hot) and
+       1.481 ns (ff_cold) after CLK falling from ``comparator`` at 48785f9.
+     - ``decimator_flow``: hold slack 0.097 ns at the fast corner, setup slack 61.36 ns at the
+       slow corner, with a 5 % derate (``signoff sim`` at 1f14bca).
    * - F1
      - The PMOS output copies its diode, so each output stands at (1-k) of the half-tail and the
        CM time constant reads 28.6 to 38.1 ns against 20 ns.
@@ -204,9 +207,11 @@ stands in ``signoff/pending``.
    * - F7
      - The leaf schematics have no wires.
      - medium
-     - ``dsm_ota`` is redrawn by hand as a wired schematic (doc/dsm_ota_schematic.png). The
-       other five leaves are still the converter's grids and are listed in ``signoff/pending``.
-     - ``make build`` netlists it; LVS of the drawn OTA against it.
+     - All six leaves are drawn with wires in signal-flow order (doc/dsm_ota_schematic.png,
+       doc/dsm_bias_schematic.png), and the converter has left the project. netgen matches the
+       netlist of each redrawn leaf with the one before it, with equal device properties, so no
+       figure moved.
+     - ``make build`` netlists them; LVS of the drawn OTA against its schematic.
    * - F8
      - At ss with low resistors and capacitors, 1.62 V and 85 C, the trim yield is at its limit.
      - high
