@@ -1,18 +1,17 @@
 import argparse
 import json
-import math
 import os
 import re
 import subprocess
 import sys
 import time
 from concurrent.futures import ThreadPoolExecutor
-from dataclasses import dataclass, field
+from dataclasses import dataclass
 from pathlib import Path
 
 import numpy as np
 
-from dsm import post, spectrum, stepfit, trim
+from dsm import noise, post, spectrum, stepfit, trim
 from dsm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -167,8 +166,6 @@ def run_mod(corner, polarity):
 
 
 def run_noise(corner, code):
-    from dsm import noise
-
     folder = corner.folder / "noise"
     folder.mkdir(parents=True, exist_ok=True)
     return noise.run(folder, code)
@@ -329,7 +326,6 @@ def main(argv=None):
         print_parameters(parameters)
         for line in estimate.lines():
             print(line)
-        print("estimate")
         print_residue(records, steps, settle["window_ns"])
         print_figure("gain_db", figures.gain_db)
         print_figure("integrator1_gain", integrator_gain)
