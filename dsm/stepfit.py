@@ -11,6 +11,10 @@ KICK_NS = 5.0
 TAIL_NS = (50.0, 100.0)   # about the window end
 ARRIVAL = 0.1           # share of the step
 DECAY_FLOOR = 2e-3
+DECAY_SPAN_NS = 2.0
+TAIL_FLOOR = 1e-5        # share of the step
+TAIL_SPAN_NS = 5.0
+NO_TAIL_TAU_NS = 1.0
 SLEW_RANGE_V_PER_US = (1.0, 1e4)
 FIT_ROUNDS = 3           # the tail and the decay are each fitted with the other taken out
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
@@ -110,7 +114,10 @@ def kick_from(record):
 
 def tail_from(record, kick, decay=None):
     """(share of the travel, time constant in ns) of the residue between TAIL_NS, less the
-    decay after arrival (share of the step at 0 ns, time constant) where one is given."""
+    decay after arrival (share of the step at 0 ns, time constant) where one is given.
+    Only the stretch from the window start where the residue stays above TAIL_FLOOR counts,
+    because smaller residues are the simulator's tolerance. A tail that stays below it over
+    TAIL_SPAN_NS is set to zero."""
     first, last = TAIL_NS
     if record.time_ns[-1] < last:
         raise MeasureError(f"the record ends at {record.time_ns[-1]:.0f} ns, before {last:g} ns")
@@ -120,13 +127,18 @@ def tail_from(record, kick, decay=None):
     if decay is not None:
         scale, tau = decay
         residue = residue - scale * np.exp(-time_ns / tau)
-    if np.any(residue == 0) or np.any(np.sign(residue) != np.sign(residue[-1])):
-        raise MeasureError(f"the residue changes sign between {first:g} and {last:g} ns, "
-                           "so it holds no single tail")
+
+    below = np.nonzero(np.abs(residue) < TAIL_FLOOR)[0]
+    count = below[0] if len(below) else len(residue)
+    if count < 2 or time_ns[count - 1] - time_ns[0] < TAIL_SPAN_NS:
+        return 0.0, NO_TAIL_TAU_NS
+    time_ns, residue = time_ns[:count], residue[:count]
+    if np.any(np.sign(residue) != np.sign(residue[0])):
+        raise MeasureError(f"the residue changes sign from {first:g} ns on, so it holds no single tail")
     slope, intercept = np.polyfit(time_ns, np.log(np.abs(residue)), 1)
     if slope >= 0:
-        raise MeasureError(f"the residue grows between {first:g} and {last:g} ns")
-    amplitude = math.copysign(math.exp(intercept), residue[-1])
+        raise MeasureError(f"the residue grows from {first:g} ns on")
+    amplitude = math.copysign(math.exp(intercept), residue[0])
     return -amplitude / (1 + kick), -1.0 / slope
 
 
@@ -141,24 +153,41 @@ def arrival_ns(time_ns, residue):
 
 
 def decay_from(record, kick, tail, tail_tau):
-    """(share of the step at 0 ns, time constant in ns) of the residue less the tail, over its
-    last swing before the tail window, from its largest value down to DECAY_FLOOR."""
+    """(share of the step at 0 ns, time constant in ns) of the residue less the tail, from
+    arrival to the tail window. A residue that rings gives the envelope through its peaks
+    above DECAY_FLOOR, and one that does not its decay from the largest value down to it."""
     travel = (1 + kick) * record.step
     residue = (record.output - record.final) / record.step
     pole = residue + tail * travel * np.exp(-record.time_ns / tail_tau) / record.step
     after = np.nonzero((record.time_ns >= arrival_ns(record.time_ns, residue))
                        & (record.time_ns <= TAIL_NS[0]))[0]
-    changes = np.nonzero(np.diff(np.sign(pole[after])) != 0)[0]
-    swing = after[changes[-1] + 1:] if len(changes) else after
-    peak = swing[np.argmax(np.abs(pole[swing]))]
-    stretch = swing[(swing >= peak) & (np.abs(pole[swing]) >= DECAY_FLOOR)]
-    stretch = stretch[: np.argmax(np.diff(stretch) > 1) + 1] if np.any(np.diff(stretch) > 1) else stretch
-    if len(stretch) < 2 or record.time_ns[stretch[-1]] - record.time_ns[stretch[0]] < 2.0:
-        raise MeasureError("the decay after arrival is shorter than 2 ns")
-    slope, intercept = np.polyfit(record.time_ns[stretch], np.log(np.abs(pole[stretch])), 1)
+    size = np.abs(pole[after])
+    inner = (size[1:-1] >= size[:-2]) & (size[1:-1] > size[2:]) & (size[1:-1] >= DECAY_FLOOR)
+    peaks = after[1:-1][inner]
+
+    if len(peaks) >= 2:
+        slope, intercept = np.polyfit(record.time_ns[peaks], np.log(np.abs(pole[peaks])), 1)
+        sign = pole[peaks[-1]]
+    else:
+        start = peaks[0] if len(peaks) else after[0]
+        stretch = [start]
+        for index in range(start + 1, after[-1] + 1):
+            if abs(pole[index]) < DECAY_FLOOR or np.sign(pole[index]) != np.sign(pole[start]):
+                break
+            stretch.append(index)
+        if abs(pole[start]) <= DECAY_FLOOR or len(stretch) < 2:
+            raise MeasureError(f"the residue after arrival never stands above {DECAY_FLOOR:g} "
+                               "of the step long enough to time its decay")
+        times = record.time_ns[stretch]
+        if times[-1] - times[0] >= DECAY_SPAN_NS:
+            slope, intercept = np.polyfit(times, np.log(np.abs(pole[stretch])), 1)
+        else:
+            slope = math.log(abs(pole[stretch[-1]]) / abs(pole[start])) / (times[-1] - times[0])
+            intercept = math.log(abs(pole[start])) - slope * times[0]
+        sign = pole[start]
     if slope >= 0:
         raise MeasureError("the residue does not decay after arrival")
-    return math.copysign(math.exp(intercept), pole[peak]), -1.0 / slope
+    return math.copysign(math.exp(intercept), sign), -1.0 / slope
 
 
 def slew_from(record, kick, tau, tail, tail_tau):
@@ -188,7 +217,7 @@ def slew_from(record, kick, tau, tail, tail_tau):
 def fit(record):
 
     kick = kick_from(record)
-    tail, tail_tau = tail_from(record, kick)
+    tail, tail_tau = 0.0, NO_TAIL_TAU_NS
     for _ in range(FIT_ROUNDS):
         scale, tau = decay_from(record, kick, tail, tail_tau)
         tail, tail_tau = tail_from(record, kick, (scale, tau))

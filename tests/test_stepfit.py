@@ -117,3 +117,23 @@ def test_residue_and_settle_time():
     with pytest.raises(MeasureError):
         stepfit.settle_ns(record.time_ns[:200], record.output[:200], record.final,
                           record.final - record.start)
+
+
+def test_fit_times_a_ringing_step_by_its_envelope():
+    # Slewing to 10 % of the step at 11 ns, then a ring of 6 ns period that decays with 1.8 ns.
+    t = np.arange(0.0, 300.0, stepfit.GRID_NS)
+    start, final, kick = 0.08, 0.21, 2.4
+    step = final - start
+    slewing = start - kick * step + (1 + kick - 0.1) * step * t / 11
+    ringing = final - 0.1 * step * np.exp(-(t - 11) / 1.8) * np.cos(2 * math.pi * (t - 11) / 6)
+    fitted = stepfit.fit(Record(t, np.where(t < 11, slewing, ringing), start, final))
+    assert fitted.kick == pytest.approx(kick, rel=0.01)
+    assert fitted.tau_ns == pytest.approx(1.8, rel=0.1)
+    assert fitted.tail == 0.0
+
+
+def test_a_tail_below_the_floor_is_zero():
+    quiet = Step(kick=1.6, slew_v_per_us=36.0, tau_ns=3.2, tail=-1e-6, tail_tau_ns=18.0)
+    fitted = stepfit.fit(synthetic(quiet))
+    assert fitted.tail == 0.0
+    assert fitted.tau_ns == pytest.approx(3.2, rel=0.1)
