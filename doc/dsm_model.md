@@ -50,9 +50,10 @@ Only the charge still on Cs1 when phase 2 ends is lost, so e1 is the error left 
 `dsm/stepfit.py` reads the held integration phase of the settle bench (`benches/settle.sp`, u = +0.5 against v = -1 and its mirror) from delayed phase 2 rising:
 
 1. The kick is the largest wrong-way excursion in the first 5 ns.
-2. The tail is a single exponential fitted to the residue from 50 to 100 ns, around the window end.
-3. The time constant is the decay of what is left, less the tail, after the output first comes within 10 % of its step. Steps 2 and 3 are repeated three times, each with the other taken out.
-4. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
+2. The time constant is the decay of the residue, less the tail, from the time the output first comes within 10 % of its step up to 50 ns. A residue that rings is timed by the envelope through its peaks above 0.2 % of the step, and one that does not by its decay from its largest value down to 0.2 %.
+3. The tail is a single exponential fitted to the residue less that decay, from 50 ns on while it stays above 1e-5 of the step and at most to 100 ns. Smaller residues are the simulator's tolerance, so a tail that stays below 1e-5 for 5 ns is set to zero (its time constant then reads 1 ns).
+4. Steps 2 and 3 are repeated three times, each with the other taken out.
+5. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
 
 The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on.
 
