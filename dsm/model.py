@@ -204,9 +204,9 @@ def read_bits(path, count):
 
 # FIGURES
 
-def step_parameters(records, full_scale):
+def step_parameters(records, full_scale, window_ns=None):
     gain = np.mean([abs(record.step) for record in records.values()]) / (STEP_INPUT * full_scale)
-    steps = {polarity: stepfit.fit(record) for polarity, record in records.items()}
+    steps = {polarity: stepfit.fit(record, window_ns) for polarity, record in records.items()}
     return float(gain), steps
 
 
@@ -319,7 +319,7 @@ def main(argv=None):
         densities, (settle, records), offsets, estimate, figures = simulate_blocks(corner, code, args.jobs)
 
         # BLOCK FIGURES
-        integrator_gain, steps = step_parameters(records, corner.full_scale)
+        integrator_gain, steps = step_parameters(records, corner.full_scale, settle["window_ns"])
         offset_mv = worst_offset_mv(offsets)
         parameters = parameter_list(figures.gain_db, code, integrator_gain, settle["window_ns"],
                                     steps, offset_mv, estimate.total_v2)

@@ -214,8 +214,7 @@ def slew_from(record, kick, tau, tail, tail_tau):
     return math.sqrt(low * high)
 
 
-def fit(record):
-
+def fit(record, window_ns=None):
     kick = kick_from(record)
     tail, tail_tau = 0.0, NO_TAIL_TAU_NS
     for _ in range(FIT_ROUNDS):
@@ -223,9 +222,30 @@ def fit(record):
         tail, tail_tau = tail_from(record, kick, (scale, tau))
     slew = slew_from(record, kick, tau, tail, tail_tau)
     step = Step(float(kick), float(slew), float(tau), float(tail), float(tail_tau))
+    if window_ns is not None:
+        step = matched_at(step, record, window_ns)
     if not all(math.isfinite(getattr(step, field.name)) for field in fields(step)):
         raise MeasureError(f"the step fit gave a number that is not finite: {step}")
     return step
+
+
+def matched_at(step, record, window_ns):
+    """The step with its tail scaled so that the model leaves the record's residue at the
+    window end. At slow corners the ring on arrival still decays there, from the side that a
+    single pole never reaches, and the loop feels only this one point."""
+    target = float(residue(record, window_ns))
+    if step.tail == 0.0 or abs(target) < TAIL_FLOOR:
+        return step
+    tail = step.tail
+    for _ in range(3):
+        trial = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, step.tail_tau_ns)
+        shifted = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail * 1.01, step.tail_tau_ns)
+        now = float(model_residue(trial, record, window_ns))
+        slope = (float(model_residue(shifted, record, window_ns)) - now) / (0.01 * tail)
+        if slope == 0:
+            raise MeasureError("the tail does not reach the window end")
+        tail = tail + (target - now) / slope
+    return Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, step.tail_tau_ns)
 
 
 # RESIDUE

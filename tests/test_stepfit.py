@@ -137,3 +137,12 @@ def test_a_tail_below_the_floor_is_zero():
     fitted = stepfit.fit(synthetic(quiet))
     assert fitted.tail == 0.0
     assert fitted.tau_ns == pytest.approx(3.2, rel=0.1)
+
+
+def test_tail_matched_at_the_window_end():
+    record = synthetic()
+    late = Record(record.time_ns, record.output + 0.0005 * (record.final - record.start)
+                  * np.exp(-record.time_ns / 25.0), record.start, record.final)
+    fitted = stepfit.fit(late, window_ns=71.3)
+    assert stepfit.model_residue(fitted, late, 71.3) == pytest.approx(stepfit.residue(late, 71.3), rel=1e-3)
+    assert stepfit.fit(record, window_ns=71.3).tail == pytest.approx(TRUE.tail, rel=0.1)

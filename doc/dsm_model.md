@@ -54,8 +54,9 @@ Only the charge still on Cs1 when phase 2 ends is lost, so e1 is the error left 
 3. The tail is a single exponential fitted to the residue less that decay, from 50 ns on while it stays above 1e-5 of the step and at most to 100 ns. Smaller residues are the simulator's tolerance, so a tail that stays below 1e-5 for 5 ns is set to zero (its time constant then reads 1 ns).
 4. Steps 2 and 3 are repeated three times, each with the other taken out.
 5. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
+6. The tail's share is scaled so that the model leaves the transistors' residue at the window end, the one point that the loop feels. At ss_cold the ring on arrival still decays at the window end, from the side that a single pole never reaches, and without this step the model read 0.064 % where the transistors read 0.079 %.
 
-The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on.
+The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on, and at ss_cold within 0.004 % from 70 ns on.
 
 ## Model bench
 
