@@ -11,4 +11,4 @@ The model bench at ss_cold gave `sndr_db` = 78.96 dB against the 80 dB of the sp
 
 The plan budgets 1.0e-10 each for the OTA and for the refresh, so the in-band term alone is 4.5 times its budget. With the same parameters and the noise set to zero the model reads 85.0 dB, and with the plan's total of 3.2e-10 it reads 82.1 dB, so the settling, the finite gain and the comparator offset cost under 0.2 dB and the miss is the noise.
 
-No fix has been made here. The refresh term is the sampled noise of the gate-hold capacitors of the CMFB, and the OTA term is mostly flicker of the small NMOS output devices, as in the review of the first cut. Both belong to `dsm_ota`, whose refresh capacitors and output device area set them.
+No fix has been made here. The refresh term is the noise of the holds that stand for the gate refresh of the CMFB (1/(fclk Cr)), and the breakdown by block does not say which devices of the OTA give its 3.0e-10. Both belong to `dsm_ota`. The breakdown by device in the run folder's noise logs was not read.
