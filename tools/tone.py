@@ -17,6 +17,7 @@ MODEL_OUT = ROOT / "build" / "tone-model"
 RUN = OUT / "spec" / "tone" / "tt"
 MODEL_RUN = MODEL_OUT / "spec" / "model" / "tt"
 WALL = OUT / "wall_s.txt"
+COMMIT = OUT / "commit.txt"
 DOC = ROOT / "doc" / "tone.md"
 FIGURE = re.compile(r"^([a-z]\w*) = (\S+)\s*$")
 
@@ -31,6 +32,8 @@ def run():
     model_command = ["signoff", "sim", "signoff/dsm.toml", "model", "--corner", "tt",
                      "-j", "1", "--out", str(MODEL_OUT)]
     start = time.monotonic()
+    OUT.mkdir(parents=True, exist_ok=True)
+    COMMIT.write_text(commit() + "\n")
     transistors = subprocess.Popen(tone_command, cwd=ROOT)
     model_status = subprocess.run(model_command, cwd=ROOT).returncode
     tone_status = transistors.wait()
@@ -80,29 +83,25 @@ def doc():
     ideal = model_sndr(model.IDEAL_PARAMETERS)
     minutes = float(WALL.read_text()) / 60
 
+    noiseless = model_sndr([model.Parameter(p.name, 0.0 if p.name == "NOISE_V2" else p.value, "", "")
+                            for p in parameters])
+    run_commit = COMMIT.read_text().strip() if COMMIT.is_file() else "an unrecorded commit"
+    bits, tone_bin = int(transistors["bits"]), int(transistors["tone_bin"])
+
     DOC.write_text(f"""# Transistor tone
 
-We run the whole modulator on transistors at tt with a sine of -6 dBFS and count
-{transistors['bits']:.0f} output bits from cycle {post.FIRST_BIT} on, as the loop decks do
-(`benches/tone.sp`, first OTA from its extracted layout). The tone sits on bin
-{transistors['tone_bin']:.0f}. A fifth of the band is bin 3.2 at this record length, and bin
-{transistors['tone_bin']:.0f} is the nearest bin whose window bins stay clear of those of DC. The
-spectrum takes a 4-term Blackman-Harris window.
+We run the whole modulator on transistors at tt with a -6 dBFS sine and count {bits} output bits from cycle {post.FIRST_BIT} on, as the loop decks do (`benches/tone.sp`, first OTA from its extracted layout). The tone sits on bin {tone_bin} ({tone_bin * spectrum.CLOCK_HZ / bits / 1e3:.2f} kHz). A fifth of the band is bin {spectrum.BAND_HZ / 5 * bits / spectrum.CLOCK_HZ:.1f} at this record length, and bin {tone_bin} is the nearest bin whose window bins stay clear of those of DC. The spectrum takes a 4-term Blackman-Harris window.
 
 | Run | SNDR |
 |---|---|
 | Transistors, tt | {transistors['sndr_db']:.1f} dB |
 | Model with the tt parameters of the model bench | {fitted:.1f} dB |
+| The same model without its sampled noise | {noiseless:.1f} dB |
 | Ideal loop (model with infinite gain, no settling error, offset or noise) | {ideal:.1f} dB |
 
-The transistor run took {minutes:.0f} minutes of wall time on one core at low priority. The
-model runs take seconds. Neither holds a row: with {transistors['bits']:.0f} bits a single record
-scatters by a few dB, and the `sndr` row is judged on the model with 2^17 bits. The transistor
-simulation has no device noise, because ngspice devices are silent in transient, so its figure
-holds quantization, settling and distortion only. The model adds the sampled noise of its
-estimate.
+The transistor simulation has no device noise, because ngspice devices are silent in transient, so its figure holds quantization, settling and distortion only and compares with the model without its noise. The model with its noise estimate ({values['NOISE_V2']:.3g} V^2 in band) is what the `sndr` row judges, with 2^17 bits. With {bits} bits a single record scatters by a few dB, so neither figure here holds a row.
 
-These figures come from `make tone` at {commit()}.
+The transistor run took {minutes:.0f} minutes of wall time on one core at low priority, on a machine shared with other simulations. The model runs take seconds. The transistor run was made at {run_commit}, and the model bench and this document at {commit()}.
 """)
     print(f"wrote {DOC}")
     return 0
