@@ -13,16 +13,16 @@ module dsm_model #(
   parameter real WINDOW_NS = 72.4,         // delayed phase 2 rising to phase 2 falling
   parameter real KICK_POS = 1.61,          // wrong-way output kick over the step, rising step
   parameter real SLEW_POS_V_PER_US = 36.0, // differential
-  parameter real TAU_POS_NS = 3.18,
+  parameter real TAU_POS_NS = 3.19,
   parameter real TAIL_POS = -0.0033,       // bias-line tail over the travel
-  parameter real TAIL_TAU_POS_NS = 19.2,
+  parameter real TAIL_TAU_POS_NS = 19.3,
   parameter real KICK_NEG = 1.56,          // as above, falling step
   parameter real SLEW_NEG_V_PER_US = 36.4,
   parameter real TAU_NEG_NS = 3.19,
   parameter real TAIL_NEG = -0.0002,
-  parameter real TAIL_TAU_NEG_NS = 31.3,
-  parameter real OFFSET_MV = -10.8,        // comparator, differential input
-  parameter real NOISE_V2 = 3.2e-10        // in band, differential, referred to the input
+  parameter real TAIL_TAU_NEG_NS = 31.4,
+  parameter real OFFSET_MV = -11.7,        // comparator, differential input
+  parameter real NOISE_V2 = 1.04e-9        // in band, differential, referred to the input
 ) (
   input  logic clk,
   input  logic rst_n,

@@ -13,16 +13,16 @@ module dsm_model_run #(
   parameter real WINDOW_NS = 72.4,
   parameter real KICK_POS = 1.61,
   parameter real SLEW_POS_V_PER_US = 36.0,
-  parameter real TAU_POS_NS = 3.18,
+  parameter real TAU_POS_NS = 3.19,
   parameter real TAIL_POS = -0.0033,
-  parameter real TAIL_TAU_POS_NS = 19.2,
+  parameter real TAIL_TAU_POS_NS = 19.3,
   parameter real KICK_NEG = 1.56,
   parameter real SLEW_NEG_V_PER_US = 36.4,
   parameter real TAU_NEG_NS = 3.19,
   parameter real TAIL_NEG = -0.0002,
-  parameter real TAIL_TAU_NEG_NS = 31.3,
-  parameter real OFFSET_MV = -10.8,
-  parameter real NOISE_V2 = 3.2e-10
+  parameter real TAIL_TAU_NEG_NS = 31.4,
+  parameter real OFFSET_MV = -11.7,
+  parameter real NOISE_V2 = 1.04e-9
 );
 
   localparam real PERIOD_NS = 156.25;      // 6.4 MHz

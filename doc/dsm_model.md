@@ -20,11 +20,11 @@
 | `WINDOW_NS` | ns | shortest integration window of the settle bench | 72.4 |
 | `KICK_POS`, `KICK_NEG` | share of the step | fit to the settle step of each polarity | 1.61, 1.56 |
 | `SLEW_POS_V_PER_US`, `SLEW_NEG_V_PER_US` | V/us, differential | same fit | 36.0, 36.4 |
-| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.18, 3.19 |
+| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.19, 3.19 |
 | `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit | -0.0033, -0.0002 |
-| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.2, 31.3 |
-| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -10.8 |
-| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 3.2e-10 |
+| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.3, 31.4 |
+| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -11.7 |
+| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 |
 
 `model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`.
 
