@@ -1,5 +1,6 @@
 import argparse
 import json
+import math
 import os
 import re
 import subprocess
@@ -24,6 +25,7 @@ SNDR_AMPLITUDE = 0.5      # -6 dBFS
 DENSITY_INPUTS = {"pos": 0.5, "neg": -0.5}
 STEP_INPUT = 1.5          # u - v of the settle step, +0.5 against -1
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
+INTEGER_PARAMETERS = {"SEED"}
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 ERRORS = re.compile(r"^\s*error|fatal|aborted|singular matrix|timestep too small|no convergence",
@@ -175,13 +177,14 @@ def run_noise(corner, code):
 
 def model_bits(folder, parameters, bits, warmup=post.FIRST_BIT, **inputs):
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"WARMUP": warmup, "BITS": bits, **inputs, **{p.name: p.value for p in parameters}}
+    values = {"WARMUP": int(warmup), "BITS": int(bits), **{name: float(value) for name, value in inputs.items()},
+              **{p.name: (int(p.value) if p.name in INTEGER_PARAMETERS else float(p.value)) for p in parameters}}
     options = [f"-Pdsm_model_run.{name}={value!r}" for name, value in values.items()]
     program = folder / "model.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program), *options,
                                   *map(str, MODEL_SOURCES)], capture_output=True, text=True)
-    if compile_run.returncode != 0:
-        raise ModelError(f"iverilog: {compile_run.stderr.strip()}")
+    if compile_run.returncode != 0 or compile_run.stderr.strip():
+        raise ModelError(f"iverilog: {compile_run.stderr.strip() or f'exit {compile_run.returncode}'}")
     record = folder / "bits.txt"
     record.unlink(missing_ok=True)
     result = subprocess.run(["vvp", "-n", str(program), f"+bits={record}"], cwd=folder,
@@ -189,7 +192,22 @@ def model_bits(folder, parameters, bits, warmup=post.FIRST_BIT, **inputs):
     (folder / "vvp.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
         raise ModelError(f"vvp exited with {result.returncode}, see {folder}/vvp.log")
+    check_parameters(result.stdout, values)
     return read_bits(record, bits)
+
+
+def check_parameters(text, values):
+    """Every value that the run printed must be the one asked for."""
+    printed = {}
+    for line in text.splitlines():
+        fields = line.split()
+        if len(fields) == 3 and fields[0] == "parameter":
+            printed[fields[1]] = float(fields[2])
+    for name, value in values.items():
+        if name not in printed:
+            raise ModelError(f"the model run did not print parameter {name}")
+        if not math.isclose(printed[name], value, rel_tol=1e-12, abs_tol=1e-300):
+            raise ModelError(f"the model ran with {name} = {printed[name]:.6g}, not {value:.6g}")
 
 
 def read_bits(path, count):

@@ -57,6 +57,33 @@ module dsm_model_run #(
     end
   end
 
+  // PARAMETERS AS RUN
+  // iverilog exits 0 when it cannot read a -P value and keeps the default, so every value is
+  // printed for the caller to compare with what it asked for.
+  initial begin
+    $display("parameter WARMUP %0d", WARMUP);
+    $display("parameter BITS %0d", BITS);
+    $display("parameter INPUT_DC %.17g", INPUT_DC);
+    $display("parameter INPUT_AMPLITUDE %.17g", INPUT_AMPLITUDE);
+    $display("parameter INPUT_FREQ_HZ %.17g", INPUT_FREQ_HZ);
+    $display("parameter SEED %0d", SEED);
+    $display("parameter OTA_GAIN_DB %.17g", OTA_GAIN_DB);
+    $display("parameter INTEGRATOR1_GAIN %.17g", INTEGRATOR1_GAIN);
+    $display("parameter WINDOW_NS %.17g", WINDOW_NS);
+    $display("parameter KICK_POS %.17g", KICK_POS);
+    $display("parameter SLEW_POS_V_PER_US %.17g", SLEW_POS_V_PER_US);
+    $display("parameter TAU_POS_NS %.17g", TAU_POS_NS);
+    $display("parameter TAIL_POS %.17g", TAIL_POS);
+    $display("parameter TAIL_TAU_POS_NS %.17g", TAIL_TAU_POS_NS);
+    $display("parameter KICK_NEG %.17g", KICK_NEG);
+    $display("parameter SLEW_NEG_V_PER_US %.17g", SLEW_NEG_V_PER_US);
+    $display("parameter TAU_NEG_NS %.17g", TAU_NEG_NS);
+    $display("parameter TAIL_NEG %.17g", TAIL_NEG);
+    $display("parameter TAIL_TAU_NEG_NS %.17g", TAIL_TAU_NEG_NS);
+    $display("parameter OFFSET_MV %.17g", OFFSET_MV);
+    $display("parameter NOISE_V2 %.17g", NOISE_V2);
+  end
+
   // BIT RECORD
   // Each bit is read on CLK rising, as the decimator reads DOUT.
   initial begin

@@ -83,6 +83,25 @@ def test_settling_functions_match_the_fit(tmp_path):
     ], rel=1e-6)
 
 
+@icarus
+def test_model_runs_with_the_values_asked_for(tmp_path):
+    # numpy floats print as np.float64(...), which iverilog would drop for the default
+    parameters = with_values(OFFSET_MV=np.float64(-7.25), WINDOW_NS=np.float64(70.123456789))
+    model.model_bits(tmp_path, parameters, 16, INPUT_DC=np.float64(0.3))
+    printed = (tmp_path / "vvp.log").read_text()
+    assert "parameter OFFSET_MV -7.25" in printed
+    assert "parameter WINDOW_NS 70.123456789" in printed
+
+
+def test_parameter_check_fails_on_a_default():
+    text = "parameter OFFSET_MV -10.8\nparameter SEED 1\n"
+    model.check_parameters(text, {"OFFSET_MV": -10.8, "SEED": 1})
+    with pytest.raises(MeasureError):
+        model.check_parameters(text, {"OFFSET_MV": -11.7, "SEED": 1})
+    with pytest.raises(MeasureError):
+        model.check_parameters(text, {"OFFSET_MV": -10.8, "NOISE_V2": 1e-9})
+
+
 def test_bits_file_must_hold_the_count(tmp_path):
     path = tmp_path / "bits.txt"
     path.write_text("0\n1\n1\n")
