@@ -26,7 +26,7 @@
 | `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -11.7 |
 | `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 |
 
-`model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`.
+`model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`. The run top prints every parameter it runs with, and the bench compares them with the values it asked for, because iverilog keeps the default of a `-P` value that it cannot read and still exits 0.
 
 ## Model
 
