@@ -79,6 +79,23 @@ It then prints every parameter with its unit, runs the model at +-0.5 of full sc
 | `step_residue_*_pct`, `model_step_residue_*_pct` | residue at the window end, transistors and model |
 | `offset_mv`, `offset_sigma_mv` | worst comparator offset and the spread of the 20 samples |
 
+## Results
+
+From `signoff sim signoff/dsm.toml model --corner C` at 205ebde, with three simulations at once (`--jobs 3`) on a shared machine. Both corners miss the `sndr` row on the noise estimate (see `doc/notes/model-sndr-noise-ss-cold.md`). Without its noise the model reads 85.1 dB at tt.
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| `sndr_db` (model) | 79.6 dB | 78.9 dB |
+| `density_diff_pp` | 0.39 pp (74.61 % against 75.00 % at +0.5) | 0 pp |
+| `noise_v2` (estimate) | 1.04e-9 V^2, of which OTA 1 in band 8.5e-10 | 1.05e-9 V^2, of which OTA 1 in band 9.1e-10 |
+| `gain_db` at code 8 | 55.2 dB | 54.5 dB |
+| `window_ns` | 72.4 ns | 71.3 ns |
+| Residue at the window end, rising and falling step | 0.020 %, 0.0055 % | 0.079 %, 0.036 % |
+| `offset_mv`, worst of 20 and sigma | -11.7 mV, 4.6 mV | -15.0 mV, 4.7 mV |
+| Wall time | 21 minutes | 18 minutes |
+
+With Cs1 drawn at 2 units (`tests/faults/integrator1_cs1_two_units.patch`) the bench at tt read `integrator1_gain` = 0.083, `noise_v2` = 1.38e-9 V^2 and `sndr_db` = 74.7 dB. That run was made before the parameter check above, with `WINDOW_NS` at its default of 72.4 ns against 72.405 ns measured.
+
 ## Limits of the model
 
 - The transistor modulator has no device noise in transient, so the agreement figure compares densities without noise on one side. The noise itself is an estimate from `.noise` and is labelled so.
