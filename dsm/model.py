@@ -11,13 +11,14 @@ from pathlib import Path
 
 import numpy as np
 
-from dsm import noise, post, spectrum, stepfit, trim
+from dsm import noise, offset, post, spectrum, stepfit, trim
 from dsm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "dsm_model_run.sv"]
 PARALLEL = 4
-OFFSET_SEEDS = range(1, 21)
+OFFSET_SEED = 1
+OFFSET_SAMPLES = 20
 OSR = 128
 SNDR_BITS = 2 ** 17
 SNDR_AMPLITUDE = 0.5      # -6 dBFS
@@ -138,24 +139,15 @@ def run_settle(corner):
     return figures, records
 
 
-def offset_deck(header, netlist):
-    # A 200 ps step cap in place of the comparator_offset bench's 50 ps cuts each sample from
-    # about 200 s to 80 s at tt, and moved the offset of seed 3 by 0.15 mV.
-    text, found = re.subn(r"^(\s*tran\s+\S+\s+\S+\s+0\s+)50p\s*$", r"\g<1>200p",
-                          deck_text(ROOT / "benches" / "comparator_offset.sp", header, netlist),
-                          flags=re.MULTILINE)
-    if found != 1:
-        raise ModelError("the comparator offset deck has no single tran line with a 50 ps cap")
-    return text
-
-
-def run_offset(corner, seed):
-    folder = corner.folder / "offset" / f"seed{seed:02d}"
+def run_offset(corner):
+    # Every comparator of the deck draws its own mismatch under one fixed seed, so one run of
+    # each bisection trial gives all samples.
+    folder = corner.folder / "offset"
     folder.mkdir(parents=True, exist_ok=True)
     header = folder / "header.spice"
-    header.write_text(mismatch_header(corner.header.read_text(), seed))
-    ngspice(folder, offset_deck(header, corner.netlist), f"comparator offset, seed {seed}")
-    return post.offset_figures(folder / "deck.log")["offset_mv"]
+    header.write_text(mismatch_header(corner.header.read_text(), OFFSET_SEED))
+    offsets, _ = offset.run(folder, header, corner.netlist, corner.vdd, OFFSET_SAMPLES)
+    return offsets
 
 
 def run_mod(corner, polarity):
@@ -240,7 +232,7 @@ def parameter_list(gain_db, code, integrator_gain, window_ns, steps, offset_mv, 
             Parameter(f"TAIL_TAU_{label}_NS", step.tail_tau_ns, "ns", source),
         ]
     listed += [
-        Parameter("OFFSET_MV", offset_mv, "mV", f"comparator, largest of {len(OFFSET_SEEDS)} mismatch samples"),
+        Parameter("OFFSET_MV", offset_mv, "mV", f"comparator, largest of {OFFSET_SAMPLES} mismatch samples"),
         Parameter("NOISE_V2", noise_v2, "V^2", ".noise estimate, in band, referred to the input"),
     ]
     return listed
@@ -292,10 +284,10 @@ def simulate_blocks(corner, code, jobs=PARALLEL):
     with ThreadPoolExecutor(max_workers=jobs) as pool:
         mods = {polarity: pool.submit(run_mod, corner, polarity) for polarity in DENSITY_INPUTS}
         settle = pool.submit(run_settle, corner)
-        offsets = [pool.submit(run_offset, corner, seed) for seed in OFFSET_SEEDS]
+        offsets = pool.submit(run_offset, corner)
         noise = pool.submit(run_noise, corner, code)
         trimmed = pool.submit(run_trim, corner, code)
-        submitted = [*mods.values(), settle, *offsets, noise, trimmed]
+        submitted = [*mods.values(), settle, offsets, noise, trimmed]
 
         failures = [job.exception() for job in submitted if job.exception() is not None]
         if failures:
@@ -303,7 +295,7 @@ def simulate_blocks(corner, code, jobs=PARALLEL):
                 print(f"dsm.model: {error}", file=sys.stderr)
             raise ModelError(f"{len(failures)} of {len(submitted)} simulations failed")
         return ({polarity: job.result() for polarity, job in mods.items()}, settle.result(),
-                [job.result() for job in offsets], noise.result(), trimmed.result())
+                offsets.result(), noise.result(), trimmed.result())
 
 
 def main(argv=None):

@@ -139,12 +139,6 @@ def test_decks_carry_the_corner_and_no_root():
     assert any(line.startswith("xmod ") for line in lines)
 
 
-def test_offset_deck_takes_the_wider_step_cap():
-    text = model.offset_deck("/h", "/n")
-    assert [line.split() for line in text.splitlines() if line.strip().startswith("tran ")] == \
-        [["tran", "10p", "555n", "0", "200p"]]
-
-
 def test_mismatch_header():
     header = ".param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
     text = model.mismatch_header(header, 17)
