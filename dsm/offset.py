@@ -46,6 +46,7 @@ xcw1 en 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 xcw2 enb 0 sky130_fd_pr__cap_mim_m3_1 W=6.9 L=6.9 MF=1
 .ends
 xload1 ph1 ph1b vddck mid phase_load
+xload1d ph1d ph1db vddck mid phase_load
 xload2 ph2 ph2b vddck mid phase_load
 xload2d ph2d ph2db vddck mid phase_load
 

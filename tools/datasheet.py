@@ -196,7 +196,10 @@ def trim_plots(spec_folder, code):
     figure, (gain_axes, pm_axes) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     ac_figure, (mag_axes, phase_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4),
                                                      sharex=True)
-    for corner in CORNERS:
+    corners = [corner for corner in CORNERS if (spec_folder / "trim" / corner).is_dir()]
+    if "tt" not in corners:
+        raise SystemExit(f"{spec_folder / 'trim'}: no run at tt")
+    for corner in corners:
         folder = spec_folder / "trim" / corner
         codes, gains, margins = [], [], []
         for path in sorted(folder.glob("trim_trim_code*.ac.txt")):

@@ -63,7 +63,7 @@ The transistor step rings once on arrival (about 5 % at tt), which a single pole
 
 - `mod_pos` and `mod_neg` as the loop decks run them, for the transistors' mean of 256 bits from cycle 96;
 - the settle bench, for the step fit, `INTEGRATOR1_GAIN` and `WINDOW_NS`;
-- the comparator offset bench on 20 header copies with mismatch on and seeds 1 to 20. It runs with a 200 ps step cap, not the bench's 50 ps, which cuts a sample from about 200 s to 80 s at tt and moved one offset by 0.15 mV;
+- the comparator offset of 20 mismatch samples (`dsm/offset.py`): the 20 comparators sit in one deck behind one clock generator, each with its own input and loads, and draw their own mismatch under one fixed seed. Four bisection trials, one run each, halve a +-24 mV bracket to 3 mV. A run holds the circuit of the comparator offset bench with a 1 ns step cap, and a trial of all 20 takes about 130 s at tt;
 - `dsm.noise` at the decks' trim code;
 - `dsm.trim` at the decks' trim code, at the corner's supply and temperature.
 
