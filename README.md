@@ -18,7 +18,7 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA has output current sources that k does not scale, NMOS output devices under lvt cascodes, a replica drawn in the output stage's own units, gate dummies on its SC CMFB, and a hand-drawn wired schematic (`doc/dsm_ota_schematic.png`). It is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model and the decimator are not built yet. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
@@ -41,7 +41,13 @@ The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 
 | Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
 | DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | extracted | met |
 | First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
-| SNDR on the model, model agreement, decimator rows | | not built | | | pending |
+| SNDR at -6 dBFS, model | 80 dB min | 82.1 dB | tt | model, `signoff sim` at 31ca744 | met at tt; the other corners in the CI run |
+| Model against transistors, density | 2 pp max | 0 pp | tt | model and extracted, `signoff sim` at 31ca744 | met at tt; the other corners in the CI run |
+| Decimator bench failures | 0 | 0 (324 words) | tt | RTL, `signoff sim` at 1f14bca | met |
+| Decimator outputs unknown after reset | 0 | 0 | tt | RTL, `signoff sim` at 1f14bca | met |
+| Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed, `signoff sim` at 1f14bca | met |
+| Decimator hold slack, slow and fast | 0 ns min | 0.097 ns | fast | routed, `signoff sim` at 1f14bca | met |
+| Decimator routing violations | 0 | 0 | | routed, `signoff sim` at 1f14bca | met |
 
 The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.2 to 15.6 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9, with VCMI still at 0.80 V; not rerun at 0.85 V) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
 
@@ -72,6 +78,9 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds` |
 | `make test` | build, layout, unit tests and `signoff run`, as CI runs it after the installs |
 | `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets, and `comparator_offset` gives the comparator's input offset for the model; none carries a row |
+| `make decimator` | the decimator's bench, reset test and OpenROAD flow (about 3 minutes) |
+| `make tone` | outside CI: 4096 bits of the transistor modulator with a sine at tt (1 to 2 hours on one core) beside the model at tt; writes `doc/tone.md` |
+| `python3 tools/datasheet.py build/signoff --label "..."` | after a whole run: the rows table and plots of `doc/datasheet.md` (needs matplotlib, `pip install -e '.[doc]'`) |
 | `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high resistors and capacitors (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` |
 
 ## Layout of the repository
@@ -82,9 +91,12 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `layout/` | `dsm_ota.tcl`, the Magic script that draws the first OTA with the kit's device generators |
 | `spice/` | the levels above them: `dsm_integrator1`, `dsm_integrator2`, `dsm_modulator`, and the nominal trim code |
 | `benches/` | ngspice decks |
-| `dsm/` | Python: measurements, bench post scripts, the trim procedure and the CM loop bench |
+| `dsm/` | Python: measurements, bench post scripts, the trim procedure, the CM loop bench, the noise estimate, the model bench and the decimator flow |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`dsm.toml`, and `dsm_ota.toml` for the drawn OTA), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which only `make crossings` runs |
-| `doc/` | the design review table, the notes on design failures, the crossings, the rendered schematic of `dsm_ota`, and the OTA layout note with its picture |
-| `tools/` | `crossings.py`, which runs `make crossings` and writes its document; `spice2sch.py`, which drew the first label-connected schematics of the leaves other than `dsm_ota`; `render_schematic.sh`, which prints a cell's schematic to `doc/` as PNG; `render_layout.py`, which generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
+| `doc/` | the datasheet and its plots, the design review table, the notes on design failures, the crossings, the model and decimator notes, the rendered schematics of `dsm_ota` and `dsm_bias`, and the OTA layout note with its picture |
+| `model/` | the real-number SystemVerilog model and the top that runs it in Icarus |
+| `rtl/`, `tb/`, `flow/` | the sinc^3 decimator, its bench and reset test, and its OpenROAD flow settings |
+| `tone/` | the configuration that `make tone` runs, outside CI |
+| `tools/` | `crossings.py`, which runs `make crossings` and writes its document; `tone.py`, which runs `make tone` and writes `doc/tone.md`; `datasheet.py`, which writes the rows table and the plots of `doc/datasheet.md` from a signoff run; `render_schematic.sh`, which prints a cell's schematic to `doc/` as PNG; `render_layout.py`, which generates `doc/dsm_ota_layout.png` from the built GDS (run with `$PYTHON_EXE`, which has the klayout module) |
