@@ -25,7 +25,8 @@ stands in ``signoff/pending``.
        The step settles in 31 to 50 ns at four corners, but ss_cold reads 75.6 ns because of
        a slow tail from the bias lines, and stands open in ``signoff/pending``.
      - ``settle`` runs exactly this step and its mirror at every corner, timed from delayed
-       phase 2 rising. The model's ``sndr`` row waits for the model.
+       phase 2 rising. The model bench fits its kick, slew, pole and tail to the same step at
+       every corner, and its ``sndr`` row runs on those parameters.
    * - 2
      - In the same step the rising output is sourced by its PMOS mirror alone, while the NMOS of
        the other side pulls down without bound.
@@ -81,7 +82,8 @@ stands in ``signoff/pending``.
        percent of starts even when ideal.
      - medium
      - The tt function row is the DC transfer at five inputs. The long tone is a make target.
-     - ``dc`` at tt. The ``make tone`` target is not built yet.
+     - ``dc`` at tt. ``make tone`` runs 4096 bits at tt outside CI and records them in
+       doc/tone.md.
    * - 10
      - Bits counted from the supply ramp bias the density.
      - medium
@@ -91,7 +93,8 @@ stands in ``signoff/pending``.
      - The lvt pair's flicker noise at 10 um^2 a device exceeds the OTA allowance.
      - medium
      - Each pair device is 40.5 um^2 (W = 45 um, L = 0.9 um).
-     - The model bench's noise_v2 from .noise, not built yet.
+     - The model bench's noise_v2 from .noise, whose in-band term carries the OTA's flicker
+       noise with its breakdown by block.
    * - 12
      - The 16-bit decimator output wraps on a positive overload.
      - medium
@@ -240,8 +243,13 @@ stands in ``signoff/pending``.
    * - F12
      - The model's settling cannot see the bias-line kick.
      - high
-     - Belongs to the real-number model, not built yet.
-     - The model bench, not built yet.
+     - The model takes its kick, slew, pole and bias-line tail from a fit to the transistor
+       step of integrator 1 (``settle``'s circuit) at the same corner, not from an AC bandwidth.
+       Its noise integrates each held phase's output over the whole bandwidth and divides by
+       the OSR; flicker and the refresh are integrated over the band.
+     - The model bench prints the model's and the transistors' step residue side by side at
+       every corner (at tt within 0.001 % of the step from 60 ns on, ``signoff sim`` at
+       31ca744); ``tests/test_noise.py`` checks a known RC against kT/C and 4kTR times the band.
    * - F13
      - The loop decks give phase 2 the long clock half.
      - medium
@@ -259,7 +267,9 @@ stands in ``signoff/pending``.
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
        output devices gave the largest flicker term.
      - high
-     - The NMOS output devices are now 6 um^2 each under their cascodes (F2), at about 2.5
-       times the first cut's current, so their flicker term is likely larger again. No noise
-       run has been made on this cut, because the noise bench belongs to the model.
-     - The model bench's noise_v2, not built yet.
+     - The noise estimate (``dsm.noise``) holds the refresh by 1/(fclk Cr), 6.25 Mohm, with
+       its noise, and every other bench fixture noiseless. It reads the in-band OTA, bias and
+       refresh term from the trim bench and the sampled terms from integrator 1 held in each
+       phase. The kit's triode switches give less than kT/C, so the sampled terms never
+       take less than 2kT/Cs1.
+     - The model bench's noise_v2 with its breakdown at every corner.
