@@ -20,11 +20,11 @@
 | `WINDOW_NS` | ns | shortest integration window of the settle bench | 72.4 |
 | `KICK_POS`, `KICK_NEG` | share of the step | fit to the settle step of each polarity | 1.61, 1.56 |
 | `SLEW_POS_V_PER_US`, `SLEW_NEG_V_PER_US` | V/us, differential | same fit | 36.0, 36.4 |
-| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.18, 3.19 |
+| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.19, 3.19 |
 | `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit | -0.0033, -0.0002 |
-| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.2, 31.3 |
-| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -10.8 |
-| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 3.2e-10 |
+| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.3, 31.4 |
+| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -11.7 |
+| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 |
 
 `model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`.
 
@@ -54,8 +54,9 @@ Only the charge still on Cs1 when phase 2 ends is lost, so e1 is the error left 
 3. The tail is a single exponential fitted to the residue less that decay, from 50 ns on while it stays above 1e-5 of the step and at most to 100 ns. Smaller residues are the simulator's tolerance, so a tail that stays below 1e-5 for 5 ns is set to zero (its time constant then reads 1 ns).
 4. Steps 2 and 3 are repeated three times, each with the other taken out.
 5. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
+6. The tail's share is scaled so that the model leaves the transistors' residue at the window end, the one point that the loop feels. At ss_cold the ring on arrival still decays at the window end, from the side that a single pole never reaches, and without this step the model read 0.064 % where the transistors read 0.079 %.
 
-The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on.
+The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on, and at ss_cold within 0.004 % from 70 ns on.
 
 ## Model bench
 
