@@ -271,5 +271,7 @@ stands in ``signoff/pending``.
        its noise, and every other bench fixture noiseless. It reads the in-band OTA, bias and
        refresh term from the trim bench and the sampled terms from integrator 1 held in each
        phase. The kit's triode switches give less than kT/C, so the sampled terms never
-       take less than 2kT/Cs1.
+       take less than 2kT/Cs1. At ss_cold it reads 1.05e-9 V^2 (ba9a30d), of which the
+       refresh is 6.05e-10 and the OTA's devices 3.0e-10, 4.5 times the plan's budget for the
+       two, so the model's SNDR misses at 79.36 dB and stands in ``signoff/pending``.
      - The model bench's noise_v2 with its breakdown at every corner.

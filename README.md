@@ -22,7 +22,7 @@ This is the second cut, with every part of the specification built. Every analog
 
 ## Results
 
-The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 (63 minutes on 8 cores; SIGNOFF FAIL for `signoff/dsm.toml` only because `mod_pos` at ff_cold timed out, see below). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8, which the trim picks for the tt, ss and ff processes on the extracted OTA.
+The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 (63 minutes on 8 cores; SIGNOFF FAIL for `signoff/dsm.toml` only because `mod_pos` at ff_cold timed out, see below). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8, which the trim picks for the tt, ss and ff processes on the extracted OTA. The model and decimator rows are from single-corner `signoff sim` runs named in the table, because no whole run has been made since they were merged (see `ci_clean_clone` in `signoff/pending`).
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
@@ -41,8 +41,8 @@ The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 
 | Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
 | DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | extracted | met |
 | First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
-| SNDR at -6 dBFS, model | 80 dB min | 82.1 dB | tt | model, `signoff sim` at 31ca744 | met at tt; the other corners in the CI run |
-| Model against transistors, density | 2 pp max | 0 pp | tt | model and extracted, `signoff sim` at 31ca744 | met at tt; the other corners in the CI run |
+| SNDR at -6 dBFS, model | 80 dB min | 79.36 dB (noise estimate 1.05e-9 V^2) | ss_cold | model, `signoff sim` at ba9a30d | missed, pending; tt, ss_hot and the ff corners not run on this tree |
+| Model against transistors, density | 2 pp max | 0.39 pp (0 pp at tt) | ss_cold | model and extracted, `signoff sim` at ba9a30d | met at the two corners run |
 | Decimator bench failures | 0 | 0 (324 words) | tt | RTL, `signoff sim` at 1f14bca | met |
 | Decimator outputs unknown after reset | 0 | 0 | tt | RTL, `signoff sim` at 1f14bca | met |
 | Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed, `signoff sim` at 1f14bca | met |
