@@ -81,7 +81,7 @@ It then prints every parameter with its unit, runs the model at +-0.5 of full sc
 
 ## Results
 
-From `signoff sim signoff/dsm.toml model --corner C` at 205ebde, with three simulations at once (`--jobs 3`) on a shared machine. Both corners miss the `sndr` row on the noise estimate (see `doc/notes/model-sndr-noise-ss-cold.md`). Without its noise the model reads 85.1 dB at tt.
+From `signoff sim signoff/dsm.toml model --corner C` at 205ebde, with three simulations at once (`--jobs 3`) on a shared machine. At that commit the comparator offset still came from 20 separate runs of the comparator offset bench with a 200 ps step cap, one a sample, and the wall times include them. Both corners miss the `sndr` row on the noise estimate (see `doc/notes/model-sndr-noise-ss-cold.md`). Without its noise the model reads 85.1 dB at tt.
 
 | Figure | tt | ss_cold |
 |---|---|---|
