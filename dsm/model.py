@@ -1,7 +1,6 @@
 import argparse
 import json
 import math
-import os
 import re
 import subprocess
 import sys
@@ -286,15 +285,10 @@ def print_figure(name, value):
 # BENCH
 
 def environment():
-    def value(name):
-        text = os.environ.get(f"SIGNOFF_{name}")
-        if not text:
-            raise ModelError(f"SIGNOFF_{name} is not set")
-        return text
-
-    return Corner(header=Path(value("HEADER")), netlist=Path(value("NETLIST")), folder=Path(value("DIR")),
-                  vdd=post.env_float("SIGNOFF_VDD"), temp=post.env_float("SIGNOFF_TEMP"),
-                  vrefp=post.env_float("SIGNOFF_VREFP"), vrefn=post.env_float("SIGNOFF_VREFN"))
+    condition, _, folder = trim.environment()
+    return Corner(header=Path(condition.header), netlist=Path(condition.netlist), folder=folder,
+                  vdd=condition.vdd, temp=condition.temp, vrefp=condition.vrefp,
+                  vrefn=condition.vrefn)
 
 
 def simulate_blocks(corner, code, jobs=PARALLEL):

@@ -86,24 +86,7 @@ bprobe probe 0 v = {probe}
 
 .control
 option temp={temp}
-dc vcm 0.2 1.4 0.01
-let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
-let vcoarse = -1
-meas dc vcoarse when cmerr=0
-if vcoarse < 0
-  echo "noise_cm_found = 0"
-  quit
-end
-set vcmset = "$&vcoarse"
-let lo = vcoarse - 0.01
-let hi = vcoarse + 0.01
-dc vcm $&lo $&hi 0.0002
-let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
-let vfine = $vcmset
-meas dc vfine when cmerr=0
-set vcmset = "$&vfine"
-alter vcm dc = $vcmset
-echo "noise_cm_found = 1"
+{cm_search}alter vcm dc = $vcmset
 op
 echo "noise_outp = $&v(outp)"
 echo "noise_outn = $&v(outn)"
@@ -271,7 +254,8 @@ def network_term(condition, code, folder, phase):
     text = NETWORK.format(header=condition.header, netlist=condition.netlist, root=ROOT,
                           vdd=condition.vdd, vrefp=condition.vrefp, vrefn=condition.vrefn,
                           cm=(condition.vrefp + condition.vrefn) / 2, temp=condition.temp,
-                          hold=trim.HOLD_OHM, probe=probe, phase=phase, low=low, high=TOP_HZ,
+                          hold=trim.HOLD_OHM, cm_search=trim.cm_search("noise"), probe=probe,
+                          phase=phase, low=low, high=TOP_HZ,
                           **bits, **phases)
     log = run_deck(text, folder, f"noise_phase{phase}")
     values = echoes(log)

@@ -97,12 +97,18 @@ def dc_figures(path, vdd, u):
 
 # INTEGRATOR STEP
 
-def settle_one(path, vdd):
+def settle_record(path, vdd):
+    """Columns of a settle record and its whole integration phases, the step's and one before."""
     data = read_columns(path, SETTLE_COLUMNS)
-    t = data["time"]
-    windows = integration_windows(t, data["ph2d"], data["ph2"], vdd)
+    windows = integration_windows(data["time"], data["ph2d"], data["ph2"], vdd)
     if len(windows) < 2:
         raise MeasureError(f"{path}: {len(windows)} whole integration phases, need the step and one before it")
+    return data, windows
+
+
+def settle_one(path, vdd):
+    data, windows = settle_record(path, vdd)
+    t = data["time"]
 
     # The deck ends on the step cycle, whose phase 2 it holds open so that its end carries the
     # settled value. That phase must stand out from the normal ones, or the record is cut short.

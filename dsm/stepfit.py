@@ -71,13 +71,10 @@ def waveform(step, start, final, time_ns):
 
 def record_from(path, vdd):
     """The last integration phase of a settle record, held open, as a Record."""
-    from dsm.post import SETTLE_COLUMNS, integration_windows, read_columns
+    from dsm.post import settle_record
 
-    data = read_columns(path, SETTLE_COLUMNS)
+    data, windows = settle_record(path, vdd)
     t = data["time"]
-    windows = integration_windows(t, data["ph2d"], data["ph2"], vdd)
-    if len(windows) < 2:
-        raise MeasureError(f"{path}: {len(windows)} whole integration phases, need the step and one before it")
     t_start, t_end = windows[-1]
     if (t_end - t_start) * 1e9 < 2 * TAIL_NS[1]:
         raise MeasureError(f"{path}: the last phase 2 lasts {(t_end - t_start) * 1e9:.1f} ns, "

@@ -82,25 +82,7 @@ rc2 cmc xota.ngn {hold:.6g}
 option temp={temp}
 
 * CM SEARCH
-dc vcm 0.2 1.4 0.01
-let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
-let vcoarse = -1
-meas dc vcoarse when cmerr=0
-if vcoarse < 0
-  echo "trim_cm_found = 0"
-  quit
-end
-set vcmset = "$&vcoarse"
-let lo = vcoarse - 0.01
-let hi = vcoarse + 0.01
-dc vcm $&lo $&hi 0.0002
-let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
-let vfine = $vcmset
-meas dc vfine when cmerr=0
-set vcmset = "$&vfine"
-echo "trim_cm_found = 1"
-echo "trim_vcm = $vcmset"
-
+{cm_search}
 * OPERATING POINT
 alter vcm dc = $vcmset
 op
@@ -128,6 +110,28 @@ echo "trim_done = 1"
 .endc
 .end
 """
+
+CM_SEARCH = """\
+dc vcm 0.2 1.4 0.01
+let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
+let vcoarse = -1
+meas dc vcoarse when cmerr=0
+if vcoarse < 0
+  echo "{prefix}_cm_found = 0"
+  quit
+end
+set vcmset = "$&vcoarse"
+let lo = vcoarse - 0.01
+let hi = vcoarse + 0.01
+dc vcm $&lo $&hi 0.0002
+let cmerr = (v(outp)+v(outn))/2 - v(vcmo)
+let vfine = $vcmset
+meas dc vfine when cmerr=0
+set vcmset = "$&vfine"
+echo "{prefix}_cm_found = 1"
+echo "{prefix}_vcm = $vcmset"
+"""
+
 
 # Only the CM search may fail a measure, and a failed one keeps its preset value.
 ALLOWED = [re.compile(r"Error: measure\s+v(coarse|fine)\b"),
@@ -179,11 +183,17 @@ def pick_code(table, pm_min=PM_MIN_DEG, guard=GUARD_DEG):
 
 # ONE RUN
 
+def cm_search(prefix):
+    """Control lines that set vcm for 0.9 V output CM, echoing PREFIX_cm_found and PREFIX_vcm."""
+    return CM_SEARCH.format(prefix=prefix)
+
+
 def deck_text(condition, code, acfile):
     bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
     return DECK.format(header=condition.header, netlist=condition.netlist, vdd=condition.vdd,
                        temp=condition.temp, vrefp=condition.vrefp, vrefn=condition.vrefn,
-                       code=code, acfile=acfile, hold=HOLD_OHM, **bits)
+                       code=code, acfile=acfile, hold=HOLD_OHM, cm_search=cm_search("trim"),
+                       **bits)
 
 
 def check_log(text):
