@@ -116,7 +116,6 @@ echo "trim_done = 1"
 TOTAL = re.compile(r"^(onoise|inoise)_total(?:[._](\S+))? = (\S+)\s*$")
 ECHO = re.compile(r"^noise_(\w+) = (\S+)\s*$")
 ERRORS = re.compile(r"error|aborted|singular|timestep too small|no convergence|without convergence", re.IGNORECASE)
-ALLOWED = re.compile(r"measure\s+v(coarse|fine)\b|meas dc v(coarse|fine) when .* failed!")
 
 
 class NoiseError(MeasureError):
@@ -204,7 +203,7 @@ def by_block(devices, scale=1.0):
 
 def check_log(text):
     for line in text.splitlines():
-        if ERRORS.search(line) and not ALLOWED.search(line):
+        if ERRORS.search(line):
             raise NoiseError(f"ngspice: {line.strip()}")
 
 

@@ -82,7 +82,9 @@ def test_missing_or_garbled_totals_fail(text):
 def test_ngspice_errors_fail():
     with pytest.raises(NoiseError):
         noise.check_log("doAnalyses: Too many iterations without convergence\n")
-    noise.check_log("Error: measure  vcoarse  :failed\n")
+    with pytest.raises(NoiseError):
+        noise.check_log("Error: measure  vcoarse  :failed\n")
+    noise.check_log("Using SPARSE 1.3 as Direct Linear Solver\n")
 
 
 # ESTIMATE
