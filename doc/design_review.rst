@@ -187,8 +187,8 @@ stands in ``signoff/pending``.
      - The AC bench holds the NMOS gates through 1 Gohm, so its in-band gain is not the
        circuit's.
      - medium
-     - The hold is 1/(fclk Cr) = 6.25 Mohm with both refresh capacitors of a gate, and the
-       trim prints gain_25k_db beside gain_db. With the hold the dummies no longer upset the
+     - The hold is 1/(fclk Cr) with both refresh capacitors of a gate (1.56 Mohm with the
+       5 um refresh capacitors, 6.25 Mohm before), and the trim prints gain_25k_db beside gain_db. With the hold the dummies no longer upset the
        AC response.
      - ``trim`` at every corner; ``tests/test_trim.py`` checks the hold in the deck.
    * - F5
@@ -267,11 +267,15 @@ stands in ``signoff/pending``.
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
        output devices gave the largest flicker term.
      - high
-     - The noise estimate (``dsm.noise``) holds the refresh by 1/(fclk Cr), 6.25 Mohm, with
-       its noise, and every other bench fixture noiseless. It reads the in-band OTA, bias and
-       refresh term from the trim bench and the sampled terms from integrator 1 held in each
-       phase. The kit's triode switches give less than kT/C, so the sampled terms never
-       take less than 2kT/Cs1. At ss_cold it reads 1.05e-9 V^2 (ba9a30d), of which the
-       refresh is 6.05e-10 and the OTA's devices 3.0e-10, 4.5 times the plan's budget for the
-       two, so the model's SNDR misses at 79.36 dB and stands in ``signoff/pending``.
+     - The noise estimate (``dsm.noise``) holds the refresh by 1/(fclk Cr), with its noise,
+       and every other bench fixture noiseless. It reads the in-band OTA, bias and refresh
+       term from the trim bench and the sampled terms from integrator 1 held in each phase.
+       The kit's triode switches give less than kT/C, so the sampled terms never take less
+       than 2kT/Cs1. At ss_cold it read 1.05e-9 V^2 (ba9a30d), of which the refresh was
+       6.05e-10 and the OTA's devices 3.0e-10, and the model's SNDR missed at 79.36 dB. The
+       refresh capacitors went from 2.5 um to 5 um squares, which divides the refresh term by
+       four: at ss_cold the estimate reads 6.06e-10 V^2 (refresh 1.57e-10 in band) and the
+       model 80.89 dB (``signoff sim`` on the tree of this change, see the note on the model's
+       SNDR at ss_cold). The NMOS output sources' flicker, 2.2e-10 of the OTA's term at tt,
+       is the next largest.
      - The model bench's noise_v2 with its breakdown at every corner.

@@ -19,7 +19,7 @@ RAIL_MARGIN = 0.15     # V, outputs and mirror diodes
 DIODE_OFF = 0.10       # V, mirror diode's gate drive below the replica's; k has then reached 1
 BAND_HZ = 25e3
 CLOCK_HZ = 6.4e6
-REFRESH_F = 25e-15     # both refresh capacitors of one NMOS gate
+REFRESH_F = 100e-15    # both refresh capacitors of one NMOS gate, 5 um x 5 um each
 HOLD_OHM = 1 / (CLOCK_HZ * REFRESH_F)
 DECK_CODE_FILE = Path(__file__).resolve().parent.parent / "spice" / "dsm_trim_code.sp"
 

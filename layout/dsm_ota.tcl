@@ -23,7 +23,7 @@ array set size {
 array set capsize {
     load    {3.5  3.5}
     sense   {5    5}
-    refresh {2.5  2.5}
+    refresh {5    5}
 }
 
 # PITCHES
@@ -484,15 +484,15 @@ lappend units {drr pout -}
 lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bottom roof
 
 # CMFB CAPACITORS
-# One column right of the links, from the lowest switch bus upwards, with every terminal wired
-# left in m4 to its link. Its top then lies below the level-shift capacitors, whose wires take
+# One column right of the links, from 10 um below the lowest switch bus upwards, where the rows
+# leave room, with every terminal wired left in m4 to its link. Its top then lies below the level-shift capacitors, whose wires take
 # the ngp and ngn links up to the P5 rows anyway, so the sense capacitors add no length to them.
 set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
 set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
-set yc $base
+set yc [expr {$base - 10.0}]
 set wires {}
 foreach {name kind top bottom} $column {
     lassign [cap x$name $kind $xc $yc] ytop xtop ybot xstrip

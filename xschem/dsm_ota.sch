@@ -665,8 +665,8 @@ N 2480 -190 2480 -160 {lab=VCMO}
 N 2680 -190 2680 -160 {lab=VCMO}
 N 2480 -160 2680 -160 {lab=VCMO}
 C {devices/lab_pin.sym} 2480 -160 0 0 {name=l23 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 -250 0 0 {name=crnn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {6 Mohm hold at 6.4 MHz} 2895 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 -250 0 0 {name=crnn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 2895 -215 0 0 0.2 0.2 {}
 N 2880 -310 2880 -280 {lab=rnn}
 N 2880 -220 2880 -170 {lab=gnn}
 N 2880 -170 3100 -170 {lab=gnn}
@@ -792,8 +792,8 @@ N 2480 110 2480 80 {lab=VCMO}
 N 2680 110 2680 80 {lab=VCMO}
 N 2480 80 2680 80 {lab=VCMO}
 C {devices/lab_pin.sym} 2480 80 0 0 {name=l33 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 170 2 1 {name=crpn model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {6 Mohm hold at 6.4 MHz} 2895 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 170 2 1 {name=crpn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 2895 105 0 0 0.2 0.2 {}
 N 2880 230 2880 200 {lab=rpn}
 N 2880 140 2880 90 {lab=gpn}
 N 2880 90 3100 90 {lab=gpn}
@@ -954,8 +954,8 @@ N 3940 -190 3940 -160 {lab=VCMO}
 N 4140 -190 4140 -160 {lab=VCMO}
 N 3940 -160 4140 -160 {lab=VCMO}
 C {devices/lab_pin.sym} 3940 -160 0 0 {name=l44 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 -250 0 0 {name=crnp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {6 Mohm hold at 6.4 MHz} 4355 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 -250 0 0 {name=crnp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 4355 -215 0 0 0.2 0.2 {}
 N 4340 -310 4340 -280 {lab=rnp}
 N 4340 -220 4340 -170 {lab=gnp}
 N 4340 -170 4560 -170 {lab=gnp}
@@ -1081,8 +1081,8 @@ N 3940 110 3940 80 {lab=VCMO}
 N 4140 110 4140 80 {lab=VCMO}
 N 3940 80 4140 80 {lab=VCMO}
 C {devices/lab_pin.sym} 3940 80 0 0 {name=l54 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 170 2 1 {name=crpp model=cap_mim_m3_1 W=2.5 L=2.5 MF=1 spiceprefix=X}
-T {6 Mohm hold at 6.4 MHz} 4355 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 170 2 1 {name=crpp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 4355 105 0 0 0.2 0.2 {}
 N 4340 230 4340 200 {lab=rpp}
 N 4340 140 4340 90 {lab=gpp}
 N 4340 90 4560 90 {lab=gpp}

@@ -31,18 +31,18 @@ The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 
 | First OTA phase margin after trim | 55 deg min | 57.9 deg | ff_cold | extracted | met |
 | Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | extracted | met |
 | Unity-gain bandwidth, stretch | 55 MHz min | 80.9 MHz | ss_hot | extracted | met |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 84.8 deg | ss_cold | extracted | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 82.5 deg (84.8 deg before the 5 um refresh capacitors) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | schematic | met |
-| First integrator settling, worst step | 70 ns max | 68.0 ns (59.6 ns at ss_hot, 49.1 ns at tt) | ss_cold | extracted | met |
+| First integrator settling, worst step | 70 ns max | 69.24 ns (68.0 ns before the 5 um refresh capacitors; 59.6 ns at ss_hot, 49.1 ns at tt before) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | met |
 | Density at +0.5 of full scale | 73.5 to 76.5 % | 74.6 % | tt, ff_hot | extracted | met |
 | Density at -0.5 of full scale | 23.5 to 26.5 % | 25.0 % | every corner | extracted | met |
 | Output CM error, end of each phase, +0.5 | 30 mV max | 21.5 mV (12.3 mV at ff_hot, 8.1 mV at tt) | ss_cold | extracted | met |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 33.1 mV (18.7 mV at ss_hot, 16.7 mV at tt) | ss_cold | extracted | missed, pending |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 30.18 mV (33.1 mV before the 5 um refresh capacitors; 18.7 mV at ss_hot, 16.7 mV at tt before) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | missed, pending |
 | Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
 | DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | extracted | met |
 | First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
-| SNDR at -6 dBFS, model | 80 dB min | 79.36 dB (noise estimate 1.05e-9 V^2) | ss_cold | model, `signoff sim` at ba9a30d | missed, pending; tt, ss_hot and the ff corners not run on this tree |
-| Model against transistors, density | 2 pp max | 0.39 pp (0 pp at tt) | ss_cold | model and extracted, `signoff sim` at ba9a30d | met at the two corners run |
+| SNDR at -6 dBFS, model | 80 dB min | 80.89 dB (noise estimate 6.06e-10 V^2; 79.36 dB with 1.05e-9 V^2 before the 5 um refresh capacitors) | ss_cold | model, `signoff sim` on the tree that enlarged them | met at ss_cold; the other corners are in the whole run |
+| Model against transistors, density | 2 pp max | 0 pp at ss_cold (0.39 pp before the 5 um refresh capacitors) | ss_cold | model and extracted, `signoff sim` on the tree that enlarged them | met at the corner run |
 | Decimator bench failures | 0 | 0 (324 words) | tt | RTL, `signoff sim` at 1f14bca | met |
 | Decimator outputs unknown after reset | 0 | 0 | tt | RTL, `signoff sim` at 1f14bca | met |
 | Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed, `signoff sim` at 1f14bca | met |
