@@ -35,9 +35,17 @@ sim: build layout
 unit:
 	$(PYTHON) -m pytest -q tests
 
+# The configurations run side by side, each into its own log, which is printed when all end.
 check: build
 	@echo "== signoff/pending"; cat signoff/pending
-	@for config in $(CONFIGS); do echo "== signoff run $$config"; signoff run $$config || exit 1; done
+	@for config in $(CONFIGS); do \
+	  log=build/check-$$(basename $$config .toml); rm -f $$log.log $$log.rc; \
+	  ( signoff run $$config >$$log.log 2>&1; echo $$? >$$log.rc ) & \
+	done; wait; status=0; \
+	for config in $(CONFIGS); do \
+	  log=build/check-$$(basename $$config .toml); echo "== signoff run $$config"; cat $$log.log; \
+	  test "$$(cat $$log.rc 2>/dev/null)" = 0 || { echo "signoff run $$config did not pass"; status=1; }; \
+	done; exit $$status
 
 test: build layout unit check
 

@@ -3,7 +3,9 @@ import json
 import math
 import re
 import subprocess
+import os
 import sys
+import threading
 import time
 from concurrent.futures import ThreadPoolExecutor
 from dataclasses import dataclass
@@ -16,7 +18,7 @@ from dsm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "dsm_model_run.sv"]
-PARALLEL = 4
+PARALLEL = 6             # every simulation of the bench, each let in by the core gate
 OFFSET_SEED = 1
 OFFSET_SAMPLES = 20
 OSR = 128
@@ -291,14 +293,61 @@ def environment():
                   vrefn=condition.vrefn)
 
 
-def simulate_blocks(corner, code, jobs=PARALLEL):
-    """Every transistor simulation of the bench, at most jobs at once, longest first."""
+def running_ngspice(proc=Path("/proc")):
+    """ngspice processes running on the machine, from their command names."""
+    count = 0
+    for comm in proc.glob("[0-9]*/comm"):
+        try:
+            count += comm.read_text().strip() == "ngspice"
+        except OSError:
+            pass            # the process ended while it was read
+    return count
+
+
+class CoreGate:
+    """Lets a simulation start while the machine runs fewer ngspice processes than it has
+    cores, and always lets one of the bench's own run. In a whole run the bench then fills the
+    cores that the other benches leave, and alone it runs all its simulations at once. Each
+    admission waits for its ngspice to appear before the next is judged."""
+
+    def __init__(self, cores=None, count=running_ngspice, poll_s=1.0):
+        self.cores = cores or os.cpu_count() or 1
+        self.count = count
+        self.poll_s = poll_s
+        self.own = 0
+        self.lock = threading.Lock()
+
+    def __enter__(self):
+        while True:
+            with self.lock:
+                if self.own == 0 or self.count() < self.cores:
+                    self.own += 1
+                    time.sleep(self.poll_s)
+                    return self
+            time.sleep(self.poll_s)
+
+    def __exit__(self, *exc):
+        with self.lock:
+            self.own -= 1
+        return False
+
+
+def gated(gate, function, *args):
+    with gate:
+        return function(*args)
+
+
+def simulate_blocks(corner, code, jobs=PARALLEL, gate=None):
+    """Every transistor simulation of the bench, at most jobs at once and each let in by the
+    core gate, longest first."""
+    gate = gate or CoreGate()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        mods = {polarity: pool.submit(run_mod, corner, polarity) for polarity in DENSITY_INPUTS}
-        settle = pool.submit(run_settle, corner)
-        offsets = pool.submit(run_offset, corner)
-        noise = pool.submit(run_noise, corner, code)
-        trimmed = pool.submit(run_trim, corner, code)
+        mods = {polarity: pool.submit(gated, gate, run_mod, corner, polarity)
+                for polarity in DENSITY_INPUTS}
+        settle = pool.submit(gated, gate, run_settle, corner)
+        offsets = pool.submit(gated, gate, run_offset, corner)
+        noise = pool.submit(gated, gate, run_noise, corner, code)
+        trimmed = pool.submit(gated, gate, run_trim, corner, code)
         submitted = [*mods.values(), settle, offsets, noise, trimmed]
 
         failures = [job.exception() for job in submitted if job.exception() is not None]
@@ -313,7 +362,7 @@ def simulate_blocks(corner, code, jobs=PARALLEL):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dsm.model")
     parser.add_argument("--jobs", type=int, choices=range(1, PARALLEL + 1), default=PARALLEL,
-                        help="simulations at once, one thread each")
+                        help="simulations at most at once, one thread each, while the machine has idle cores")
     args = parser.parse_args(argv)
     start = time.monotonic()
 

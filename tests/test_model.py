@@ -166,3 +166,47 @@ def test_mismatch_header():
     assert ".param MC_PR_SWITCH=0" in text.splitlines()
     with pytest.raises(MeasureError):
         model.mismatch_header(".temp 27\n", 3)
+
+
+# CORE GATE
+
+def test_running_ngspice_counts_command_names(tmp_path):
+    for pid, name in (("12", "ngspice"), ("13", "python3"), ("14", "ngspice"), ("self", "ngspice")):
+        (tmp_path / pid).mkdir()
+        (tmp_path / pid / "comm").write_text(name + "\n")
+    assert model.running_ngspice(tmp_path) == 2
+    assert model.running_ngspice(tmp_path / "absent") == 0
+
+
+def test_core_gate_lets_one_own_simulation_run_on_a_full_machine():
+    import threading
+    gate = model.CoreGate(cores=8, count=lambda: 8, poll_s=0.01)
+    order = []
+    release = threading.Event()
+
+    def job(name):
+        with gate:
+            order.append(name)
+            if name == "first":
+                release.wait(2)
+
+    first = threading.Thread(target=job, args=("first",))
+    first.start()
+    while not order:
+        pass
+    second = threading.Thread(target=job, args=("second",))
+    second.start()
+    second.join(0.2)
+    assert order == ["first"] and second.is_alive()
+    release.set()
+    first.join()
+    second.join(2)
+    assert order == ["first", "second"]
+
+
+def test_core_gate_lets_several_in_while_cores_are_idle():
+    gate = model.CoreGate(cores=8, count=lambda: 3, poll_s=0.0)
+    with gate:
+        with gate:
+            assert gate.own == 2
+    assert gate.own == 0

@@ -244,9 +244,11 @@ def dc_plot(spec_folder):
     from dsm import post
     points = []
     for path in sorted((spec_folder / "dc").glob("*/mod.txt")):
-        match = re.search(r"u=(-?[0-9.]+)", path.parent.name)
+        log = path.parent / "run.log"
+        match = re.search(r"^u_applied = (\S+)\s*$", log.read_text() if log.is_file() else "",
+                          re.MULTILINE)
         if not match:
-            raise SystemExit(f"{path.parent}: no input in the folder's name")
+            raise SystemExit(f"{log}: no u_applied, the input that the deck applied")
         table = measure.read_table(path)
         t, clk, dout = (measure.column(table, name) for name in ("time", "clk", "dout"))
         vdd = float(os.environ.get("DATASHEET_VDD", "1.8"))
