@@ -261,7 +261,11 @@ stands in ``signoff/pending``.
      - medium
      - Each deck took 4.3 minutes at ss_cold on the schematic (F6). On the extracted, cascoded
        OTA each modulator deck took 10 to 13 minutes in the CI run at ddb5058, eight at once on
-       8 cores, so the aim is missed and stands in ``signoff/pending``.
+       8 cores, so the aim is missed and stands in ``signoff/pending``. The clean-clone CI at
+       6a5c8f8 took 116 minutes, 55 of them for the faults, where the Cs1 fault reruns the
+       model bench two corners at a time; the model bench now starts its simulations on idle
+       cores and the configurations run side by side, and the CM search is a bisection of
+       operating points (trim and CM-loop decks 8 times faster).
      - CI's wall time in the README.
    * - F15
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS

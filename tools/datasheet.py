@@ -55,7 +55,7 @@ def source_of(figure):
 
 def corner_of(where):
     for corner in sorted(CORNERS, key=len, reverse=True):
-        if where == corner or where.startswith(corner + " ") or where.startswith(corner + "_"):
+        if where == corner or where.startswith((corner + " ", corner + "_", corner + ",")):
             return corner
     return where
 
@@ -130,6 +130,7 @@ def write_table(table, run_label):
 def save(figure, name):
     figure.tight_layout()
     path = ROOT / "doc" / "plots" / name
+    path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI)
     plt.close(figure)
     if path.stat().st_size > 150_000:
@@ -192,7 +193,7 @@ def ac_file(trim_folder, code):
     raise SystemExit(f"{trim_folder}: no AC record at code {code}")
 
 
-def trim_plots(spec_folder, code):
+def trim_plots(spec_folder):
     figure, (gain_axes, pm_axes) = plt.subplots(1, 2, figsize=(SIZE[0] * 1.4, SIZE[1]))
     ac_figure, (mag_axes, phase_axes) = plt.subplots(2, 1, figsize=(SIZE[0], SIZE[1] * 1.4),
                                                      sharex=True)
@@ -218,7 +219,12 @@ def trim_plots(spec_folder, code):
         pm_axes.plot(np.array(codes)[order], np.array(margins)[order], marker="o", markersize=3,
                      label=corner)
 
-        table = measure.read_table(ac_file(folder, code))
+        log = folder / "command.log"
+        picked = re.search(r"^code = (\d+)\s*$", log.read_text() if log.is_file() else "",
+                           re.MULTILINE)
+        if not picked:
+            raise SystemExit(f"{log}: no trimmed code")
+        table = measure.read_table(ac_file(folder, int(picked.group(1))))
         h = measure.column(table, "hre") + 1j * measure.column(table, "him")
         frequency = measure.column(table, "frequency")
         mag_axes.semilogx(frequency, 20 * np.log10(np.abs(h)), linewidth=0.8, label=corner)
@@ -236,7 +242,7 @@ def trim_plots(spec_folder, code):
     phase_axes.set_ylabel("phase (deg)")
     phase_axes.set_xlabel("frequency (Hz)")
     mag_axes.legend(fontsize=7)
-    mag_axes.set_title(f"First OTA open-loop response at code {code}, 1 pF each output")
+    mag_axes.set_title("First OTA open-loop response at the trimmed code, 1 pF each output")
     save(ac_figure, "ota_ac.png")
 
 
@@ -288,11 +294,10 @@ def main(argv=None):
     write_table(rows_table(runs, args.label), args.label)
     spec_folder = args.run / "dsm" / "spec"
     values = read_values(spec_folder / "values.csv")
-    code = int((ROOT / "spice" / "dsm_trim_code.sp").read_text().split("trim_code = ")[1].split()[0])
     spectrum_plot(spec_folder, values)
     levels = level_plot(spec_folder, args.work)
     print("model SNDR at tt by level: " + ", ".join(f"{k} dBFS {v:.1f} dB" for k, v in levels.items()))
-    trim_plots(spec_folder, code)
+    trim_plots(spec_folder)
     dc_plot(spec_folder)
     layout_plot()
     return 0

@@ -18,38 +18,38 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is `doc/datasheet.md`. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
-The figures below come from the clean-clone CI run of `bash .ci/run` at ddb5058 (63 minutes on 8 cores; SIGNOFF FAIL for `signoff/dsm.toml` only because `mod_pos` at ff_cold timed out, see below). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8, which the trim picks for the tt, ss and ff processes on the extracted OTA. The model and decimator rows are from single-corner `signoff sim` runs named in the table, because no whole run has been made since they were merged (see `ci_clean_clone` in `signoff/pending`).
+The figures below come from the clean-clone run of `bash .ci/run` at 6a5c8f8 (`signoff/dsm.toml`; its spec checks took 60 minutes on 8 cores). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells; the SNDR rows come from the real-number model with each corner's block parameters. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8 (see `loop_deck_code` in `signoff/pending`: with the 5 um refresh capacitors the trim now picks 11). The full table, with each corner, is in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Corner | Source | Status |
 |---|---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 52.96 dB (gain at 25 kHz 52.83 dB) | ss_hot | extracted | met |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 80.9 MHz | ss_hot | extracted | met |
-| First OTA phase margin after trim | 55 deg min | 57.9 deg | ff_cold | extracted | met |
-| Trim yield, 20 mismatch samples | 0.95 min | 1.00 (20 of 20) | tt | extracted | met |
-| Unity-gain bandwidth, stretch | 55 MHz min | 80.9 MHz | ss_hot | extracted | met |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 82.5 deg (84.8 deg before the 5 um refresh capacitors) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | met |
+| First OTA DC gain after trim | 50 dB min | 55.08 dB | ss_hot | extracted | met |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 79.26 MHz | ss_hot | extracted | met |
+| First OTA phase margin after trim | 55 deg min | 56.34 deg | ss_cold | extracted | met |
+| Trim yield, 20 mismatch samples | 0.95 min | 1.00 | tt | extracted | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | 79.26 MHz | ss_hot | extracted | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 82.51 deg | ss_cold | extracted | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | schematic | met |
-| First integrator settling, worst step | 70 ns max | 69.24 ns (68.0 ns before the 5 um refresh capacitors; 59.6 ns at ss_hot, 49.1 ns at tt before) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | met |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 74.6 % | tt, ff_hot | extracted | met |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.0 % | every corner | extracted | met |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 21.5 mV (12.3 mV at ff_hot, 8.1 mV at tt) | ss_cold | extracted | met |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 30.18 mV (33.1 mV before the 5 um refresh capacitors; 18.7 mV at ss_hot, 16.7 mV at tt before) | ss_cold | extracted, `signoff sim` on the tree that enlarged them | missed, pending |
+| First integrator settling, worst step | 70 ns max | 69.24 ns (59.79 ns at ss_hot, 49.40 ns at tt) | ss_cold | extracted | met |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 74.61 % | ff_hot | extracted | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.39 % | tt | extracted | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 23.68 mV | ss_cold | extracted | met |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 30.18 mV (14.83 mV at ss_hot, 12.69 mV at tt) | ss_cold | extracted | missed, pending |
 | Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
-| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0 pp at all five inputs | tt | extracted | met |
-| First OTA phase margin, drawn OTA configuration | 55 deg min | 57.9 deg | ff_cold | extracted | open, 'tool:' reason in `signoff/pending` |
-| SNDR at -6 dBFS, model | 80 dB min | 80.89 dB (noise estimate 6.06e-10 V^2; 79.36 dB with 1.05e-9 V^2 before the 5 um refresh capacitors) | ss_cold | model, `signoff sim` on the tree that enlarged them | met at ss_cold; the other corners are in the whole run |
-| Model against transistors, density | 2 pp max | 0 pp at ss_cold (0.39 pp before the 5 um refresh capacitors) | ss_cold | model and extracted, `signoff sim` on the tree that enlarged them | met at the corner run |
-| Decimator bench failures | 0 | 0 (324 words) | tt | RTL, `signoff sim` at 1f14bca | met |
-| Decimator outputs unknown after reset | 0 | 0 | tt | RTL, `signoff sim` at 1f14bca | met |
-| Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed, `signoff sim` at 1f14bca | met |
-| Decimator hold slack, slow and fast | 0 ns min | 0.097 ns | fast | routed, `signoff sim` at 1f14bca | met |
-| Decimator routing violations | 0 | 0 | | routed, `signoff sim` at 1f14bca | met |
+| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp | tt | extracted | met |
+| SNDR at -6 dBFS, model | 80 dB min | 80.33 dB (80.68 dB at tt, 81.51 dB at ff_cold) | ss_hot | model | met |
+| SNDR at -6 dBFS, stretch | 85 dB min | 80.33 dB | ss_hot | model | missed (stretch, gates nothing) |
+| Model against transistors, density | 2 pp max | 0.39 pp | tt, ss_hot, ff | model and extracted | met |
+| Decimator bench failures | 0 | 0 | | RTL | met |
+| Decimator outputs unknown after reset | 0 | 0 | | RTL | met |
+| Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed | met |
+| Decimator hold slack, slow and fast | 0 ns min | 0.097 ns | fast | routed | met |
+| Decimator routing violations | 0 | 0 | | routed | met |
 
-The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.2 to 15.6 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9, with VCMI still at 0.80 V; not rerun at 0.85 V) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, and the planted fault that removes the bias start-up device fails the start-up row, as each must.
+The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.4 to 15.8 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9, with VCMI still at 0.80 V; not rerun at 0.85 V) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2), the same with the 5 um refresh capacitors, whose column starts 10 um lower. The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.29 dB at the five corners, and the 16-bit decimator registers give 6 failures of its bench, each in the CI run at 6a5c8f8, so every planted fault is caught.
 
 The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c).
 
@@ -63,7 +63,7 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 
 The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. The schematic picks 9. The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on; in the CI run each modulator deck took 10 to 13 minutes with eight of them sharing the 8 cores, and the settling deck 6 minutes, so the 5-minute aim for a deck at ss_cold is missed on the extracted, cascoded OTA. At ddb5058 `mod_pos` at ff_cold ran into its 15-minute time-out and CI failed after 63 minutes, so the loop benches now allow 30 minutes. The clean-clone CI run at 82d5578 ended SIGNOFF OPEN for both configurations in 57.5 minutes, above the 30-minute aim, with the same figures and `mod_pos` at ff_cold at 12.2 mV.
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA with the 2.5 um refresh capacitors it was 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. With the 5 um refresh capacitors the trim's hold is 1.56 Mohm and it picks 11; at 11 and ss_cold, single-corner runs read 69.55 ns of settling and 31.27 mV of CM error at -0.5, and the whole run at 11 is still to be made (`loop_deck_code` in `signoff/pending`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on. The CM search of the trim, CM-loop and noise decks halves a bracket of operating points instead of sweeping, which gives the same vcm within 1 uV and makes those decks 8 times faster. The clean-clone CI run at 6a5c8f8 ended SIGNOFF OPEN for both configurations and exit 0 in 116 minutes, against the 30-minute aim: 60 minutes of spec checks and 55 minutes of faults in `signoff/dsm.toml`, where the Cs1 fault reruns the model bench at five corners, two at a time. Since that run the model bench starts its simulations on idle cores and the two configurations run side by side (`loop_deck_time` in `signoff/pending`).
 
 ## Set-up and commands
 
