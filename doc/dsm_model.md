@@ -24,7 +24,7 @@
 | `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit | -0.0033, -0.0002 |
 | `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.3, 31.4 |
 | `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -11.7 |
-| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 |
+| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 (with the 2.5 um refresh capacitors; the bench reads 6.22e-10 at tt with the 5 um ones and sets it) |
 
 `model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`. The run top prints every parameter it runs with, and the bench compares them with the values it asked for, because iverilog keeps the default of a `-P` value that it cannot read and still exits 0.
 
@@ -60,7 +60,7 @@ The transistor step rings once on arrival (about 5 % at tt), which a single pole
 
 ## Model bench
 
-`python3 -m dsm.model` runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, and at most four simulations at once on one thread each:
+`python3 -m dsm.model` runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, its six simulations on one thread each. One always runs, and each further one starts only while the machine runs fewer ngspice processes than it has cores, so in a whole run the bench takes the cores that the other benches leave:
 
 - `mod_pos` and `mod_neg` as the loop decks run them, for the transistors' mean of 256 bits from cycle 96;
 - the settle bench, for the step fit, `INTEGRATOR1_GAIN` and `WINDOW_NS`;
@@ -80,6 +80,19 @@ It then prints every parameter with its unit, runs the model at +-0.5 of full sc
 | `offset_mv`, `offset_sigma_mv` | worst comparator offset and the spread of the 20 samples |
 
 ## Results
+
+In the clean-clone CI run at 6a5c8f8, with the 5 um refresh capacitors of OTA 1, two simulations at once:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `sndr_db` (model) | 80.68 dB | 80.89 dB | 80.33 dB | 81.51 dB | 80.53 dB |
+| `density_diff_pp` | 0.39 pp | 0 pp | 0.39 pp | 0.39 pp | 0.39 pp |
+| `noise_v2` (estimate) | 6.22e-10 V^2 | 6.06e-10 V^2 | 6.84e-10 V^2 | 5.71e-10 V^2 | 6.53e-10 V^2 |
+| `gain_db` at code 8 | 55.22 dB | 54.53 dB | 52.96 dB | 56.27 dB | 54.49 dB |
+| `offset_mv`, worst of 20 | -15 mV | -13.5 mV | -16.5 mV | -15 mV | -18 mV |
+| Wall time | 26 minutes | 26 minutes | 23 minutes | 28 minutes | 22 minutes |
+
+The earlier runs below are from before that change.
 
 From `signoff sim signoff/dsm.toml model --corner C` at 205ebde, with three simulations at once (`--jobs 3`) on a shared machine. At that commit the comparator offset still came from 20 separate runs of the comparator offset bench with a 200 ps step cap, one a sample, and the wall times include them. Both corners miss the `sndr` row on the noise estimate (see `doc/notes/model-sndr-noise-ss-cold.md`). Without its noise the model reads 85.1 dB at tt.
 
