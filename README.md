@@ -63,7 +63,7 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 
 The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA with the 2.5 um refresh capacitors it was 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. With the 5 um refresh capacitors the trim's hold is 1.56 Mohm and it picks 11; at 11 and ss_cold, single-corner runs read 69.55 ns of settling and 31.27 mV of CM error at -0.5, and the whole run at 11 is still to be made (`loop_deck_code` in `signoff/pending`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on. The CM search of the trim, CM-loop and noise decks halves a bracket of operating points instead of sweeping, which gives the same vcm within 1 uV and makes those decks 8 times faster. The clean-clone CI run at 6a5c8f8 ended SIGNOFF OPEN for both configurations and exit 0 in 116 minutes, against the 30-minute aim: 60 minutes of spec checks and 55 minutes of faults in `signoff/dsm.toml`, where the Cs1 fault reruns the model bench at five corners, two at a time. Since that run the model bench starts its simulations on idle cores and the two configurations run side by side (`loop_deck_time` in `signoff/pending`).
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA with the 2.5 um refresh capacitors it was 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. With the 5 um refresh capacitors the trim's hold is 1.56 Mohm and it picks 11; at 11 and ss_cold, single-corner runs read 69.55 ns of settling and 31.27 mV of CM error at -0.5, and the whole run at 11 is still to be made (`loop_deck_code` in `signoff/pending`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on. The CM search of the trim, CM-loop and noise decks halves a bracket of operating points instead of sweeping, which gives the same vcm within 1 uV and makes those decks 8 times faster. The clean-clone CI run at 6a5c8f8 ended SIGNOFF OPEN for both configurations and exit 0 in 116 minutes, against the 30-minute aim: 60 minutes of spec checks and 55 minutes of faults in `signoff/dsm.toml`, where the Cs1 fault reruns the model bench at five corners, two at a time. Since that run the model bench starts its simulations on idle cores (two model benches at once, as a fault reruns them, took 12.5 and 11.6 minutes at ss_cold and ss_hot with the same figures, against 19 to 26 minutes in that CI's fault) and the two configurations run side by side; no whole run has been made with them (`loop_deck_time` in `signoff/pending`).
 
 ## Set-up and commands
 
