@@ -1,9 +1,9 @@
 import argparse
 import json
 import math
+import os
 import re
 import subprocess
-import os
 import sys
 import threading
 import time
@@ -362,7 +362,7 @@ def simulate_blocks(corner, code, jobs=PARALLEL, gate=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dsm.model")
     parser.add_argument("--jobs", type=int, choices=range(1, PARALLEL + 1), default=PARALLEL,
-                        help="simulations at most at once, one thread each, while the machine has idle cores")
+                        help="most simulations at once, one thread each, while cores are idle")
     args = parser.parse_args(argv)
     start = time.monotonic()
 

@@ -485,8 +485,9 @@ lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bot
 
 # CMFB CAPACITORS
 # One column right of the links, from 10 um below the lowest switch bus upwards, where the rows
-# leave room, with every terminal wired left in m4 to its link. Its top then lies below the level-shift capacitors, whose wires take
-# the ngp and ngn links up to the P5 rows anyway, so the sense capacitors add no length to them.
+# leave room, with every terminal wired left in m4 to its link. Its top then lies below the
+# level-shift capacitors, whose wires take the ngp and ngn links up to the P5 rows anyway, so
+# the sense capacitors add no length to them.
 set column {
     crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
     ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn

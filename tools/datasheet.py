@@ -185,6 +185,15 @@ def level_plot(spec_folder, work):
     return dict(zip(levels, sndr))
 
 
+def logged(log, name, value, meaning):
+    """The value that a run's log prints as 'name = value'."""
+    match = re.search(rf"^{name} = ({value})\s*$", log.read_text() if log.is_file() else "",
+                      re.MULTILINE)
+    if not match:
+        raise SystemExit(f"{log}: no {name}, {meaning}")
+    return match.group(1)
+
+
 def ac_file(trim_folder, code):
     for label in ("corner", "trim"):
         path = trim_folder / f"trim_{label}_code{code}.ac.txt"
@@ -219,12 +228,8 @@ def trim_plots(spec_folder):
         pm_axes.plot(np.array(codes)[order], np.array(margins)[order], marker="o", markersize=3,
                      label=corner)
 
-        log = folder / "command.log"
-        picked = re.search(r"^code = (\d+)\s*$", log.read_text() if log.is_file() else "",
-                           re.MULTILINE)
-        if not picked:
-            raise SystemExit(f"{log}: no trimmed code")
-        table = measure.read_table(ac_file(folder, int(picked.group(1))))
+        picked = logged(folder / "command.log", "code", r"\d+", "the trimmed code")
+        table = measure.read_table(ac_file(folder, int(picked)))
         h = measure.column(table, "hre") + 1j * measure.column(table, "him")
         frequency = measure.column(table, "frequency")
         mag_axes.semilogx(frequency, 20 * np.log10(np.abs(h)), linewidth=0.8, label=corner)
@@ -250,15 +255,12 @@ def dc_plot(spec_folder):
     from dsm import post
     points = []
     for path in sorted((spec_folder / "dc").glob("*/mod.txt")):
-        log = path.parent / "run.log"
-        match = re.search(r"^u_applied = (\S+)\s*$", log.read_text() if log.is_file() else "",
-                          re.MULTILINE)
-        if not match:
-            raise SystemExit(f"{log}: no u_applied, the input that the deck applied")
+        applied = logged(path.parent / "run.log", "u_applied", r"\S+",
+                         "the input that the deck applied")
         table = measure.read_table(path)
         t, clk, dout = (measure.column(table, name) for name in ("time", "clk", "dout"))
         vdd = float(os.environ.get("DATASHEET_VDD", "1.8"))
-        points.append((float(match.group(1)),
+        points.append((float(applied),
                        measure.density_pct(t, clk, dout, vdd, post.FIRST_BIT, post.BITS)))
     if len(points) < 2:
         raise SystemExit(f"{spec_folder / 'dc'}: fewer than two DC runs")
