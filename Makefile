@@ -29,7 +29,7 @@ layout:
 
 # MAIN JOB
 sim: build layout
-	signoff sim signoff/dsm.toml mod_pos --corner tt
+	signoff sim signoff/dsm.toml modulator --corner tt
 
 # TESTS
 unit:
