@@ -33,7 +33,7 @@ def simulate(corner, code, gate=None):
     with ThreadPoolExecutor(max_workers=len(INPUTS)) as pool:
         records = {polarity: pool.submit(model.gated, gate, run_record, corner, polarity)
                    for polarity in INPUTS}
-        parameters = model.corner_parameters(corner, code, gate=gate)
+        parameters = model.corner_parameters(corner, code)
         failures = [job.exception() for job in records.values() if job.exception() is not None]
         if failures:
             for error in failures:
