@@ -3,6 +3,8 @@ import json
 import math
 import os
 import re
+import resource
+import shutil
 import subprocess
 import sys
 import threading
@@ -18,16 +20,20 @@ from dsm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "dsm_model_run.sv"]
-PARALLEL = 6             # every simulation of the bench, each let in by the core gate
+PARALLEL = 4             # every block simulation, each let in by the core gate
 OFFSET_SEED = 1
 OFFSET_SAMPLES = 20
 OSR = 128
 SNDR_BITS = 2 ** 17
+SNDR_SEEDS = tuple(range(1, 9))
 SNDR_AMPLITUDE = 0.5      # -6 dBFS
-DENSITY_INPUTS = {"pos": 0.5, "neg": -0.5}
 STEP_INPUT = 1.5          # u - v of the settle step, +0.5 against -1
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
 INTEGER_PARAMETERS = {"SEED"}
+CORNER_PARAMETERS = ("OTA_GAIN_DB", "INTEGRATOR1_GAIN", "WINDOW_NS",
+                     "KICK_POS", "SLEW_POS_V_PER_US", "TAU_POS_NS", "TAIL_POS", "TAIL_TAU_POS_NS",
+                     "KICK_NEG", "SLEW_NEG_V_PER_US", "TAU_NEG_NS", "TAIL_NEG", "TAIL_TAU_NEG_NS",
+                     "OFFSET_MV", "NOISE_V2")
 
 INCLUDE = re.compile(r"^\.include\s+\$ROOT/(\S+)\s*$", re.IGNORECASE)
 ERRORS = re.compile(r"^\s*error|fatal|aborted|singular matrix|timestep too small|no convergence",
@@ -62,13 +68,31 @@ class Parameter:
 
 
 # Infinite gain, no settling error, offset or noise: the loop of the plan.
-IDEAL_PARAMETERS = [Parameter("OTA_GAIN_DB", 400.0, "dB", ""), Parameter("INTEGRATOR1_GAIN", 0.25, "V/V", ""),
-                    Parameter("KICK_POS", 0.0, "", ""), Parameter("KICK_NEG", 0.0, "", ""),
-                    Parameter("SLEW_POS_V_PER_US", 1e9, "V/us", ""),
-                    Parameter("SLEW_NEG_V_PER_US", 1e9, "V/us", ""),
-                    Parameter("TAU_POS_NS", 1e-3, "ns", ""), Parameter("TAU_NEG_NS", 1e-3, "ns", ""),
-                    Parameter("TAIL_POS", 0.0, "", ""), Parameter("TAIL_NEG", 0.0, "", ""),
-                    Parameter("OFFSET_MV", 0.0, "mV", ""), Parameter("NOISE_V2", 0.0, "V^2", "")]
+IDEAL_PARAMETERS = [
+    Parameter("OTA_GAIN_DB", 400.0, "dB", ""), Parameter("INTEGRATOR1_GAIN", 0.25, "V/V", ""),
+    Parameter("WINDOW_NS", 75.0, "ns", ""),
+    Parameter("KICK_POS", 0.0, "", ""), Parameter("SLEW_POS_V_PER_US", 1e9, "V/us", ""),
+    Parameter("TAU_POS_NS", 1e-3, "ns", ""), Parameter("TAIL_POS", 0.0, "", ""),
+    Parameter("TAIL_TAU_POS_NS", 1.0, "ns", ""),
+    Parameter("KICK_NEG", 0.0, "", ""), Parameter("SLEW_NEG_V_PER_US", 1e9, "V/us", ""),
+    Parameter("TAU_NEG_NS", 1e-3, "ns", ""), Parameter("TAIL_NEG", 0.0, "", ""),
+    Parameter("TAIL_TAU_NEG_NS", 1.0, "ns", ""),
+    Parameter("OFFSET_MV", 0.0, "mV", ""), Parameter("NOISE_V2", 0.0, "V^2", "")]
+
+
+@dataclass
+class Blocks:
+    """The block simulations of one corner and the model parameters taken from them."""
+    parameters: list
+    code: int
+    trim: object            # trim.Figures at the code
+    settle: dict            # dsm.post settle figures
+    records: dict           # polarity to stepfit.Record
+    steps: dict             # polarity to stepfit.Step
+    integrator_gain: float
+    offsets: list           # mV, one a mismatch sample
+    estimate: noise.Estimate
+    cpu_s: float            # user and system time of every simulation
 
 
 # DECKS
@@ -153,25 +177,25 @@ def run_offset(corner):
     return offsets
 
 
-def run_mod(corner, polarity):
-    folder = corner.folder / f"mod_{polarity}"
-    ngspice(folder, deck_text(ROOT / "benches" / f"mod_{polarity}.sp", corner.header, corner.netlist),
-            f"mod_{polarity}")
-    return post.mod_figures(folder / "mod.txt", corner.vdd, corner.vrefp, corner.vrefn)["density_pct"]
-
-
 def run_noise(corner, code):
     folder = corner.folder / "noise"
     folder.mkdir(parents=True, exist_ok=True)
-    return noise.run(folder, code)
+    condition = trim.Condition(str(corner.header), str(corner.netlist), corner.vdd, corner.temp,
+                               corner.vrefp, corner.vrefn)
+    return noise.simulate(folder, code, condition)
 
 
 # MODEL IN ICARUS
 
 def model_bits(folder, parameters, bits, warmup=post.FIRST_BIT, **inputs):
+    """Output bits of the model run in Icarus with every corner parameter of the list."""
+    check_names(parameters)
+    folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)
-    values = {"WARMUP": int(warmup), "BITS": int(bits), **{name: float(value) for name, value in inputs.items()},
-              **{p.name: (int(p.value) if p.name in INTEGER_PARAMETERS else float(p.value)) for p in parameters}}
+    given = {**inputs, **{parameter.name: parameter.value for parameter in parameters}}
+    values = {"WARMUP": int(warmup), "BITS": int(bits),
+              **{name: int(value) if name in INTEGER_PARAMETERS else float(value)
+                 for name, value in given.items()}}
     options = [f"-Pdsm_model_run.{name}={value!r}" for name, value in values.items()]
     program = folder / "model.vvp"
     compile_run = subprocess.run(["iverilog", "-g2012", "-o", str(program), *options,
@@ -184,9 +208,24 @@ def model_bits(folder, parameters, bits, warmup=post.FIRST_BIT, **inputs):
                             capture_output=True, text=True)
     (folder / "vvp.log").write_text(result.stdout + result.stderr)
     if result.returncode != 0:
-        raise ModelError(f"vvp exited with {result.returncode}, see {folder}/vvp.log")
+        unset = re.findall(r"parameter (\S+) has no value", result.stdout)
+        raise ModelError(f"vvp exited with {result.returncode}"
+                         + (f", no value for {', '.join(unset)}" if unset else "")
+                         + f", see {folder}/vvp.log")
     check_parameters(result.stdout, values)
     return read_bits(record, bits)
+
+
+def check_names(parameters):
+    """A parameter list must name every corner parameter once and nothing else."""
+    names = [parameter.name for parameter in parameters]
+    missing = [name for name in CORNER_PARAMETERS if name not in names]
+    unknown = sorted(set(names) - set(CORNER_PARAMETERS))
+    repeated = sorted({name for name in names if names.count(name) > 1})
+    if missing or unknown or repeated:
+        raise ModelError("model parameters: " + "; ".join(
+            f"{label} {', '.join(found)}" for label, found in
+            (("missing", missing), ("unknown", unknown), ("repeated", repeated)) if found))
 
 
 def check_parameters(text, values):
@@ -219,6 +258,27 @@ def step_parameters(records, full_scale, window_ns=None):
     gain = np.mean([abs(record.step) for record in records.values()]) / (STEP_INPUT * full_scale)
     steps = {polarity: stepfit.fit(record, window_ns) for polarity, record in records.items()}
     return float(gain), steps
+
+
+def sndr_over_seeds(records, tone):
+    """SNDR of each seed's record, their mean and their spread (largest less smallest), dB."""
+    if len(records) < 2:
+        raise ModelError(f"{len(records)} seed records, need two or more for a mean and a spread")
+    by_seed = {seed: spectrum.sndr_db(bits, tone) for seed, bits in records.items()}
+    values = list(by_seed.values())
+    return by_seed, sum(values) / len(values), max(values) - min(values)
+
+
+def model_seeds(folder, parameters, seeds=SNDR_SEEDS, bits=SNDR_BITS, jobs=None):
+    """Bit records of the model at -6 dBFS, one for each noise seed, runs in parallel."""
+    tone = spectrum.tone_bin(bits)
+
+    def one(seed):
+        return model_bits(Path(folder) / f"seed{seed}", parameters, bits, SEED=seed,
+                          INPUT_AMPLITUDE=SNDR_AMPLITUDE, INPUT_FREQ_HZ=tone * spectrum.CLOCK_HZ / bits)
+
+    with ThreadPoolExecutor(max_workers=jobs or min(len(seeds), os.cpu_count() or 1)) as pool:
+        return dict(zip(seeds, pool.map(one, seeds))), tone
 
 
 def density_difference_pp(model_pct, transistor_pct):
@@ -338,25 +398,62 @@ def gated(gate, function, *args):
 
 
 def simulate_blocks(corner, code, jobs=PARALLEL, gate=None):
-    """Every transistor simulation of the bench, at most jobs at once and each let in by the
+    """Every transistor simulation of the corner, at most jobs at once and each let in by the
     core gate, longest first."""
     gate = gate or CoreGate()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        mods = {polarity: pool.submit(gated, gate, run_mod, corner, polarity)
-                for polarity in DENSITY_INPUTS}
         settle = pool.submit(gated, gate, run_settle, corner)
         offsets = pool.submit(gated, gate, run_offset, corner)
-        noise = pool.submit(gated, gate, run_noise, corner, code)
+        readings = pool.submit(gated, gate, run_noise, corner, code)
         trimmed = pool.submit(gated, gate, run_trim, corner, code)
-        submitted = [*mods.values(), settle, offsets, noise, trimmed]
+        submitted = [settle, offsets, readings, trimmed]
 
         failures = [job.exception() for job in submitted if job.exception() is not None]
         if failures:
             for error in failures:
                 print(f"dsm.model: {error}", file=sys.stderr)
             raise ModelError(f"{len(failures)} of {len(submitted)} simulations failed")
-        return ({polarity: job.result() for polarity, job in mods.items()}, settle.result(),
-                offsets.result(), noise.result(), trimmed.result())
+        return settle.result(), offsets.result(), readings.result(), trimmed.result()
+
+
+def children_cpu_s():
+    usage = resource.getrusage(resource.RUSAGE_CHILDREN)
+    return usage.ru_utime + usage.ru_stime
+
+
+def corner_blocks(corner, code, jobs=PARALLEL):
+    """The block simulations of one corner and every figure that the model takes from them."""
+    start = children_cpu_s()
+    (settle, records), offsets, readings, figures = simulate_blocks(corner, code, jobs)
+    cpu_s = children_cpu_s() - start
+
+    integrator_gain, steps = step_parameters(records, corner.full_scale, settle["window_ns"])
+    estimate = noise.estimate(readings, corner.temp, integrator_gain)
+    offset_mv = worst_offset_mv(offsets)
+    parameters = parameter_list(figures.gain_db, code, integrator_gain, settle["window_ns"],
+                                steps, offset_mv, estimate.total_v2)
+    return Blocks(parameters, code, figures, settle, records, steps, integrator_gain, offsets,
+                  estimate, cpu_s)
+
+
+def corner_parameters(corner, code, jobs=PARALLEL):
+    """Runs the block simulations of one corner, prints the model parameters with their units
+    and sources, and returns them as a list for model_bits.
+
+    A command bench gets its corner from environment() and the decks' trim code from
+    trim.deck_code(). The list holds every parameter that the model needs, each from these
+    simulations at that corner, and model_bits refuses a list that lacks one:
+
+        corner = model.environment()
+        parameters = model.corner_parameters(corner, trim.deck_code())
+        bits = model.model_bits(corner.folder / "model" / "pos", parameters, post.BITS,
+                                INPUT_DC=0.5)
+
+    The simulations write under corner.folder (settle/, offset/, noise/, trim/) and take
+    about 3 CPU-minutes. A failed simulation raises ModelError."""
+    blocks = corner_blocks(corner, code, jobs)
+    print_parameters(blocks.parameters)
+    return blocks.parameters
 
 
 def main(argv=None):
@@ -369,46 +466,41 @@ def main(argv=None):
     try:
         corner = environment()
         code = trim.deck_code()
-        densities, (settle, records), offsets, estimate, figures = simulate_blocks(corner, code, args.jobs)
+        blocks = corner_blocks(corner, code, args.jobs)
 
         # BLOCK FIGURES
-        integrator_gain, steps = step_parameters(records, corner.full_scale, settle["window_ns"])
-        offset_mv = worst_offset_mv(offsets)
-        parameters = parameter_list(figures.gain_db, code, integrator_gain, settle["window_ns"],
-                                    steps, offset_mv, estimate.total_v2)
-        print_parameters(parameters)
-        for line in estimate.lines():
+        print_parameters(blocks.parameters)
+        for line in blocks.estimate.lines():
             print(line)
-        print_residue(records, steps, settle["window_ns"])
-        print_figure("gain_db", figures.gain_db)
-        print_figure("integrator1_gain", integrator_gain)
-        print_figure("window_ns", settle["window_ns"])
-        for polarity, step in steps.items():
+        print_residue(blocks.records, blocks.steps, blocks.settle["window_ns"])
+        print_figure("gain_db", blocks.trim.gain_db)
+        print_figure("integrator1_gain", blocks.integrator_gain)
+        print_figure("window_ns", blocks.settle["window_ns"])
+        for polarity, step in blocks.steps.items():
             print_figure(f"kick_{polarity}", step.kick)
             print_figure(f"slew_{polarity}_v_per_us", step.slew_v_per_us)
             print_figure(f"tau_{polarity}_ns", step.tau_ns)
             print_figure(f"tail_{polarity}", step.tail)
             print_figure(f"tail_tau_{polarity}_ns", step.tail_tau_ns)
-        print_figure("offset_mv", offset_mv)
-        print_figure("offset_sigma_mv", float(np.std(offsets, ddof=1)))
+        print_figure("offset_mv", worst_offset_mv(blocks.offsets))
+        print_figure("offset_sigma_mv", float(np.std(blocks.offsets, ddof=1)))
+        print_figure("block_cpu_min", blocks.cpu_s / 60)
         (corner.folder / "model_parameters.json").write_text(
-            json.dumps({p.name: p.value for p in parameters}, indent=1) + "\n")
+            json.dumps({p.name: p.value for p in blocks.parameters}, indent=1) + "\n")
 
         # MODEL RUNS
-        model_pct = {}
-        for polarity, u in DENSITY_INPUTS.items():
-            bits = model_bits(corner.folder / "model" / f"density_{polarity}", parameters,
-                              post.BITS, INPUT_DC=u)
-            model_pct[polarity] = 100.0 * bits.mean()
-            print_figure(f"density_{polarity}_pct", densities[polarity])
-            print_figure(f"model_density_{polarity}_pct", model_pct[polarity])
-        print_figure("density_diff_pp", density_difference_pp(model_pct, densities))
-
-        tone = spectrum.tone_bin(SNDR_BITS)
-        bits = model_bits(corner.folder / "model" / "sndr", parameters, SNDR_BITS,
-                          INPUT_AMPLITUDE=SNDR_AMPLITUDE,
-                          INPUT_FREQ_HZ=tone * spectrum.CLOCK_HZ / SNDR_BITS)
-        print_figure("sndr_db", spectrum.sndr_db(bits, tone))
+        folder = corner.folder / "model" / "sndr"
+        model_start = time.monotonic()
+        records, tone = model_seeds(folder, blocks.parameters)
+        sndr, mean, spread = sndr_over_seeds(records, tone)
+        print(f"model SNDR at -6 dBFS, {SNDR_BITS} bits, tone bin {tone}, by seed: "
+              + ", ".join(f"{seed}: {value:.2f} dB" for seed, value in sndr.items()))
+        print_figure("sndr_db", mean)
+        print(f"sndr_spread_db is the largest less the smallest of the {len(sndr)} seeds")
+        print_figure("sndr_spread_db", spread)
+        print_figure("model_wall_s", time.monotonic() - model_start)
+        # the datasheet plots the first seed's record
+        shutil.copyfile(folder / f"seed{SNDR_SEEDS[0]}" / "bits.txt", folder / "bits.txt")
     except MeasureError as error:
         print(f"dsm.model: {error}", file=sys.stderr)
         return 1

@@ -15,9 +15,8 @@ CLOCK_HZ = 6.4e6
 BAND_LOW_HZ = 49.0      # lowest band frequency that a 2^17-bit record resolves
 BAND_HZ = 25e3
 TOP_HZ = 1e11           # far above every pole of the networks
-CS1_F = 1.5e-12         # integrator 1's sampling capacitor, each side
-CS2_F = 0.5e-12         # integrator 2's sampling capacitor, each side
-X1_GAIN = 0.25          # x1 step for a full-scale input, the loop coefficient of integrator 1
+CI1_F = 6.0e-12         # integrator 1's integrating capacitor, each side, as drawn
+CS2_F = 0.5e-12         # integrator 2's sampling capacitor, each side, as drawn
 ROOT = Path(__file__).resolve().parent.parent
 
 NETWORK = """\
@@ -123,10 +122,23 @@ class NoiseError(MeasureError):
 
 
 @dataclass
+class Readings:
+    """What the .noise runs read, before the sampled terms take their kT/C floor."""
+    sampling_v2: float          # across Cs1 in phase 1
+    sampling_blocks: dict
+    integration_v2: float       # charge left on Ci1 in phase 2, referred to the input
+    integration_blocks: dict
+    network_gain: float         # Cs1/Ci1 as the phase 2 network transfers charge
+    band_v2: float              # OTA 1 in band, referred to the input
+    band_blocks: dict
+
+
+@dataclass
 class Estimate:
     terms: dict = field(default_factory=dict)       # term name to V^2, input-referred, in band
     blocks: dict = field(default_factory=dict)      # term name to {block: V^2}
     readings: dict = field(default_factory=dict)    # term name to (.noise reading, kT/C), V^2
+    capacitors: dict = field(default_factory=dict)  # name to (F, where it comes from)
 
     @property
     def total_v2(self):
@@ -138,6 +150,8 @@ class Estimate:
                f"noise_v2 = {self.total_v2:.4g}"]
         for term, value in self.terms.items():
             out.append(f"noise_{term}_v2 = {value:.4g}")
+        for name, (farads, source) in self.capacitors.items():
+            out.append(f"noise {name}: {farads * 1e12:.4g} pF, {source}")
         for term, (reading, floor) in self.readings.items():
             out.append(f"noise {term}: .noise reads {reading:.4g} V^2 before sampling, "
                        f"kT/C is {floor:.4g} V^2")
@@ -272,9 +286,18 @@ def network_term(condition, code, folder, phase):
     return total * referral, by_block(devices, referral / OSR), values["gain"]
 
 
-def kt_c_floor(temp_c, capacitance=CS1_F):
+def kt_c_floor(temp_c, capacitance):
     """Differential kT/C of one sampling capacitor on each side."""
+    if not capacitance > 0:
+        raise NoiseError(f"sampling capacitor of {capacitance:.4g} F")
     return 2 * BOLTZMANN * (temp_c + 273.15) / capacitance
+
+
+def sampling_capacitor(integrator_gain, ci1=CI1_F):
+    """Cs1 from the measured step gain of integrator 1 (Cs1/Ci1) and the drawn Ci1."""
+    if not 0.01 < integrator_gain < 1.0:
+        raise NoiseError(f"integrator 1's gain of {integrator_gain:.4g} is not a capacitor ratio")
+    return integrator_gain * ci1
 
 
 def band_term(condition, code, folder):
@@ -298,33 +321,56 @@ def band_term(condition, code, folder):
     return 4 * total, by_block(devices, 4.0)
 
 
-def cs2_term(temp_c, osr=OSR):
+def cs2_term(temp_c, integrator_gain, osr=OSR):
     """kT/C of Cs2, both phases and sides, seen through integrator 1: in band the mean of
-    |1 - z^-1|^2 is (pi/OSR)^2/3, and integrator 1 divides it by its coefficient squared."""
+    |1 - z^-1|^2 is (pi/OSR)^2/3, and integrator 1 divides it by its gain squared."""
     sampled = 4 * BOLTZMANN * (temp_c + 273.15) / CS2_F / osr
-    return sampled * (math.pi / osr) ** 2 / 3 / X1_GAIN ** 2
+    return sampled * (math.pi / osr) ** 2 / 3 / integrator_gain ** 2
 
 
-def run(folder, code, condition=None):
-    if condition is None:
-        condition, _, _ = trim.environment()
+def simulate(folder, code, condition):
+    """The three .noise runs at the trim code."""
     folder = Path(folder)
-    estimate = Estimate()
+    sampling, sampling_blocks, _ = network_term(condition, code, folder, 1)
+    integration, integration_blocks, gain = network_term(condition, code, folder, 2)
+    band, band_blocks = band_term(condition, code, folder)
+    return Readings(sampling, sampling_blocks, integration, integration_blocks, gain,
+                    band, band_blocks)
+
+
+def estimate(readings, temp_c, integrator_gain, gain_source="the settle step's gain"):
+    """The in-band estimate with Cs1 taken from integrator 1's measured gain, so that the
+    kT/C floor and the Cs2 term follow the drawn capacitors."""
+    cs1 = sampling_capacitor(integrator_gain)
+    floor = kt_c_floor(temp_c, cs1)
+    result = Estimate()
+    result.capacitors["cs1"] = (cs1, f"{gain_source} {integrator_gain:.4g} times Ci1 of "
+                                     f"{CI1_F * 1e12:g} pF (the phase 2 network reads Cs1/Ci1 "
+                                     f"{readings.network_gain:.4g})")
+
     # The kit's switch model (tnoimod 1) gives a triode channel less thermal noise than
     # 4kT gds, so .noise can read the sampled noise below kT/C. The estimate never takes less.
-    value, blocks, _ = network_term(condition, code, folder, 1)
-    floor = kt_c_floor(condition.temp)
-    estimate.readings["cs1_sampling"] = (value, floor)
-    estimate.terms["cs1_sampling"] = sampled_v2(max(value, floor))
-    estimate.blocks["cs1_sampling"] = blocks
-    value, blocks, gain = network_term(condition, code, folder, 2)
-    estimate.readings["cs1_integration"] = (value, floor)
-    estimate.terms["cs1_integration"] = sampled_v2(max(value, floor))
-    estimate.blocks["cs1_integration"] = blocks
-    value, blocks = band_term(condition, code, folder)
-    estimate.terms["ota1_band"], estimate.blocks["ota1_band"] = value, blocks
-    estimate.terms["cs2"] = cs2_term(condition.temp)
-    return estimate
+    result.readings["cs1_sampling"] = (readings.sampling_v2, floor)
+    result.terms["cs1_sampling"] = sampled_v2(max(readings.sampling_v2, floor))
+    result.blocks["cs1_sampling"] = readings.sampling_blocks
+    result.readings["cs1_integration"] = (readings.integration_v2, floor)
+    result.terms["cs1_integration"] = sampled_v2(max(readings.integration_v2, floor))
+    result.blocks["cs1_integration"] = readings.integration_blocks
+    result.terms["ota1_band"], result.blocks["ota1_band"] = readings.band_v2, readings.band_blocks
+    result.terms["cs2"] = cs2_term(temp_c, integrator_gain)
+    return result
+
+
+def run(folder, code, condition=None, integrator_gain=None):
+    """The estimate at the trim code. Without integrator 1's gain from a settle step, the
+    phase 2 network's own charge gain stands in for it."""
+    if condition is None:
+        condition, _, _ = trim.environment()
+    readings = simulate(folder, code, condition)
+    if integrator_gain is None:
+        return estimate(readings, condition.temp, readings.network_gain,
+                        "the phase 2 network's charge gain")
+    return estimate(readings, condition.temp, integrator_gain)
 
 
 def main(argv=None):

@@ -1,28 +1,32 @@
 // Real-number model of the dsm modulator, updated once in each clock phase.
 `timescale 1ns / 1ps
 
+`define DSM_NO_VALUE (-1.0e300)   // marks a block parameter that no caller has set
+
 module dsm_model #(
   parameter real INPUT_DC = 0.0,           // fraction of full scale
   parameter real INPUT_AMPLITUDE = 0.0,    // fraction of full scale, sine
   parameter real INPUT_FREQ_HZ = 0.0,
   parameter integer SEED = 1,
 
-  // BLOCK PARAMETERS, TT DEFAULTS
-  parameter real OTA_GAIN_DB = 55.2,       // first OTA DC gain after trim
-  parameter real INTEGRATOR1_GAIN = 0.249, // x1 step over (u - v), from the transistor step
-  parameter real WINDOW_NS = 72.4,         // delayed phase 2 rising to phase 2 falling
-  parameter real KICK_POS = 1.61,          // wrong-way output kick over the step, rising step
-  parameter real SLEW_POS_V_PER_US = 36.0, // differential
-  parameter real TAU_POS_NS = 3.19,
-  parameter real TAIL_POS = -0.0033,       // bias-line tail over the travel
-  parameter real TAIL_TAU_POS_NS = 19.3,
-  parameter real KICK_NEG = 1.56,          // as above, falling step
-  parameter real SLEW_NEG_V_PER_US = 36.4,
-  parameter real TAU_NEG_NS = 3.19,
-  parameter real TAIL_NEG = -0.0002,
-  parameter real TAIL_TAU_NEG_NS = 31.4,
-  parameter real OFFSET_MV = -11.7,        // comparator, differential input
-  parameter real NOISE_V2 = 1.04e-9        // in band, differential, referred to the input
+  // BLOCK PARAMETERS
+  // Each one comes from the block simulations at the run's corner. The default is no value,
+  // and a run that leaves one unset stops at time 0 with its name.
+  parameter real OTA_GAIN_DB = `DSM_NO_VALUE,       // first OTA DC gain after trim
+  parameter real INTEGRATOR1_GAIN = `DSM_NO_VALUE,  // x1 step over (u - v), from the transistor step
+  parameter real WINDOW_NS = `DSM_NO_VALUE,         // delayed phase 2 rising to phase 2 falling
+  parameter real KICK_POS = `DSM_NO_VALUE,          // wrong-way output kick over the step, rising step
+  parameter real SLEW_POS_V_PER_US = `DSM_NO_VALUE, // differential
+  parameter real TAU_POS_NS = `DSM_NO_VALUE,
+  parameter real TAIL_POS = `DSM_NO_VALUE,          // bias-line tail over the travel
+  parameter real TAIL_TAU_POS_NS = `DSM_NO_VALUE,
+  parameter real KICK_NEG = `DSM_NO_VALUE,          // as above, falling step
+  parameter real SLEW_NEG_V_PER_US = `DSM_NO_VALUE,
+  parameter real TAU_NEG_NS = `DSM_NO_VALUE,
+  parameter real TAIL_NEG = `DSM_NO_VALUE,
+  parameter real TAIL_TAU_NEG_NS = `DSM_NO_VALUE,
+  parameter real OFFSET_MV = `DSM_NO_VALUE,         // comparator, differential input
+  parameter real NOISE_V2 = `DSM_NO_VALUE           // in band, differential, referred to the input
 ) (
   input  logic clk,
   input  logic rst_n,
@@ -37,8 +41,9 @@ module dsm_model #(
 
   // CAPACITORS, PF PER SIDE
   // CP is the OTA input pair and the summing-node wire, an estimate, and CL the 1 pF load
-  // with the output wire.
-  localparam real CS1 = 1.5, CI1 = 6.0, CP1 = 0.3, CL1 = 1.05;
+  // with the output wire. Cs1 follows the measured gain of integrator 1 over the drawn Ci1.
+  localparam real CI1 = 6.0, CP1 = 0.3, CL1 = 1.05;
+  localparam real CS1 = INTEGRATOR1_GAIN * CI1;
   localparam real CS2 = 0.5, CD2 = 0.25, CI2 = 1.0, CP2 = 0.3, CL2 = 1.05;
 
   // DERIVED LOOP TERMS
@@ -84,6 +89,33 @@ module dsm_model #(
   integer seed = SEED;
 
   initial dout = 1'b0;
+
+  // PARAMETER CHECK
+  initial begin
+    integer unset;
+    unset = 0;
+    unset += missing("OTA_GAIN_DB", OTA_GAIN_DB);
+    unset += missing("INTEGRATOR1_GAIN", INTEGRATOR1_GAIN);
+    unset += missing("WINDOW_NS", WINDOW_NS);
+    unset += missing("KICK_POS", KICK_POS);
+    unset += missing("SLEW_POS_V_PER_US", SLEW_POS_V_PER_US);
+    unset += missing("TAU_POS_NS", TAU_POS_NS);
+    unset += missing("TAIL_POS", TAIL_POS);
+    unset += missing("TAIL_TAU_POS_NS", TAIL_TAU_POS_NS);
+    unset += missing("KICK_NEG", KICK_NEG);
+    unset += missing("SLEW_NEG_V_PER_US", SLEW_NEG_V_PER_US);
+    unset += missing("TAU_NEG_NS", TAU_NEG_NS);
+    unset += missing("TAIL_NEG", TAIL_NEG);
+    unset += missing("TAIL_TAU_NEG_NS", TAIL_TAU_NEG_NS);
+    unset += missing("OFFSET_MV", OFFSET_MV);
+    unset += missing("NOISE_V2", NOISE_V2);
+    if (unset > 0) $fatal(1, "dsm_model: %0d block parameters have no value", unset);
+  end
+
+  function automatic integer missing(input string name, input real value);
+    if (value == `DSM_NO_VALUE) $display("dsm_model: parameter %s has no value", name);
+    return value == `DSM_NO_VALUE;
+  endfunction
 
   task automatic clear();
     x1 = 0.0;

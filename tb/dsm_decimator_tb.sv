@@ -22,11 +22,18 @@ module dsm_decimator_tb;
     logic    model_rst_n = 1'b0;
     logic    model_pos, model_neg, model_tone;
 
-    dsm_model #(.INPUT_DC(0.5), .SEED(11)) model_pos_run (
+    // The model has no default block parameters. The decimator's checks hold for any loop
+    // that the model runs, so every source takes one fixed set of tt figures of the model bench.
+    `define TT_BLOCKS .OTA_GAIN_DB(55.2), .INTEGRATOR1_GAIN(0.249), .WINDOW_NS(72.4), \
+        .KICK_POS(1.61), .SLEW_POS_V_PER_US(36.0), .TAU_POS_NS(3.19), .TAIL_POS(-0.0033), \
+        .TAIL_TAU_POS_NS(19.3), .KICK_NEG(1.56), .SLEW_NEG_V_PER_US(36.4), .TAU_NEG_NS(3.19), \
+        .TAIL_NEG(-0.0002), .TAIL_TAU_NEG_NS(31.4), .OFFSET_MV(-11.7), .NOISE_V2(1.04e-9)
+
+    dsm_model #(`TT_BLOCKS, .INPUT_DC(0.5), .SEED(11)) model_pos_run (
         .clk(clk), .rst_n(model_rst_n), .dout(model_pos));
-    dsm_model #(.INPUT_DC(-0.5), .SEED(12)) model_neg_run (
+    dsm_model #(`TT_BLOCKS, .INPUT_DC(-0.5), .SEED(12)) model_neg_run (
         .clk(clk), .rst_n(model_rst_n), .dout(model_neg));
-    dsm_model #(.INPUT_AMPLITUDE(0.5), .INPUT_FREQ_HZ(12500.0), .SEED(13)) model_tone_run (
+    dsm_model #(`TT_BLOCKS, .INPUT_AMPLITUDE(0.5), .INPUT_FREQ_HZ(12500.0), .SEED(13)) model_tone_run (
         .clk(clk), .rst_n(model_rst_n), .dout(model_tone));
 
     always_comb

@@ -5,7 +5,7 @@ import subprocess
 import numpy as np
 import pytest
 
-from dsm import model, spectrum, stepfit
+from dsm import model, spectrum, stepfit, trim
 from dsm.measure import MeasureError
 from dsm.model import Parameter
 from dsm.stepfit import Record, Step
@@ -93,6 +93,47 @@ def test_model_runs_with_the_values_asked_for(tmp_path):
     assert "parameter WINDOW_NS 70.123456789" in printed
 
 
+@icarus
+@pytest.mark.parametrize("dropped", ["OFFSET_MV", "TAIL_TAU_NEG_NS"])
+def test_a_dropped_parameter_stops_the_run(tmp_path, dropped):
+    parameters = [parameter for parameter in IDEAL if parameter.name != dropped]
+    with pytest.raises(MeasureError, match=dropped):
+        model.model_bits(tmp_path, parameters, 16, INPUT_DC=0.3)
+    assert not (tmp_path / "bits.txt").exists()
+
+
+@icarus
+def test_the_model_has_no_default_for_a_block_parameter(tmp_path):
+    # iverilog itself, without the bench's list check: the run stops and names the parameter
+    program = tmp_path / "model.vvp"
+    options = [f"-Pdsm_model_run.{p.name}={p.value!r}" for p in IDEAL if p.name != "NOISE_V2"]
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), *options, *map(str, model.MODEL_SOURCES)],
+                   check=True)
+    result = subprocess.run(["vvp", "-n", str(program), f"+bits={tmp_path / 'bits.txt'}"],
+                            capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "parameter NOISE_V2 has no value" in result.stdout
+    assert "parameter OFFSET_MV has no value" not in result.stdout
+
+
+def test_parameter_lists_name_every_corner_parameter_once():
+    model.check_names(IDEAL)
+    with pytest.raises(MeasureError, match="missing NOISE_V2"):
+        model.check_names(IDEAL[:-1])
+    with pytest.raises(MeasureError, match="repeated KICK_POS"):
+        model.check_names([*IDEAL, Parameter("KICK_POS", 1.0, "", "")])
+    with pytest.raises(MeasureError, match="unknown KICK"):
+        model.check_names([*IDEAL, Parameter("KICK", 1.0, "", "")])
+
+
+def test_the_bench_lists_every_corner_parameter():
+    step = Step(kick=1.6, slew_v_per_us=36, tau_ns=3.2, tail=-0.004, tail_tau_ns=18)
+    listed = model.parameter_list(55.0, 11, 0.249, 72.4, {"pos": step, "neg": step}, -8.0, 3e-10)
+    model.check_names(listed)
+    assert [p.name for p in listed] == list(model.CORNER_PARAMETERS)
+    assert all(p.unit and p.source for p in listed)
+
+
 def test_parameter_check_fails_on_a_default():
     text = "parameter OFFSET_MV -10.8\nparameter SEED 1\n"
     model.check_parameters(text, {"OFFSET_MV": -10.8, "SEED": 1})
@@ -116,6 +157,53 @@ def test_bits_file_must_hold_the_count(tmp_path):
 
 
 # FIGURES
+
+def seed_records(seeds, bits=2 ** 13):
+    """A first-order loop with a -6 dBFS tone and a seeded dither of its own size per seed,
+    so that each record has its own SNDR."""
+    tone = spectrum.tone_bin(bits)
+    n = np.arange(bits)
+    records = {}
+    for seed in seeds:
+        dither = np.random.default_rng(seed).normal(0, 0.02 * seed, bits)
+        u = 0.5 * np.sin(2 * np.pi * tone * n / bits) + dither
+        x, out = 0.0, np.empty(bits)
+        for i in range(bits):
+            out[i] = 1.0 if x >= 0 else -1.0
+            x += u[i] - out[i]
+        records[seed] = (out + 1) / 2
+    return records, tone
+
+
+def test_sndr_mean_takes_every_seed():
+    records, tone = seed_records(range(1, 9))
+    each = {seed: spectrum.sndr_db(bits, tone) for seed, bits in records.items()}
+    by_seed, mean, spread = model.sndr_over_seeds(records, tone)
+    assert by_seed == pytest.approx(each)
+    assert mean == pytest.approx(sum(each.values()) / 8)
+    assert spread == pytest.approx(max(each.values()) - min(each.values()))
+    assert spread > 1.0
+    for seed in records:
+        rest = {other: bits for other, bits in records.items() if other != seed}
+        assert abs(model.sndr_over_seeds(rest, tone)[1] - mean) > 0.01
+
+
+def test_sndr_mean_fails_on_a_short_or_garbled_set():
+    records, tone = seed_records(range(1, 4))
+    with pytest.raises(MeasureError):
+        model.sndr_over_seeds({1: records[1]}, tone)
+    records[2] = np.where(records[2] > 0, 2.0, 0.0)
+    with pytest.raises(MeasureError):
+        model.sndr_over_seeds(records, tone)
+
+
+@icarus
+def test_model_seeds_differ_and_keep_their_own_folders(tmp_path):
+    parameters = with_values(NOISE_V2=1e-8)
+    records, tone = model.model_seeds(tmp_path, parameters, seeds=(1, 2), bits=2 ** 12)
+    assert not np.array_equal(records[1], records[2])
+    assert "parameter SEED 2" in (tmp_path / "seed2" / "vvp.log").read_text()
+
 
 def test_density_difference_takes_the_larger_in_both_orders():
     assert model.density_difference_pp({"pos": 75.0, "neg": 25.0},
@@ -149,13 +237,13 @@ def test_integrator_gain_from_both_steps():
 # DECKS
 
 def test_decks_carry_the_corner_and_no_root():
-    text = model.deck_text(ROOT / "benches" / "mod_pos.sp", "/corner/header.spice", "/corner/cells.spice")
+    text = model.deck_text(ROOT / "benches" / "settle.sp", "/corner/header.spice", "/corner/cells.spice")
     lines = text.splitlines()
-    assert lines[0].startswith("dsm_modulator at +0.5")
+    assert lines[0].startswith("dsm_integrator1 settling")
     assert lines[1:3] == ['.include "/corner/header.spice"', '.include "/corner/cells.spice"']
     assert "$ROOT" not in text
-    assert ".param u = 0.5" in lines
-    assert any(line.startswith("xmod ") for line in lines)
+    assert f".param trim_code = {trim.deck_code()}" in lines
+    assert any(line.startswith("xint1 ") for line in lines)
 
 
 def test_mismatch_header():

@@ -30,14 +30,52 @@ def test_band_of_a_known_rc_is_4ktr_times_band(tmp_path):
 
 
 def test_kt_c_floor_both_sides():
-    assert noise.kt_c_floor(27.0) == pytest.approx(2 * KT / 1.5e-12)
-    assert noise.kt_c_floor(85.0) > noise.kt_c_floor(-20.0)
+    assert noise.kt_c_floor(27.0, 1.5e-12) == pytest.approx(2 * KT / 1.5e-12)
+    assert noise.kt_c_floor(85.0, 1.5e-12) > noise.kt_c_floor(-20.0, 1.5e-12)
+    with pytest.raises(NoiseError):
+        noise.kt_c_floor(27.0, 0.0)
 
 
 def test_cs2_term_is_shaped_by_integrator_1():
     # 4kT/(Cs2 OSR) at 85 C is 3.08e-10, and the band's mean of |1 - z^-1|^2 over 0.25^2
     # is 3.2e-3 at OSR 128
-    assert noise.cs2_term(85.0) == pytest.approx(9.93e-13, rel=0.01)
+    assert noise.cs2_term(85.0, 0.25) == pytest.approx(9.93e-13, rel=0.01)
+    assert noise.cs2_term(85.0, 0.125) == pytest.approx(4 * 9.93e-13, rel=0.01)
+
+
+# CS1 FROM THE MEASURED GAIN
+
+def readings(sampling_v2=1e-9, integration_v2=1e-9, network_gain=0.25):
+    return noise.Readings(sampling_v2, {"switches": sampling_v2 / 128}, integration_v2,
+                          {"ota1": integration_v2 / 128}, network_gain, 2e-10, {"ota1": 2e-10})
+
+
+def test_cs1_is_the_gain_times_ci1():
+    assert noise.sampling_capacitor(0.25) == pytest.approx(1.5e-12)
+    assert noise.sampling_capacitor(1 / 12) == pytest.approx(0.5e-12)
+    for gain in (0.0, -0.25, 1.5, math.nan):
+        with pytest.raises(NoiseError):
+            noise.sampling_capacitor(gain)
+
+
+def test_floor_follows_the_measured_gain():
+    # Readings below kT/C: at a gain of 0.25 (1.5 pF) each Cs1 term is 2kT/1.5 pF over the
+    # OSR, and a third of the gain (Cs1 of 2 units in place of 6) triples them.
+    drawn = noise.estimate(readings(), 27.0, 0.25)
+    assert drawn.terms["cs1_sampling"] == pytest.approx(2 * KT / 1.5e-12 / 128)
+    assert drawn.terms["cs1_integration"] == pytest.approx(2 * KT / 1.5e-12 / 128)
+    short = noise.estimate(readings(), 27.0, 0.25 / 3)
+    assert short.terms["cs1_sampling"] == pytest.approx(3 * drawn.terms["cs1_sampling"])
+    assert short.terms["cs1_integration"] == pytest.approx(3 * drawn.terms["cs1_integration"])
+    assert short.terms["cs2"] == pytest.approx(9 * drawn.terms["cs2"])
+    assert short.terms["ota1_band"] == drawn.terms["ota1_band"] == 2e-10
+
+
+def test_a_reading_above_the_floor_stands():
+    loud = noise.estimate(readings(sampling_v2=1e-7, integration_v2=2e-7), 27.0, 0.25)
+    assert loud.terms["cs1_sampling"] == pytest.approx(1e-7 / 128)
+    assert loud.terms["cs1_integration"] == pytest.approx(2e-7 / 128)
+    assert any("1.5 pF" in line for line in loud.lines())
 
 
 # NGSPICE OUTPUT
