@@ -17,6 +17,9 @@ TAIL_SPAN_NS = 5.0
 NO_TAIL_TAU_NS = 1.0
 SLEW_RANGE_V_PER_US = (1.0, 1e4)
 FIT_ROUNDS = 3           # the tail and the decay are each fitted with the other taken out
+TAIL_OVER_POLE = 2.0     # a tail decays at least this much slower than the pole
+MATCH_SPAN_NS = 10.0
+MATCH_RANGE = 0.2        # share of the travel
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
 
 
@@ -217,6 +220,14 @@ def fit(record, window_ns=None):
     for _ in range(FIT_ROUNDS):
         scale, tau = decay_from(record, kick, tail, tail_tau)
         tail, tail_tau = tail_from(record, kick, (scale, tau))
+
+        # At slow corners the ring on arrival still decays in the tail window, and a "tail"
+        # no slower than the pole is that ring. Taking it out of the decay makes the two fits
+        # run away from each other, so the pole keeps it.
+        if tail != 0.0 and tail_tau < TAIL_OVER_POLE * tau:
+            tail, tail_tau = 0.0, NO_TAIL_TAU_NS
+            scale, tau = decay_from(record, kick, tail, tail_tau)
+            break
     slew = slew_from(record, kick, tau, tail, tail_tau)
     step = Step(float(kick), float(slew), float(tau), float(tail), float(tail_tau))
     if window_ns is not None:
@@ -228,21 +239,36 @@ def fit(record, window_ns=None):
 
 def matched_at(step, record, window_ns):
     """The step with its tail scaled so that the model leaves the record's residue at the
-    window end. At slow corners the ring on arrival still decays there, from the side that a
-    single pole never reaches, and the loop feels only this one point."""
+    window end, the one point that the loop feels. Where the fit found no tail slower than
+    the pole, the tail takes the record's own decay over the last MATCH_SPAN_NS before the
+    window end."""
     target = float(residue(record, window_ns))
-    if step.tail == 0.0 or abs(target) < TAIL_FLOOR:
+    if abs(target) < TAIL_FLOOR:
         return step
-    tail = step.tail
-    for _ in range(3):
-        trial = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, step.tail_tau_ns)
-        shifted = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail * 1.01, step.tail_tau_ns)
-        now = float(model_residue(trial, record, window_ns))
-        slope = (float(model_residue(shifted, record, window_ns)) - now) / (0.01 * tail)
-        if slope == 0:
-            raise MeasureError("the tail does not reach the window end")
-        tail = tail + (target - now) / slope
-    return Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, step.tail_tau_ns)
+    tail_tau = step.tail_tau_ns
+    if step.tail == 0.0:
+        earlier = float(residue(record, window_ns - MATCH_SPAN_NS))
+        if earlier * target <= 0 or abs(earlier) <= abs(target):
+            return step
+        tail_tau = MATCH_SPAN_NS / math.log(earlier / target)
+
+    def miss(tail):
+        trial = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, tail_tau)
+        return float(model_residue(trial, record, window_ns)) - target
+
+    # The share is found by bisection within MATCH_RANGE. A ring that still decays at the
+    # window end may need more than that, and the step is then left as fitted: the bench
+    # prints the model's and the record's residue side by side.
+    low, high = -MATCH_RANGE, MATCH_RANGE
+    if miss(low) * miss(high) > 0:
+        return step
+    for _ in range(60):
+        middle = (low + high) / 2
+        if (miss(middle) > 0) == (miss(low) > 0):
+            low = middle
+        else:
+            high = middle
+    return Step(step.kick, step.slew_v_per_us, step.tau_ns, (low + high) / 2, tail_tau)
 
 
 # RESIDUE

@@ -1,4 +1,5 @@
 import math
+from pathlib import Path
 
 import numpy as np
 import pytest
@@ -6,6 +7,8 @@ import pytest
 from dsm import stepfit
 from dsm.measure import MeasureError
 from dsm.stepfit import Record, Step
+
+CASES = Path(__file__).parent / "cases"
 
 TRUE = Step(kick=1.6, slew_v_per_us=36.0, tau_ns=3.2, tail=-0.004, tail_tau_ns=18.0)
 
@@ -146,3 +149,22 @@ def test_tail_matched_at_the_window_end():
     fitted = stepfit.fit(late, window_ns=71.3)
     assert stepfit.model_residue(fitted, late, 71.3) == pytest.approx(stepfit.residue(late, 71.3), rel=1e-3)
     assert stepfit.fit(record, window_ns=71.3).tail == pytest.approx(TRUE.tail, rel=0.1)
+
+
+def ring_record():
+    """The rising step of integrator 1 at ss_cold (trim code 11, extracted OTA), on the fit's
+    0.1 ns grid: its ring on arrival still decays through the tail window."""
+    lines = (CASES / "settle_ring_ss_cold.txt").read_text().splitlines()
+    fields = lines[0].split()
+    start, final = float(fields[2]), float(fields[4])
+    values = np.array([[float(x) for x in line.split()] for line in lines[2:]])
+    return Record(values[:, 0], values[:, 1], start, final)
+
+
+def test_a_ring_in_the_tail_window_stays_with_the_pole():
+    record = ring_record()
+    step = stepfit.fit(record, 71.3)
+    assert step.tail == 0.0
+    assert 3.0 < step.tau_ns < 8.0
+    assert 10.0 < step.slew_v_per_us < 100.0
+    assert step.kick == pytest.approx(1.666, abs=0.01)
