@@ -1,5 +1,5 @@
 dsm_integrator1 settling at the worst step, u = +0.5 with v = -1 and its mirror, from delayed phase 2 rising
-.options num_threads=1
+.options num_threads=1 klu
 .include $ROOT/spice/dsm_trim_code.sp
 .include $ROOT/spice/dsm_integrator1.sp
 .include $ROOT/spice/dsm_integrator2.sp
@@ -65,8 +65,10 @@ xwire_o1p o1p 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1 $ estimated wire loa
 xwire_o1n o1n 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1 $ estimated wire load, as in dsm_modulator
 xdout_load dout 0 sky130_fd_pr__cap_mim_m3_1 W=4.9 L=4.9 MF=1
 
-* 0.2 ns steps at most, so that 0.1 % of the step is resolved in time
-.tran 0.2n {t_end + 40n} uic
+* A 0.5 ns step cap and KLU in place of 0.2 ns and the default solver take a third of the
+* time points and moved settle_ns by 0.06 ns at tt and 0.01 ns at ss_cold, and the residue at
+* the window end by 0.0004 % of the step. A 1 ns cap moved settle_ns by 0.11 ns.
+.tran 0.2n {t_end + 40n} 0 0.5n uic
 
 .control
 save v(ph2) v(ph2d) v(o1p) v(o1n)

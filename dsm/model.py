@@ -20,12 +20,13 @@ from dsm.measure import MeasureError
 
 ROOT = Path(__file__).resolve().parent.parent
 MODEL_SOURCES = [ROOT / "model" / "dsm_model.sv", ROOT / "model" / "dsm_model_run.sv"]
-PARALLEL = 4             # every block simulation, each let in by the core gate
+PARALLEL = 3             # block simulations at once, each let in by the core gate
 OFFSET_SEED = 1
 OFFSET_SAMPLES = 20
 OSR = 128
 SNDR_BITS = 2 ** 17
 SNDR_SEEDS = tuple(range(1, 9))
+MODEL_JOBS = 4           # Icarus runs at once
 SNDR_AMPLITUDE = 0.5      # -6 dBFS
 STEP_INPUT = 1.5          # u - v of the settle step, +0.5 against -1
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
@@ -277,7 +278,7 @@ def model_seeds(folder, parameters, seeds=SNDR_SEEDS, bits=SNDR_BITS, jobs=None)
         return model_bits(Path(folder) / f"seed{seed}", parameters, bits, SEED=seed,
                           INPUT_AMPLITUDE=SNDR_AMPLITUDE, INPUT_FREQ_HZ=tone * spectrum.CLOCK_HZ / bits)
 
-    with ThreadPoolExecutor(max_workers=jobs or min(len(seeds), os.cpu_count() or 1)) as pool:
+    with ThreadPoolExecutor(max_workers=jobs or min(len(seeds), MODEL_JOBS)) as pool:
         return dict(zip(seeds, pool.map(one, seeds))), tone
 
 
@@ -402,8 +403,8 @@ def simulate_blocks(corner, code, jobs=PARALLEL, gate=None):
     core gate, longest first."""
     gate = gate or CoreGate()
     with ThreadPoolExecutor(max_workers=jobs) as pool:
-        settle = pool.submit(gated, gate, run_settle, corner)
         offsets = pool.submit(gated, gate, run_offset, corner)
+        settle = pool.submit(gated, gate, run_settle, corner)
         readings = pool.submit(gated, gate, run_noise, corner, code)
         trimmed = pool.submit(gated, gate, run_trim, corner, code)
         submitted = [settle, offsets, readings, trimmed]

@@ -10,21 +10,23 @@
 | `rst_n` | input | asynchronous reset, active low, clears both integrators |
 | `dout` | output | 1 for v = +1, changes on `clk` falling and is read on `clk` rising, as DOUT is |
 
-| Parameter | Unit | Source in the model bench | tt default |
-|---|---|---|---|
-| `INPUT_DC`, `INPUT_AMPLITUDE` | full scale | bench input (sine for the amplitude) | 0 |
-| `INPUT_FREQ_HZ` | Hz | bench input | 0 |
-| `SEED` | | seed of the noise generator | 1 |
-| `OTA_GAIN_DB` | dB | `dsm.trim` at the decks' code, at the corner | 55.2 |
-| `INTEGRATOR1_GAIN` | V/V | final value of the settle step over u - v | 0.249 |
-| `WINDOW_NS` | ns | shortest integration window of the settle bench | 72.4 |
-| `KICK_POS`, `KICK_NEG` | share of the step | fit to the settle step of each polarity | 1.61, 1.56 |
-| `SLEW_POS_V_PER_US`, `SLEW_NEG_V_PER_US` | V/us, differential | same fit | 36.0, 36.4 |
-| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit | 3.19, 3.19 |
-| `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit | -0.0033, -0.0002 |
-| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit | 19.3, 31.4 |
-| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator | -11.7 |
-| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input | 1.04e-9 (with the 2.5 um refresh capacitors; the bench reads 6.22e-10 at tt with the 5 um ones and sets it) |
+| Parameter | Unit | Source in the model bench |
+|---|---|---|
+| `INPUT_DC`, `INPUT_AMPLITUDE` | full scale | bench input (sine for the amplitude), 0 by default |
+| `INPUT_FREQ_HZ` | Hz | bench input, 0 by default |
+| `SEED` | | seed of the noise generator, 1 by default |
+| `OTA_GAIN_DB` | dB | `dsm.trim` at the decks' code, at the corner |
+| `INTEGRATOR1_GAIN` | V/V | final value of the settle step over u - v |
+| `WINDOW_NS` | ns | shortest integration window of the settle bench |
+| `KICK_POS`, `KICK_NEG` | share of the step | fit to the settle step of each polarity |
+| `SLEW_POS_V_PER_US`, `SLEW_NEG_V_PER_US` | V/us, differential | same fit |
+| `TAU_POS_NS`, `TAU_NEG_NS` | ns | same fit |
+| `TAIL_POS`, `TAIL_NEG` | share of the travel | same fit |
+| `TAIL_TAU_POS_NS`, `TAIL_TAU_NEG_NS` | ns | same fit |
+| `OFFSET_MV` | mV, differential | largest of 20 mismatch samples of the comparator |
+| `NOISE_V2` | V^2 | `dsm.noise`, in band, differential, referred to the input |
+
+The block parameters (all but the inputs and the seed) have no usable default. Each defaults to a marker value, and a run that leaves one unset stops at time 0 with the name of every parameter that has no value. The model bench also refuses a parameter list that lacks a block parameter, names an unknown one or names one twice, before it starts Icarus. A testbench that only needs bits, such as the decimator's, passes a fixed set of its own.
 
 `model/dsm_model_run.sv` wraps the model in a free-running clock with phase 2 on the 75.0 ns half and writes `BITS` output bits after `WARMUP` cycles to the file named by `+bits=`. Its parameters are set with `iverilog -P`. The run top prints every parameter it runs with, and the bench compares them with the values it asked for, because iverilog keeps the default of a `-P` value that it cannot read and still exits 0.
 
