@@ -19,7 +19,7 @@ SLEW_RANGE_V_PER_US = (1.0, 1e4)
 FIT_ROUNDS = 3           # the tail and the decay are each fitted with the other taken out
 TAIL_OVER_POLE = 2.0     # a tail decays at least this much slower than the pole
 MATCH_SPAN_NS = 10.0
-MATCH_RANGE = 0.2        # share of the travel
+MATCH_RANGES = (1e-4, 1e-3, 1e-2, 0.2)   # share of the travel
 RESIDUE_TIMES_NS = (10, 20, 30, 40, 50, 60, 70)
 
 
@@ -256,11 +256,15 @@ def matched_at(step, record, window_ns):
         trial = Step(step.kick, step.slew_v_per_us, step.tau_ns, tail, tail_tau)
         return float(model_residue(trial, record, window_ns)) - target
 
-    # The share is found by bisection within MATCH_RANGE. A ring that still decays at the
-    # window end may need more than that, and the step is then left as fitted: the bench
-    # prints the model's and the record's residue side by side.
-    low, high = -MATCH_RANGE, MATCH_RANGE
-    if miss(low) * miss(high) > 0:
+    # The share is found by bisection in the smallest range that brackets it, since a large
+    # share also slows the pole's slewing and turns the residue back. A ring that still decays
+    # at the window end may need more than the largest, and the step is then left as fitted:
+    # the bench prints the model's and the record's residue side by side.
+    for size in MATCH_RANGES:
+        low, high = -size, size
+        if miss(low) * miss(high) <= 0:
+            break
+    else:
         return step
     for _ in range(60):
         middle = (low + high) / 2

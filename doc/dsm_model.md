@@ -37,7 +37,7 @@ The states x1 and x2 are the differential outputs of the two integrators in volt
     x1[n+1] = p1 x1[n] + g1 (u[n] - v[n]) - e1[n]
     x2[n+1] = p2 x2[n] + b2 x1s[n] - c2 v[n] - e2[n]
 
-The leaks p1 and p2 and the reduced gains b2 and c2 follow from the OTA gain and the capacitor ratios of the plan (Cs2, Cd2 and Ci2 at 2, 1 and 4 units, about 0.3 pF of input pair and wire on each summing node). g1 is taken from the transistor step, so a change of Cs1 or Ci1 reaches the model. The sampled noise is white with a variance of `NOISE_V2` times the OSR, which puts `NOISE_V2` in the band.
+The leaks p1 and p2 and the reduced gains b2 and c2 follow from the OTA gain and the capacitor ratios of the plan (Cs2, Cd2 and Ci2 at 2, 1 and 4 units, about 0.3 pF of input pair and wire on each summing node). g1 is taken from the transistor step, so a change of Cs1 or Ci1 reaches the model, and Cs1 in the load terms of the settling is g1 times the drawn Ci1 of 6 pF. The sampled noise is white with a variance of `NOISE_V2` times the OSR, which puts `NOISE_V2` in the band.
 
 Each step settles in the window as follows:
 
@@ -54,32 +54,46 @@ Only the charge still on Cs1 when phase 2 ends is lost, so e1 is the error left 
 1. The kick is the largest wrong-way excursion in the first 5 ns.
 2. The time constant is the decay of the residue, less the tail, from the time the output first comes within 10 % of its step up to 50 ns. A residue that rings is timed by the envelope through its peaks above 0.2 % of the step, and one that does not by its decay from its largest value down to 0.2 %.
 3. The tail is a single exponential fitted to the residue less that decay, from 50 ns on while it stays above 1e-5 of the step and at most to 100 ns. Smaller residues are the simulator's tolerance, so a tail that stays below 1e-5 for 5 ns is set to zero (its time constant then reads 1 ns).
-4. Steps 2 and 3 are repeated three times, each with the other taken out.
+4. Steps 2 and 3 are repeated three times, each with the other taken out. A tail that decays less than twice as slowly as the pole is the ring on arrival, not the bias lines, and is left with the pole. Taking it out made the two fits run away from each other at ss_cold with the decks at trim code 11, where the ring still decays in the tail window.
 5. The slew rate is the one that brings the model within 10 % of the step when the transistors get there.
-6. The tail's share is scaled so that the model leaves the transistors' residue at the window end, the one point that the loop feels. At ss_cold the ring on arrival still decays at the window end, from the side that a single pole never reaches, and without this step the model read 0.064 % where the transistors read 0.079 %.
+6. The tail's share is set by bisection within +-0.2 of the travel so that the model leaves the transistors' residue at the window end, the one point that the loop feels. Where step 4 found no tail, the tail takes the record's own decay over the last 10 ns before the window end. Where no share within that range meets the record, the step is kept as fitted, and the residue table shows the difference.
 
 The transistor step rings once on arrival (about 5 % at tt), which a single pole cannot follow, so the model is matched on the arrival time, the decay and the tail rather than by least squares over the whole step. The bench prints the model's and the transistors' residue side by side from 10 ns to the window end. At tt the two agree within 0.001 % of the step from 60 ns on, and at ss_cold within 0.004 % from 70 ns on.
 
 ## Model bench
 
-`python3 -m dsm.model` runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, its six simulations on one thread each. One always runs, and each further one starts only while the machine runs fewer ngspice processes than it has cores, so in a whole run the bench takes the cores that the other benches leave:
+`python3 -m dsm.model` runs at its corner, through `$SIGNOFF_HEADER` and `$SIGNOFF_NETLIST`, four block simulations on one thread each, at most three at once. One always runs, and each further one starts only while the machine runs fewer ngspice processes than it has cores:
 
-- `mod_pos` and `mod_neg` as the loop decks run them, for the transistors' mean of 256 bits from cycle 96;
-- the settle bench, for the step fit, `INTEGRATOR1_GAIN` and `WINDOW_NS`;
-- the comparator offset of 20 mismatch samples (`dsm/offset.py`): the 20 comparators sit in one deck behind one clock generator, each with its own input and loads, and draw their own mismatch under one fixed seed. Four bisection trials, one run each, halve a +-24 mV bracket to 3 mV. A run holds the circuit of the comparator offset bench with a 1 ns step cap, and a trial of all 20 takes about 130 s at tt;
+- the comparator offset of 20 mismatch samples (`dsm/offset.py`). The 20 comparators sit in one deck behind one clock generator, each with its own input and loads, and draw their own mismatch under one fixed seed. Four bisection trials halve a +-24 mV bracket to 3 mV. They run in one transient that stops after each trial, while the test inputs are gated off, and resumes with the next test levels, so the circuit is parsed and its operating point found once;
+- the settle bench (`benches/settle.sp`), for the step fit, `INTEGRATOR1_GAIN` and `WINDOW_NS`;
 - `dsm.noise` at the decks' trim code;
 - `dsm.trim` at the decks' trim code, at the corner's supply and temperature.
 
-It then prints every parameter with its unit, runs the model at +-0.5 of full scale over the same counted bits, and runs 2^17 bits with a -6 dBFS sine on bin 103 (5.03 kHz, near a fifth of the band) for `sndr_db`. `density_diff_pp` is the larger difference in percentage points between the model's and the transistors' mean at the two inputs.
+It prints every parameter with its unit and source, the noise estimate with its breakdown, the step residue of the model and the transistors side by side, and `block_cpu_min`, the CPU time of the four simulations. It then runs the model with 2^17 bits and a -6 dBFS sine on bin 103 (5.03 kHz, near a fifth of the band) for each of eight fixed noise seeds (1 to 8), four Icarus runs at once. A seed takes 3 to 8 s of CPU time, depending on the machine's load. `sndr_db` is the mean of the eight figures and `sndr_spread_db` the largest less the smallest. The bench runs no whole-modulator record.
 
 | Figure | Meaning |
 |---|---|
-| `sndr_db` | SNDR of the model at -6 dBFS, 2^17 bits, 4-term Blackman-Harris window |
-| `density_diff_pp` | larger density difference between model and transistors at +-0.5 |
+| `sndr_db` | mean SNDR of the model at -6 dBFS over eight noise seeds, 2^17 bits each, 4-term Blackman-Harris window |
+| `sndr_spread_db` | largest less smallest SNDR of the eight seeds |
 | `noise_v2` | noise estimate from `.noise`, printed as an estimate |
 | `kick_*`, `slew_*_v_per_us`, `tau_*_ns`, `tail_*`, `tail_tau_*_ns` | step fit of each polarity |
 | `step_residue_*_pct`, `model_step_residue_*_pct` | residue at the window end, transistors and model |
 | `offset_mv`, `offset_sigma_mv` | worst comparator offset and the spread of the 20 samples |
+| `block_cpu_min` | CPU time of the block simulations |
+
+### Noise estimate
+
+The sampled terms of Cs1 never fall below 2kT/Cs1, where Cs1 is the settle step's gain times the drawn Ci1 of 6 pF, so the floor follows the capacitor as it is built. With Cs1 at 2 units in place of 6 the floor triples, as the circuit's kT/C does. The Cs2 term is divided by the same measured gain squared. The phase 2 network reads its own Cs1/Ci1, which is printed beside it as a check. Run alone, `python3 -m dsm.noise` has no settle step and takes that reading in its place.
+
+### Use from another bench
+
+`corner_parameters(corner, code)` runs the four block simulations of one corner, prints the parameters and returns them as a list, and `model_bits(folder, parameters, bits, **inputs)` runs the model with them. A bench that runs the model beside transistor records gets the corner from `environment()` and the code from `trim.deck_code()`:
+
+    corner = model.environment()
+    parameters = model.corner_parameters(corner, trim.deck_code())
+    bits = model.model_bits(corner.folder / "model" / "pos", parameters, post.BITS, INPUT_DC=0.5)
+
+`model_bits` refuses a list that lacks a block parameter, and the model stops on a parameter without a value, so every parameter of such a run comes from that corner's block simulations. `density_difference_pp` gives the larger density difference of two inputs. The simulations write under the corner's folder (`offset/`, `settle/`, `noise/`, `trim/`), and a failed one raises `ModelError`.
 
 ## Results
 

@@ -3,3 +3,18 @@
 The first step fit timed the pole from the last swing of the residue before the tail window, down to 0.2 % of the step, and fitted the tail to every point from 50 to 100 ns. It worked on the clean integrator at tt, whose step overshoots once by about 5 % and then decays. With Cs1 drawn at 2 units (the planted fault) the feedback factor rises, the step overshoots by 25 % and rings, and the last swing before 50 ns never rose above 0.2 %. The model bench then stopped with "the decay after arrival is shorter than 2 ns", so the `sndr` row failed as not measured rather than on its figure. The falling step also left residues of 1e-6 of the step near 100 ns that grow again, which the tail fit read as a growing tail.
 
 We fixed the fit so that a ringing residue is timed by the envelope through its peaks above 0.2 %, and so that the tail takes only the points above 1e-5 of the step (1.3 uV for the fault's step), with a tail below that set to zero. The fit is also started from the decay with no tail, because a tail fitted first takes up the pole's own residue at 50 ns. Both records of the fault and both of the clean tt run now fit, and the unit tests hold a ringing step and a step with no measurable tail.
+
+## Ring in the tail window at ss_cold
+
+With the decks at trim code 11 the rising step at ss_cold overshoots by 4.7 % at 45 ns and is still ringing down through the tail window (1.7 % of the step at 50 ns, 0.28 % at 60 ns). The fit then read that ring as a tail of 2.7 ns, shorter than the 5.1 ns pole, and the decay and tail fits ran away from each other (a tail share of 16 after three rounds). The slew fit stopped with "no slew rate within (1.0, 10000.0) V/us arrives at 35.4 ns", so the model bench could not run at ss_cold. This was seen on the records of `signoff sim signoff/dsm.toml settle --corner ss_cold` at 967e5e0.
+
+The fit now leaves a tail that decays less than twice as slowly as the pole with the pole (tail zero), and sets the share of the tail at the window end by bisection, with the record's own decay over the last 10 ns as its time constant where no tail was fitted. On the same records (0487d5c):
+
+| Step at ss_cold | Before | After |
+|---|---|---|
+| rising: tau, slew | fit failed | 5.09 ns, 29.3 V/us |
+| falling: tau, slew | fit failed | 4.56 ns, 28.8 V/us |
+| residue at the window end, transistors against model, rising | | 0.088 % against -0.009 % |
+| residue at the window end, transistors against model, falling | | 0.029 % against -0.004 % |
+
+No tail share within +-0.2 of the travel meets the record's residue at the window end, because the ring there decays from the far side of a single pole, so the model's settling error at ss_cold is smaller than the transistors'. At tt the fit is unchanged for the rising step, and the falling step, which had no tail, now meets the record's 0.0030 % at the window end with a share of -6e-5. The unit case holds the ss_cold rising record.
