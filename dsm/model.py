@@ -450,8 +450,8 @@ def corner_parameters(corner, code, jobs=PARALLEL):
         bits = model.model_bits(corner.folder / "model" / "pos", parameters, post.BITS,
                                 INPUT_DC=0.5)
 
-    The simulations write under corner.folder (settle/, offset/, noise/, trim/) and take
-    about 3 CPU-minutes. A failed simulation raises ModelError."""
+    The simulations write under corner.folder (offset/, settle/, noise/, trim/) and took
+    15.5 CPU-minutes at tt on a loaded machine. A failed simulation raises ModelError."""
     blocks = corner_blocks(corner, code, jobs)
     print_parameters(blocks.parameters)
     return blocks.parameters
