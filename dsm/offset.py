@@ -1,8 +1,6 @@
-import argparse
 import math
 import re
 import subprocess
-import sys
 from pathlib import Path
 
 from dsm.measure import MeasureError

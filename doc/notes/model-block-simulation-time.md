@@ -34,7 +34,7 @@ CPU time (user) on this machine, before with the block code of 967e5e0 (the sett
 | window_ns | 72.388 ns | 72.131 ns | 71.306 ns | 71.260 ns |
 | residue at the window end, rising, falling | 0.0211 %, 0.0030 % | 0.0215 %, 0.0033 % | 0.0878 %, 0.0285 % | 0.0882 %, 0.0285 % |
 | time points a polarity | 29,030 | 13,126 | 28,683 | 12,937 |
-| worst offset of 20, sigma | -15.0 mV, 4.6 mV | -13.5 mV, 5.4 mV | | |
+| worst offset of 20, sigma | -15.0 mV, 5.6 mV | -13.5 mV, 5.4 mV | | |
 
 The offsets of the 20 samples moved by 1.5 mV or less, half the 3 mV resolution of the search. The decisions taken near a sample's flip point change with the solver and the step cap, as they did when the cap went from 200 ps to 1 ns, so a bracket can end one step over. The window moved by 0.26 ns at tt, because the phase edges of the warm-up cycles are interpolated between points up to 0.5 ns apart.
 
