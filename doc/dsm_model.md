@@ -97,6 +97,24 @@ The sampled terms of Cs1 never fall below 2kT/Cs1, where Cs1 is the settle step'
 
 ## Results
 
+From `signoff sim signoff/dsm.toml model --corner C` with the decks at trim code 11 (tt at e5f9421, ss_cold at baea399), on a machine shared with other simulations:
+
+| Figure | tt | ss_cold |
+|---|---|---|
+| `sndr_db`, mean of 8 seeds | 80.95 dB | SS_SNDR |
+| `sndr_spread_db` | 1.03 dB (80.31 to 81.34 dB) | SS_SPREAD |
+| `noise_v2` (estimate) | 5.97e-10 V^2, of which OTA 1 in band 4.01e-10 | SS_NOISE |
+| `gain_db` at code 11 | 57.42 dB | SS_GAIN |
+| `window_ns` | 72.13 ns | SS_WINDOW |
+| Residue at the window end, rising and falling step, transistors against model | 0.0215 % against 0.0215 %, 0.0033 % against 0.0000 % | SS_RESIDUE |
+| `offset_mv`, worst of 20, and sigma | -13.5 mV, 5.4 mV | SS_OFFSET |
+| `block_cpu_min` | 15.5 | SS_CPU |
+| Wall time | 9 minutes | SS_WALL |
+
+With Cs1 drawn at 2 units (`tests/faults/integrator1_cs1_two_units.patch`, applied in a copy of the tree at e5f9421) the bench at tt read `integrator1_gain` = 0.083, `noise_v2` = 1.01e-9 V^2 and `sndr_db` = 75.13 dB (74.32 to 75.51 dB over the seeds), so the `sndr` row fails. Cs1 from the gain is then 0.498 pF, and the two sampled terms of Cs1 rose from 4.3e-11 and 1.52e-10 V^2 to 1.30e-10 and 4.69e-10 V^2, 3.0 and 3.1 times, as kT/C does.
+
+The runs below are from before the bench dropped the transistor records, with the SNDR of one seed.
+
 In the clean-clone CI run at 6a5c8f8, with the 5 um refresh capacitors of OTA 1, two simulations at once:
 
 | Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
