@@ -97,19 +97,19 @@ The sampled terms of Cs1 never fall below 2kT/Cs1, where Cs1 is the settle step'
 
 ## Results
 
-From `signoff sim signoff/dsm.toml model --corner C` with the decks at trim code 11 (tt at e5f9421, ss_cold at baea399), on a machine shared with other simulations:
+From `signoff sim signoff/dsm.toml model --corner C` with the decks at trim code 11 (tt at e5f9421, ss_cold at baea399, the same block code), on a machine shared with other simulations:
 
 | Figure | tt | ss_cold |
 |---|---|---|
-| `sndr_db`, mean of 8 seeds | 80.95 dB | SS_SNDR |
-| `sndr_spread_db` | 1.03 dB (80.31 to 81.34 dB) | SS_SPREAD |
-| `noise_v2` (estimate) | 5.97e-10 V^2, of which OTA 1 in band 4.01e-10 | SS_NOISE |
-| `gain_db` at code 11 | 57.42 dB | SS_GAIN |
-| `window_ns` | 72.13 ns | SS_WINDOW |
-| Residue at the window end, rising and falling step, transistors against model | 0.0215 % against 0.0215 %, 0.0033 % against 0.0000 % | SS_RESIDUE |
-| `offset_mv`, worst of 20, and sigma | -13.5 mV, 5.4 mV | SS_OFFSET |
-| `block_cpu_min` | 15.5 | SS_CPU |
-| Wall time | 9 minutes | SS_WALL |
+| `sndr_db`, mean of 8 seeds | 80.95 dB | 81.18 dB |
+| `sndr_spread_db` | 1.03 dB (80.31 to 81.34 dB) | 1.14 dB (80.75 to 81.90 dB) |
+| `noise_v2` (estimate) | 5.97e-10 V^2, of which OTA 1 in band 4.01e-10 | 5.77e-10 V^2, of which OTA 1 in band 4.34e-10 |
+| `gain_db` at code 11 | 57.42 dB | 56.47 dB |
+| `window_ns` | 72.13 ns | 71.26 ns |
+| Residue at the window end, rising and falling step, transistors against model | 0.0215 % against 0.0215 %, 0.0033 % against 0.0000 % | 0.0882 % against -0.0082 %, 0.0285 % against -0.0039 % |
+| `offset_mv`, worst of 20, and sigma | -13.5 mV, 5.4 mV | -13.5 mV, 5.4 mV |
+| `block_cpu_min` | 15.5 | 15.4 |
+| Wall time | 9 minutes | 8.5 minutes |
 
 With Cs1 drawn at 2 units (`tests/faults/integrator1_cs1_two_units.patch`, applied in a copy of the tree at e5f9421) the bench at tt read `integrator1_gain` = 0.083, `noise_v2` = 1.01e-9 V^2 and `sndr_db` = 75.13 dB (74.32 to 75.51 dB over the seeds), so the `sndr` row fails. Cs1 from the gain is then 0.498 pF, and the two sampled terms of Cs1 rose from 4.3e-11 and 1.52e-10 V^2 to 1.30e-10 and 4.69e-10 V^2, 3.0 and 3.1 times, as kT/C does.
 

@@ -22,11 +22,13 @@ CPU time (user) on this machine, before with the block code of 967e5e0 (the sett
 
 | Block | tt before | tt after | ss_cold before | ss_cold after |
 |---|---|---|---|---|
-| trim at code 11 | 6 s | 6 s | | |
+| trim at code 11 | 6 s | 6 s | not run | |
 | settle step | 1098 s | 516 s | 1050 s | 542 s |
-| offset, 20 samples, 4 trials | 940 s | about 370 s | | |
-| noise estimate | 37 s | 37 s | | |
-| all four | 35 CPU-minutes | 15.5 CPU-minutes | | SS_COLD_TOTAL |
+| offset, 20 samples, 4 trials | 940 s | about 370 s | not run | about 340 s |
+| noise estimate | 37 s | 37 s | not run | |
+| all four | 35 CPU-minutes | 15.5 CPU-minutes | | 15.4 CPU-minutes |
+
+The offset's share after is the bench's total less the other three. At ss_cold only the settle step was run before, and the bench at baea399 gave the total after.
 
 | Figure | tt before | tt after | ss_cold before | ss_cold after |
 |---|---|---|---|---|
@@ -34,7 +36,7 @@ CPU time (user) on this machine, before with the block code of 967e5e0 (the sett
 | window_ns | 72.388 ns | 72.131 ns | 71.306 ns | 71.260 ns |
 | residue at the window end, rising, falling | 0.0211 %, 0.0030 % | 0.0215 %, 0.0033 % | 0.0878 %, 0.0285 % | 0.0882 %, 0.0285 % |
 | time points a polarity | 29,030 | 13,126 | 28,683 | 12,937 |
-| worst offset of 20, sigma | -15.0 mV, 5.6 mV | -13.5 mV, 5.4 mV | | |
+| worst offset of 20, sigma | -15.0 mV, 5.6 mV | -13.5 mV, 5.4 mV | not run | -13.5 mV, 5.4 mV |
 
 The offsets of the 20 samples moved by 1.5 mV or less, half the 3 mV resolution of the search. The decisions taken near a sample's flip point change with the solver and the step cap, as they did when the cap went from 200 ps to 1 ns, so a bracket can end one step over. The window moved by 0.26 ns at tt, because the phase edges of the warm-up cycles are interpolated between points up to 0.5 ns apart.
 
