@@ -4,11 +4,13 @@ dsm_integrator1 settling at the worst step, u = +0.5 with v = -1 and its mirror,
 .include $ROOT/spice/dsm_integrator1.sp
 .include $ROOT/spice/dsm_integrator2.sp
 
-* The clock runs 20 normal cycles, so that the bias and both CMFBs settle while x1 is held at 0:
-* before the step the input is u = -v, so 0.25 (u - v) adds nothing. The 21st cycle samples
-* u = +0.5 (or -0.5) and then holds phase 2 open for 300 ns, so that its end carries the settled
-* value. The record ends on that phase 2, and dsm.post settle takes the last phase 2 of the
-* record as the step, timed from its delayed phase 2 rising edge.
+* The clock runs 20 normal cycles, so that the bias and both CMFBs settle while x1 is held:
+* before the step the input is u = -v, so 0.25 (u - v) adds nothing. The first cycle leaves x1
+* at about +0.25 V for both polarities (0.249 V at tt, 0.21 V at ss_cold at the end of phase 2),
+* and the step starts from there. The 21st cycle samples u = +0.5 (or -0.5) and then holds
+* phase 2 open for 300 ns, so that its end carries the settled value. The record ends on that
+* phase 2, and dsm.post settle takes the last phase 2 of the record as the step, timed from its
+* delayed phase 2 rising edge.
 .param polarity = 1
 .param ramp = 1u
 .param clock_start = 2u
