@@ -41,3 +41,5 @@ The offset's share after is the bench's total less the other three. At ss_cold o
 The offsets of the 20 samples moved by 1.5 mV or less, half the 3 mV resolution of the search. The decisions taken near a sample's flip point change with the solver and the step cap, as they did when the cap went from 200 ps to 1 ns, so a bracket can end one step over. The window moved by 0.26 ns at tt, because the phase edges of the warm-up cycles are interpolated between points up to 0.5 ns apart.
 
 The aim of 3 CPU-minutes a corner is not met. What is left is the settle step's 20 warm-up cycles at the 0.5 ns cap (about 60 % of its points) and the offset search's 16 decisions of 20 comparators (5,300 Newton iterations a trial, most of the time in loading the 2,300 devices).
+
+The `settle` bench itself at tt (`signoff sim signoff/dsm.toml settle --corner tt` at fcd8fb0) read settle_ns = 48.83 ns and window_ns = 72.131 ns with 414 s of CPU time, against 48.889 ns, 72.388 ns and 1098 s at 967e5e0.
