@@ -3,7 +3,8 @@ import os
 import re
 import subprocess
 import sys
-from dataclasses import dataclass
+import tomllib
+from dataclasses import dataclass, replace
 from pathlib import Path
 
 from dsm import measure
@@ -21,7 +22,9 @@ BAND_HZ = 25e3
 CLOCK_HZ = 6.4e6
 REFRESH_F = 100e-15    # both refresh capacitors of one NMOS gate, 5 um x 5 um each
 HOLD_OHM = 1 / (CLOCK_HZ * REFRESH_F)
-DECK_CODE_FILE = Path(__file__).resolve().parent.parent / "spice" / "dsm_trim_code.sp"
+ROOT = Path(__file__).resolve().parent.parent
+DECK_CODE_FILE = ROOT / "spice" / "dsm_trim_code.sp"
+LOCKED_LIMITS = ROOT / "signoff" / "dsm.limits.toml"
 
 OP_NODES = ["outp", "outn", "inp", "inn", "vcmo", "vcmi", "dp", "dn", "rt", "vod"]
 
@@ -29,7 +32,7 @@ DECK = """\
 trim ac bench
 .include "{header}"
 .include "{netlist}"
-.options num_threads=1
+{includes}.options num_threads=1
 
 * SUPPLY AND REFERENCES
 vdd vdd 0 {vdd}
@@ -179,6 +182,7 @@ class Condition:
     temp: float
     vrefp: float
     vrefn: float
+    includes: tuple = ()   # schematic netlists of the cells that the bench does not list
 
 
 # SEARCH
@@ -208,7 +212,9 @@ def cm_search(prefix):
 
 def deck_text(condition, code, acfile):
     bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
-    return DECK.format(header=condition.header, netlist=condition.netlist, vdd=condition.vdd,
+    includes = "".join(f'.include "{path}"\n' for path in condition.includes)
+    return DECK.format(header=condition.header, netlist=condition.netlist, includes=includes,
+                       vdd=condition.vdd,
                        temp=condition.temp, vrefp=condition.vrefp, vrefn=condition.vrefn,
                        code=code, acfile=acfile, hold=HOLD_OHM, cm_search=cm_search("trim"),
                        **bits)
@@ -320,6 +326,82 @@ def environment():
     return corner, production, Path(value("DIR"))
 
 
+def included_netlists(paths, root=ROOT):
+    """Absolute paths of netlists given from the project's root; a missing one fails."""
+    found = []
+    for path in paths:
+        full = (Path(root) / path).resolve()
+        if not full.is_file():
+            raise TrimError(f"netlist {path} to include is missing (make build writes it)")
+        found.append(str(full))
+    return tuple(found)
+
+
+# RUN KIND
+# The unsampled run at a locked corner must pick the decks' code. signoff sets SIGNOFF_SEED
+# empty in an unsampled run and to the sample's number under mismatch, and its header sets
+# MC_MM_SWITCH to 0 or 1 to match. Both are read, and a run where either is missing, garbled
+# or disagrees with the other fails, because guessing "unsampled" would stop a sample and
+# guessing "sampled" would let the locked corners drift from the decks.
+
+def mismatch_switch(header):
+    try:
+        text = Path(header).read_text()
+    except OSError as error:
+        raise TrimError(f"cannot read the header: {error}") from None
+    found = re.findall(r"^\.param\s+MC_MM_SWITCH\s*=\s*(\S+)\s*$", text,
+                       re.MULTILINE | re.IGNORECASE)
+    if len(found) != 1 or found[0] not in ("0", "1"):
+        raise TrimError(f"{header} must set MC_MM_SWITCH once to 0 or 1")
+    return found[0] == "1"
+
+
+def sampled_run(environ, header):
+    """True in a mismatch sample, False in the unsampled run."""
+    if "SIGNOFF_SEED" not in environ:
+        raise TrimError("SIGNOFF_SEED is not set, so the run is neither known sampled nor unsampled")
+    seed = environ["SIGNOFF_SEED"].strip()
+    if seed and not seed.isdigit():
+        raise TrimError(f"SIGNOFF_SEED is {seed!r}, neither empty nor a sample number")
+    switch = mismatch_switch(header)
+    if bool(seed) != switch:
+        raise TrimError(f"SIGNOFF_SEED is {seed!r} but the header sets MC_MM_SWITCH to "
+                        f"{int(switch)}, so the run is neither known sampled nor unsampled")
+    return switch
+
+
+def locked_corner(environ, limits=LOCKED_LIMITS):
+    """True at one of the locked corners, False at a crossing; a locked name under other
+    conditions fails."""
+    name = environ.get("SIGNOFF_CORNER", "").strip()
+    if not name:
+        raise TrimError("SIGNOFF_CORNER is not set")
+    try:
+        corners = {corner["name"]: corner for corner in tomllib.loads(Path(limits).read_text())["corner"]}
+    except (OSError, KeyError, TypeError, tomllib.TOMLDecodeError) as error:
+        raise TrimError(f"cannot read the locked corners from {limits}: {error}") from None
+    if name not in corners:
+        return False
+
+    corner = corners[name]
+    expected = {"PROCESS": corner.get("process"), "VDD": corner.get("vdd"),
+                "TEMP": corner.get("temp"), "RES": corner.get("res", "typ"),
+                "CAP": corner.get("cap", "typ")}
+    for key, value in expected.items():
+        text = environ.get(f"SIGNOFF_{key}", "").strip()
+        if isinstance(value, (int, float)):
+            try:
+                same = abs(float(text) - value) < 1e-9
+            except ValueError:
+                same = False
+        else:
+            same = text == value
+        if not same:
+            raise TrimError(f"corner {name} is a locked corner's name, but SIGNOFF_{key} is "
+                            f"{text!r} where the lock holds {value!r}")
+    return True
+
+
 def search(production, folder, report=print):
     table = {}
     for code in CODES:
@@ -353,6 +435,12 @@ def same_condition(first, second):
     return abs(first.vdd - second.vdd) < 1e-9 and abs(first.temp - second.temp) < 1e-9
 
 
+def check_deck_code(code, decks, strict, corner_name):
+    if strict and code != decks:
+        raise TrimError(f"the trim picks code {code} at {corner_name} while the decks hold code "
+                        f"{decks}")
+
+
 def print_figures(code, figures, pm_trim=None, qualified=True, decks=None):
     print(f"code = {code}")
     if decks is not None:
@@ -374,10 +462,15 @@ def print_figures(code, figures, pm_trim=None, qualified=True, decks=None):
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m dsm.trim")
     parser.add_argument("--code", type=int, choices=range(16), help="skip the search")
+    parser.add_argument("--include", action="append", default=[], metavar="NETLIST",
+                        help="a schematic netlist of a cell that the bench does not list")
     args = parser.parse_args(argv)
 
     try:
         corner, production, folder = environment()
+        includes = included_netlists(args.include)
+        corner = replace(corner, includes=includes)
+        production = replace(production, includes=includes)
         decks = deck_code()
 
         if args.code is not None:
@@ -387,12 +480,17 @@ def main(argv=None):
             print_figures(args.code, figures)
             return 0
 
+        strict = locked_corner(os.environ) and not sampled_run(os.environ, corner.header)
         table = search(production, folder)
         code, qualified = pick_code(table)
         if code is None:
             print("no trim code gives a usable operating point")
             print("meets = 0")
             return 0
+        if strict and code != decks:
+            print(f"code = {code}")
+            print(f"deck_code = {decks}")
+        check_deck_code(code, decks, strict, os.environ["SIGNOFF_CORNER"])
         if not qualified:
             print(f"no trim code meets {PM_MIN_DEG:g} deg plus {GUARD_DEG:g} deg of guard band, "
                   f"code {code} has the best margin")

@@ -165,3 +165,139 @@ def test_cli_fails_without_environment(tmp_path):
     result = subprocess.run([sys.executable, "-m", "dsm.trim"], cwd=ROOT, env=env,
                             capture_output=True, text=True)
     assert result.returncode != 0 and result.stdout == ""
+
+
+# RUN KIND
+
+NOMINAL = CASES / "trim_header_nominal.spice"
+SAMPLE = CASES / "trim_header_sample.spice"
+TT = {"SIGNOFF_CORNER": "tt", "SIGNOFF_PROCESS": "tt", "SIGNOFF_VDD": "1.8",
+      "SIGNOFF_TEMP": "27", "SIGNOFF_RES": "typ", "SIGNOFF_CAP": "typ"}
+SS_COLD = {"SIGNOFF_CORNER": "ss_cold", "SIGNOFF_PROCESS": "ss", "SIGNOFF_VDD": "1.62",
+           "SIGNOFF_TEMP": "-20", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}
+CROSSING = {"SIGNOFF_CORNER": "ff_high_rc_hot", "SIGNOFF_PROCESS": "ff", "SIGNOFF_VDD": "1.98",
+            "SIGNOFF_TEMP": "85", "SIGNOFF_RES": "high", "SIGNOFF_CAP": "high"}
+
+
+def test_unsampled_and_sampled_runs_are_told_apart():
+    assert trim.sampled_run({"SIGNOFF_SEED": ""}, NOMINAL) is False
+    assert trim.sampled_run({"SIGNOFF_SEED": "1"}, SAMPLE) is True
+    assert trim.sampled_run({"SIGNOFF_SEED": "17"}, SAMPLE) is True
+
+
+@pytest.mark.parametrize("environ, header", [
+    ({}, NOMINAL),
+    ({}, SAMPLE),
+    ({"SIGNOFF_SEED": "1"}, NOMINAL),
+    ({"SIGNOFF_SEED": ""}, SAMPLE),
+    ({"SIGNOFF_SEED": "x1"}, SAMPLE),
+    ({"SIGNOFF_SEED": "-1"}, SAMPLE),
+    ({"SIGNOFF_SEED": ""}, CASES / "absent.spice"),
+])
+def test_run_kind_that_cannot_be_told_fails(environ, header):
+    with pytest.raises(MeasureError):
+        trim.sampled_run(environ, header)
+
+
+def test_garbled_mismatch_switch_fails(tmp_path):
+    text = NOMINAL.read_text()
+    for garbled in [text.replace(".param MC_MM_SWITCH=0\n", ""),
+                    text.replace("MC_MM_SWITCH=0", "MC_MM_SWITCH=2"),
+                    text + ".param MC_MM_SWITCH=1\n"]:
+        (tmp_path / "header.spice").write_text(garbled)
+        with pytest.raises(MeasureError):
+            trim.sampled_run({"SIGNOFF_SEED": ""}, tmp_path / "header.spice")
+
+
+def test_locked_corners_and_crossings():
+    assert trim.locked_corner(TT) is True
+    assert trim.locked_corner(SS_COLD) is True
+    assert trim.locked_corner(CROSSING) is False
+
+
+@pytest.mark.parametrize("key, value", [
+    ("SIGNOFF_VDD", "1.98"), ("SIGNOFF_TEMP", "85"), ("SIGNOFF_PROCESS", "ff"),
+    ("SIGNOFF_RES", "low"), ("SIGNOFF_CAP", "low"), ("SIGNOFF_VDD", "")])
+def test_locked_name_under_other_conditions_fails(key, value):
+    with pytest.raises(MeasureError):
+        trim.locked_corner(dict(SS_COLD, **{key: value}))
+
+
+def test_corner_that_cannot_be_read_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.locked_corner({})
+    with pytest.raises(MeasureError):
+        trim.locked_corner(TT, tmp_path / "absent.toml")
+    (tmp_path / "limits.toml").write_text("kind = 'models'\n[[corner\n")
+    with pytest.raises(MeasureError):
+        trim.locked_corner(TT, tmp_path / "limits.toml")
+
+
+# DECKS' CODE
+
+def procedure(monkeypatch, tmp_path, corner, header, seed, picked, decks=11):
+    """Run main with the search replaced by a table whose qualifying top code is PICKED."""
+    environ = dict(corner, SIGNOFF_SEED=seed, SIGNOFF_HEADER=str(header),
+                   SIGNOFF_NETLIST=str(tmp_path / "cells.spice"), SIGNOFF_VREFP="1.4",
+                   SIGNOFF_VREFN="0.4", SIGNOFF_DIR=str(tmp_path))
+    for key, value in environ.items():
+        monkeypatch.setenv(key, value)
+    table = {code: margin(50.0) for code in range(15, picked, -1)}
+    table[picked] = margin(60.0)
+    monkeypatch.setattr(trim, "search", lambda production, folder: table)
+    monkeypatch.setattr(trim, "run_code", lambda *args: (margin(57.0), None))
+    monkeypatch.setattr(trim, "deck_code", lambda: decks)
+    return trim.main([])
+
+
+@pytest.mark.parametrize("corner", [TT, SS_COLD])
+@pytest.mark.parametrize("picked, decks", [(12, 11), (10, 11), (11, 12)])
+def test_locked_corner_stops_on_another_code(monkeypatch, tmp_path, capsys, corner, picked, decks):
+    assert procedure(monkeypatch, tmp_path, corner, NOMINAL, "", picked, decks) == 1
+    out, err = capsys.readouterr()
+    assert f"code {picked}" in err and f"code {decks}" in err
+    assert f"code = {picked}" in out and f"deck_code = {decks}" in out
+    assert "pm_deg" not in out
+
+
+@pytest.mark.parametrize("corner", [TT, SS_COLD])
+def test_locked_corner_goes_on_at_the_decks_code(monkeypatch, tmp_path, capsys, corner):
+    assert procedure(monkeypatch, tmp_path, corner, NOMINAL, "", 11) == 0
+    out, err = capsys.readouterr()
+    assert "code = 11" in out and "deck_code = 11" in out and "meets = 1" in out and err == ""
+
+
+@pytest.mark.parametrize("corner, header, seed", [
+    (TT, SAMPLE, "3"), (SS_COLD, SAMPLE, "20"), (CROSSING, NOMINAL, ""), (CROSSING, SAMPLE, "1")])
+@pytest.mark.parametrize("picked", [10, 12])
+def test_samples_and_crossings_print_both_codes(monkeypatch, tmp_path, capsys, corner, header,
+                                                seed, picked):
+    assert procedure(monkeypatch, tmp_path, corner, header, seed, picked) == 0
+    out, err = capsys.readouterr()
+    assert f"code = {picked}" in out and "deck_code = 11" in out and "pm_deg" in out
+    assert err == ""
+
+
+@pytest.mark.parametrize("corner, header, seed", [
+    (TT, NOMINAL, "1"), (TT, SAMPLE, ""), (dict(TT, SIGNOFF_VDD="1.62"), NOMINAL, "")])
+def test_run_that_cannot_be_told_stops(monkeypatch, tmp_path, capsys, corner, header, seed):
+    assert procedure(monkeypatch, tmp_path, corner, header, seed, 11) == 1
+    assert "dsm.trim" in capsys.readouterr().err
+
+
+# INCLUDED NETLISTS
+
+def test_included_netlists_go_in_the_deck(tmp_path):
+    (tmp_path / "bias.spice").write_text(".subckt dsm_bias\n.ends\n")
+    paths = trim.included_netlists(["bias.spice"], root=tmp_path)
+    assert paths == (str(tmp_path / "bias.spice"),)
+    condition = trim.Condition("head.spice", "cells.spice", 1.8, 27, 1.4, 0.4, paths)
+    lines = trim.deck_text(condition, 11, "ac.txt").splitlines()
+    assert lines.index(f'.include "{paths[0]}"') == lines.index('.include "cells.spice"') + 1
+    bare = trim.deck_text(trim.Condition("head.spice", "cells.spice", 1.8, 27, 1.4, 0.4), 11, "ac.txt")
+    assert "bias.spice" not in bare and bare.count(".include") == 2
+
+
+def test_missing_included_netlist_fails(tmp_path):
+    with pytest.raises(MeasureError):
+        trim.included_netlists(["absent.spice"], root=tmp_path)
