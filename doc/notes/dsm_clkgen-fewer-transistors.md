@@ -50,7 +50,7 @@ A MIM load makes the spread worse, since the kit's MIM capacitance is 16 % high 
 
 ## Whole-modulator record
 
-One `mod_pos` record at tt (+0.5 of full scale, extracted OTA, decks at code 11). The run through `signoff sim signoff/dsm.toml mod_pos --corner tt` on the old cell stopped at the bench's 30-minute limit with 29.3 CPU-minutes spent, on a machine whose cores were shared with other simulations. Both records below were therefore run from a copy of that run's deck and cells with `ngspice -b`, at the same time, and their figures taken with `python3 -m dsm.post mod`. The CPU time per point is about 2.7 times the 13 ms of an idle machine, so only the ratio carries over.
+One `mod_pos` record at tt (+0.5 of full scale, extracted OTA, decks at code 11). The run through `signoff sim signoff/dsm.toml mod_pos --corner tt` on the old cell stopped at the bench's 30-minute limit with 29.3 CPU-minutes spent, on a machine whose cores were shared with other simulations. Both records below were therefore run from a copy of that run's deck and cells with `ngspice -b`, at the same time, and their figures taken with `python3 -m dsm.post mod`. The CPU time per point (35 to 37 ms) is nearly three times the 13 ms of an idle machine, so only the ratio carries over.
 
 | Figure | Old clock generator | New clock generator |
 |---|---|---|
@@ -61,6 +61,6 @@ One `mod_pos` record at tt (+0.5 of full scale, extracted OTA, decks at code 11)
 | cm_peak_mv | 44.8 | 45.4 |
 | power_mw | 0.724 | 0.716 |
 
-The record costs 21 % less CPU time. Fewer transistors lower the cost of a point, and the new cell's edges are fewer and smoother, so the solver also takes 14 % fewer points.
+The record costs 21 % less CPU time. A point costs 8 % less, and the solver took 14 % fewer points.
 
 The clock generator also holds its budgets at the five crossings of `crossings/dsm_crossings.toml` (`signoff sim` with `--samples 0`): the gap reads 1.83 to 2.64 ns, the bottom-plate delay 0.61 to 0.83 ns and the window 71.1 ns or more.
