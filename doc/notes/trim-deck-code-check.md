@@ -20,7 +20,7 @@ A crossing differs from a locked corner only by its name and conditions. The tri
 | Run | Code | Decks' code | Result |
 |---|---|---|---|
 | `trim` at tt, unsampled | 11 | 11 | figures printed |
-| `trim` at ss_cold, unsampled | 11 | 11 | figures printed |
+| `trim` at ss_cold, ss_hot, ff_cold and ff_hot, unsampled | 11 | 11 | figures printed |
 | `trim` at tt, unsampled, decks' code set to 12 in a scratch edit | 11 | 12 | exit 1, "the trim picks code 11 at tt while the decks hold code 12" |
 | `trim` at tt, samples 1 and 2, the same scratch edit | 12, 11 | 12 | both printed, trim_yield met |
 | `trim` at the crossing ff_high_rc_hot, unsampled | 10 | 11 | both printed, meets 1 |
