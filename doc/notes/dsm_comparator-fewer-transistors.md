@@ -32,7 +32,7 @@ The SR latch changes only while PH1D is high and holds while it is low, so it se
 | ff_cold | 0.381 | 0.382 | 1.727 | 1.662 | 1.735 | 1.719 | 4.65 | 3.66 |
 | ff_hot | 0.393 | 0.393 | 1.758 | 1.702 | 1.779 | 1.748 | 5.61 | 4.57 |
 
-The decision is taken within 0.86 ns at every corner against the 20 ns budget.
+The decision is taken within 0.86 ns at every corner against the 20 ns budget. In the same deck at ss_hot and ff_cold, DACP falls 2.40 and 1.65 ns and DACPB rises 1.80 and 1.39 ns before PH1D rises, against the 0.5 ns margin of the plan.
 
 ## DOUT delay against the flow's budget
 
