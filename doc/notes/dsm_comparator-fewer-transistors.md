@@ -1,10 +1,10 @@
-# dsm_comparator: 51 transistors in place of 81
+# dsm_comparator: a 51-transistor version, withdrawn
 
 ## What was wrong
 
 The comparator held 81 transistors, most of them logic that every whole-modulator time point evaluates: two inverters on each regeneration node, an SR latch of NAND gates, sixteen transistors for each DAC select (a NAND, a transmission gate and a cross-coupled pair to align true and complement, and two drivers), and a master-slave flip-flop with its own clock buffers for DOUT.
 
-## Design
+## Design tried
 
 The regenerative stage is unchanged, and so is the load on its two nodes. Each node drives one minimum inverter (0.84/0.42 um), whose input load does not depend on what the latch holds, so the decision memory described in "dsm_comparator: decisions that followed the previous bit" stays away. The inverters drive an SR latch of two NOR gates (1.68 um series PMOS, 0.42 um NMOS) instead of a second pair of inverters and a NAND latch.
 
@@ -22,7 +22,7 @@ The SR latch changes only while PH1D is high and holds while it is low, so it se
 
 ## Figures
 
-`signoff sim signoff/dsm.toml comparator --corner C` at every corner, behind the 54-transistor clock generator (73b37dd) in both columns. Old is the comparator at 967e5e0, new the one at 43a8b96. Every run decided +1 mV and -1 mV correctly and drove the DAC selects to match.
+`signoff sim signoff/dsm.toml comparator --corner C` at every corner, behind the 54-transistor clock generator (73b37dd) in both columns. Old is the comparator at 967e5e0 (and again at 30e7cac), new the one at 43a8b96. Every run decided +1 mV and -1 mV correctly and drove the DAC selects to match.
 
 | Corner | resolve_ns old | new | dout_delay_min_ns old | new | dout_delay_ns old | new | idd_ua old | new |
 |---|---|---|---|---|---|---|---|---|
@@ -37,3 +37,11 @@ The decision is taken within 0.86 ns at every corner against the 20 ns budget. I
 ## DOUT delay against the flow's budget
 
 The decimator flow takes DOUT's input delay as 1.481 ns minimum (ff_cold) and 2.836 ns maximum (ss_hot) after CLK falls, from the comparator at 48785f9. With the 152-transistor clock generator and the old comparator, DOUT's delay reads 2.836 ns at ss_hot and 1.481 ns at ff_cold, but 2.923 ns at ss_cold, which is later than the maximum. The new clock generator ends PH1D later at the fast corners, and the new comparator is quicker after PH1D falls. Together they give 1.662 to 3.067 ns, within the minimum and 0.06 ns under the maximum at ss_hot, and still 0.23 ns over it at ss_cold. The budget needs its maximum taken at ss_cold.
+
+## Why it was withdrawn
+
+The block benches pass at every corner and at the five crossings, but a whole-modulator record shows a fault that they cannot. One `mod_pos` record at tt with both new cells (43a8b96, run from a copy of the signoff deck with `ngspice -b`, as in the clock generator's note) read density_pct 75, cm_error_mv 6.36 and power_mw 0.715, but cm_peak_mv 88.4 where the same record with the new clock generator and the old comparator read 45.4. OTA 1's output CM now dips to -44.6 mV on average and -86.5 mV at worst over the last 40 cycles, 1.5 ns after phase 2 starts, where it dipped -31.1 mV on average 19.6 ns after phase 2 starts. The dip comes with the DAC switches closing.
+
+The old DAC select reaches its lines two stages after the NAND, with true and complement aligned by a transmission gate and a cross-coupled pair. The new one reaches the NMOS gates one stage after the NAND and the PMOS gates two stages after it, and the new clock generator starts PH2D only two gate delays after PH2. The Cs1 bottom plate is therefore likely to move before the top-plate switch of phase 2 is fully on, and through one device of the DAC switch at first. This is not yet confirmed by a probe of the switch nodes.
+
+The comparator is back at 81 transistors (30e7cac). A next attempt should keep the aligned two-stage DAC select of the old cell (20 transistors for both lines instead of 32, without the cross-coupled pairs) and be judged by the same record's CM peak before its block figures.
