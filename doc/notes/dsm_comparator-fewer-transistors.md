@@ -44,4 +44,4 @@ The block benches pass at every corner and at the five crossings, but a whole-mo
 
 The old DAC select reaches its lines two stages after the NAND, with true and complement aligned by a transmission gate and a cross-coupled pair. The new one reaches the NMOS gates one stage after the NAND and the PMOS gates two stages after it, and the new clock generator starts PH2D only two gate delays after PH2. The Cs1 bottom plate is therefore likely to move before the top-plate switch of phase 2 is fully on, and through one device of the DAC switch at first. This is not yet confirmed by a probe of the switch nodes.
 
-The comparator is back at 81 transistors (30e7cac). A next attempt should keep the aligned two-stage DAC select of the old cell (20 transistors for both lines instead of 32, without the cross-coupled pairs) and be judged by the same record's CM peak before its block figures.
+The comparator is back at 81 transistors (30e7cac). A next attempt should keep the aligned two-stage DAC select of the old cell (24 transistors for both lines instead of 32, without the cross-coupled pairs) and be judged by the same record's CM peak before its block figures.
