@@ -20,11 +20,6 @@ C {devices/lab_pin.sym} -720 60 0 1 {name=l1 sig_type=std_logic lab=PH1D}
 N -800 120 -720 120 {lab=PH2D}
 C {devices/lab_pin.sym} -720 120 0 1 {name=l2 sig_type=std_logic lab=PH2D}
 T {REGENERATIVE STAGE} -640 -820 0 0 0.4 0.4 {}
-T {REGENERATION BUFFERS} 880 -820 0 0 0.4 0.4 {}
-T {SR LATCH} 1500 -820 0 0 0.4 0.4 {}
-T {DACP SELECT} 2360 -820 0 0 0.4 0.4 {}
-T {DACN SELECT} 2360 180 0 0 0.4 0.4 {}
-T {OUTPUT FLIP-FLOP} -700 1150 0 0 0.4 0.4 {}
 N -800 -700 3620 -700 {lab=VDD}
 N -800 200 1700 200 {lab=VSS}
 
@@ -247,9 +242,11 @@ T {fast evaluation, no static current} 10 40 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} -40 0 0 0 {name=l12 sig_type=std_logic lab=PH1D}
 N 0 30 0 200 {lab=VSS}
 
-N 900 -570 960 -570 {lab=regen_p}
-C {devices/lab_pin.sym} 900 -570 0 0 {name=l13 sig_type=std_logic lab=regen_p}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 -630 0 0 {name=MBP1P
+T {ISOLATION INVERTERS} 880 -820 0 0 0.4 0.4 {}
+T {SR LATCH} 1460 -820 0 0 0.4 0.4 {}
+N 900 -570 980 -570 {}
+C {devices/lab_pin.sym} 900 -570 0 0 {name=l101 sig_type=std_logic lab=regen_p}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 -630 0 0 {name=MBPP
 W=0.84
 L=0.15
 nf=1
@@ -264,8 +261,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {equal input load} 1030 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 -510 0 0 {name=MBP1N
+T {equal input load} 1030 -638 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 -510 0 0 {name=MBPN
 W=0.42
 L=0.15
 nf=1
@@ -280,18 +277,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {same load on both nodes
-whatever the latch holds} 1030 -475 0 0 0.2 0.2 {}
-N 1020 -700 1020 -660 {lab=VDD}
-N 1020 -480 1020 -460 {lab=VSS}
-C {devices/lab_pin.sym} 1020 -460 0 0 {name=l14 sig_type=std_logic lab=VSS}
-N 1020 -600 1020 -540 {lab=regen_p_inv}
-N 960 -630 980 -630 {lab=regen_p}
-N 960 -510 980 -510 {lab=regen_p}
-N 960 -630 960 -510 {lab=regen_p}
-N 1020 -570 1200 -570 {lab=regen_p_inv}
-C {devices/lab_wire.sym} 1190 -570 0 0 {name=l15 sig_type=std_logic lab=regen_p_inv}
-C {sky130_fd_pr/pfet3_01v8.sym} 1240 -630 0 0 {name=MBP2P
+T {same load on both nodes whatever the latch holds} 1030 -518 0 0 0.2 0.2 {}
+N 980 -630 980 -510 {}
+N 1020 -600 1020 -540 {}
+N 1020 -660 1020 -700 {}
+N 1020 -480 1020 -440 {}
+C {devices/lab_pin.sym} 1020 -440 0 0 {name=l102 sig_type=std_logic lab=VSS}
+N 900 70 980 70 {}
+C {devices/lab_pin.sym} 900 70 0 0 {name=l103 sig_type=std_logic lab=regen_n}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 10 0 0 {name=MBNP
 W=0.84
 L=0.15
 nf=1
@@ -306,8 +300,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {drives the latch} 1270 -598 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1240 -510 0 0 {name=MBP2N
+T {as the other side} 1030 2 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 130 0 0 {name=MBNN
 W=0.42
 L=0.15
 nf=1
@@ -322,21 +316,14 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {drives the latch} 1270 -475 0 0 0.2 0.2 {}
-N 1260 -700 1260 -660 {lab=VDD}
-N 1260 -480 1260 -460 {lab=VSS}
-C {devices/lab_pin.sym} 1260 -460 0 0 {name=l16 sig_type=std_logic lab=VSS}
-N 1260 -600 1260 -540 {lab=regen_p_buf}
-N 1200 -630 1220 -630 {lab=regen_p_inv}
-N 1200 -510 1220 -510 {lab=regen_p_inv}
-N 1200 -630 1200 -510 {lab=regen_p_inv}
-N 1260 -570 1500 -570 {lab=regen_p_buf}
-C {devices/lab_wire.sym} 1440 -570 0 0 {name=l17 sig_type=std_logic lab=regen_p_buf}
-
-N 900 70 960 70 {lab=regen_n}
-C {devices/lab_pin.sym} 900 70 0 0 {name=l18 sig_type=std_logic lab=regen_n}
-C {sky130_fd_pr/pfet3_01v8.sym} 1000 10 0 0 {name=MBN1P
-W=0.84
+N 980 10 980 130 {}
+N 1020 40 1020 100 {}
+N 1020 -20 1020 -60 {}
+C {devices/lab_pin.sym} 1020 -60 0 0 {name=l104 sig_type=std_logic lab=VDD}
+N 1020 160 1020 200 {}
+N 1020 -570 1520 -570 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 -570 0 0 {name=MLBPA
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -350,8 +337,23 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {equal input load} 1030 42 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1000 130 0 0 {name=MBN1N
+T {series pull-up, resolves within 1 ns} 1590 -578 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 -480 0 0 {name=MLBPB
+W=1.68
+L=0.15
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 -360 0 0 {name=MLBNA
 W=0.42
 L=0.15
 nf=1
@@ -366,34 +368,7 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {same load on both nodes
-whatever the latch holds} 1030 165 0 0 0.2 0.2 {}
-N 1020 -20 1020 -40 {lab=VDD}
-C {devices/lab_pin.sym} 1020 -40 0 0 {name=l19 sig_type=std_logic lab=VDD}
-N 1020 160 1020 200 {lab=VSS}
-N 1020 40 1020 100 {lab=regen_n_inv}
-N 960 10 980 10 {lab=regen_n}
-N 960 130 980 130 {lab=regen_n}
-N 960 10 960 130 {lab=regen_n}
-N 1020 70 1200 70 {lab=regen_n_inv}
-C {devices/lab_wire.sym} 1190 70 0 0 {name=l20 sig_type=std_logic lab=regen_n_inv}
-C {sky130_fd_pr/pfet3_01v8.sym} 1240 10 0 0 {name=MBN2P
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {drives the latch} 1270 42 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1240 130 0 0 {name=MBN2N
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 -360 0 0 {name=MLBNB
 W=0.42
 L=0.15
 nf=1
@@ -408,19 +383,28 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {drives the latch} 1270 165 0 0 0.2 0.2 {}
-N 1260 -20 1260 -40 {lab=VDD}
-C {devices/lab_pin.sym} 1260 -40 0 0 {name=l21 sig_type=std_logic lab=VDD}
-N 1260 160 1260 200 {lab=VSS}
-N 1260 40 1260 100 {lab=regen_n_buf}
-N 1200 10 1220 10 {lab=regen_n_inv}
-N 1200 130 1220 130 {lab=regen_n_inv}
-N 1200 10 1200 130 {lab=regen_n_inv}
-N 1260 70 1500 70 {lab=regen_n_buf}
-C {devices/lab_wire.sym} 1440 70 0 0 {name=l22 sig_type=std_logic lab=regen_n_buf}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1560 -650 0 0 {name=MLAPA
-W=0.84
+N 1580 -600 1580 -700 {}
+N 1580 -540 1580 -510 {}
+N 1580 -450 1580 -420 {}
+N 1580 -420 1580 -390 {}
+N 1580 -420 1700 -420 {}
+N 1700 -420 1700 -390 {}
+N 1580 -330 1580 -300 {}
+C {devices/lab_pin.sym} 1580 -300 0 0 {name=l105 sig_type=std_logic lab=VSS}
+N 1700 -330 1700 -300 {}
+C {devices/lab_pin.sym} 1700 -300 0 0 {name=l106 sig_type=std_logic lab=VSS}
+N 1520 -570 1520 -360 {}
+N 1520 -570 1540 -570 {}
+N 1520 -360 1540 -360 {}
+N 1530 -480 1540 -480 {}
+C {devices/lab_pin.sym} 1530 -480 0 0 {name=l107 sig_type=std_logic lab=decision}
+N 1640 -360 1660 -360 {}
+C {devices/lab_pin.sym} 1640 -360 0 0 {name=l108 sig_type=std_logic lab=decision}
+N 1700 -420 1800 -420 {}
+C {devices/lab_pin.sym} 1800 -420 0 1 {name=l109 sig_type=std_logic lab=decision_b}
+N 1020 70 1520 70 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 -60 0 0 {name=MLAPA
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -434,9 +418,9 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {holds through reset} 1590 -612 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1840 -650 0 1 {name=MLAPB
-W=0.84
+T {as the other gate} 1590 -68 0 0 0.2 0.2 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 30 0 0 {name=MLAPB
+W=1.68
 L=0.15
 nf=1
 mult=1
@@ -450,18 +434,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {same as MLAPA} 1710 -612 0 0 0.2 0.2 {}
-N 1580 -700 1580 -680 {lab=VDD}
-N 1820 -700 1820 -680 {lab=VDD}
-N 1580 -620 1580 -590 {lab=decision}
-N 1820 -620 1820 -590 {lab=decision}
-N 1580 -590 1820 -590 {lab=decision}
-N 1700 -590 1700 -560 {lab=decision}
-N 1500 -650 1500 -530 {lab=regen_p_buf}
-N 1500 -650 1540 -650 {lab=regen_p_buf}
-N 1500 -530 1660 -530 {lab=regen_p_buf}
-C {sky130_fd_pr/nfet3_01v8.sym} 1680 -530 0 0 {name=MLANA
-W=0.84
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 150 0 0 {name=MLANA
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -475,11 +449,8 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {series pair, symmetric load} 1710 -490 0 0 0.2 0.2 {}
-N 1700 -500 1700 -440 {lab=la_s}
-C {devices/lab_wire.sym} 1700 -465 0 0 {name=l23 sig_type=std_logic lab=la_s}
-C {sky130_fd_pr/nfet3_01v8.sym} 1720 -410 0 1 {name=MLANB
-W=0.84
+C {sky130_fd_pr/nfet3_01v8.sym} 1680 150 0 0 {name=MLANB
+W=0.42
 L=0.15
 nf=1
 mult=1
@@ -493,103 +464,26 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {series pair, symmetric load} 1760 -450 0 0 0.2 0.2 {}
-N 1700 -380 1700 -360 {lab=VSS}
-C {devices/lab_pin.sym} 1700 -360 0 0 {name=l24 sig_type=std_logic lab=VSS}
-N 1860 -650 1900 -650 {lab=decision_b}
-N 1900 -650 1900 -330 {lab=decision_b}
-N 1900 -410 1740 -410 {lab=decision_b}
-N 1820 -590 2040 -590 {lab=decision}
-C {devices/lab_pin.sym} 2040 -590 0 1 {name=l25 sig_type=std_logic lab=decision}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1560 -90 0 0 {name=MLBPA
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {holds through reset} 1590 -52 0 0 0.2 0.2 {}
-C {sky130_fd_pr/pfet3_01v8.sym} 1840 -90 0 1 {name=MLBPB
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {same as MLBPA} 1710 -52 0 0 0.2 0.2 {}
-N 1580 -120 1580 -140 {lab=VDD}
-C {devices/lab_pin.sym} 1580 -140 0 0 {name=l26 sig_type=std_logic lab=VDD}
-N 1820 -120 1820 -140 {lab=VDD}
-C {devices/lab_pin.sym} 1820 -140 0 0 {name=l27 sig_type=std_logic lab=VDD}
-N 1580 -60 1580 -30 {lab=decision_b}
-N 1820 -60 1820 -30 {lab=decision_b}
-N 1580 -30 1820 -30 {lab=decision_b}
-N 1700 -30 1700 0 {lab=decision_b}
-N 1500 -90 1500 70 {lab=regen_n_buf}
-N 1500 -90 1540 -90 {lab=regen_n_buf}
-N 1500 30 1660 30 {lab=regen_n_buf}
-C {sky130_fd_pr/nfet3_01v8.sym} 1680 30 0 0 {name=MLBNA
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {series pair, symmetric load} 1710 70 0 0 0.2 0.2 {}
-N 1700 60 1700 120 {lab=lb_s}
-C {devices/lab_wire.sym} 1700 95 0 0 {name=l28 sig_type=std_logic lab=lb_s}
-C {sky130_fd_pr/nfet3_01v8.sym} 1720 150 0 1 {name=MLBNB
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {series pair, symmetric load} 1760 110 0 0 0.2 0.2 {}
-N 1700 180 1700 200 {lab=VSS}
-N 1860 -90 1900 -90 {lab=decision}
-N 1900 -250 1900 150 {lab=decision}
-N 1900 150 1740 150 {lab=decision}
-N 1820 -30 2040 -30 {lab=decision_b}
-C {devices/lab_pin.sym} 2040 -30 0 1 {name=l29 sig_type=std_logic lab=decision_b}
-N 1960 -590 1960 -250 {lab=decision}
-N 1960 -250 1900 -250 {lab=decision}
-N 2000 -30 2000 -330 {lab=decision_b}
-N 2000 -330 1900 -330 {lab=decision_b}
-
+N 1580 -90 1580 -130 {}
+C {devices/lab_pin.sym} 1580 -130 0 0 {name=l110 sig_type=std_logic lab=VDD}
+N 1580 -30 1580 0 {}
+N 1580 60 1580 90 {}
+N 1580 90 1580 120 {}
+N 1580 90 1700 90 {}
+N 1700 90 1700 120 {}
+N 1580 180 1580 200 {}
+N 1700 180 1700 200 {}
+N 1520 -60 1520 150 {}
+N 1520 -60 1540 -60 {}
+N 1520 150 1540 150 {}
+N 1530 30 1540 30 {}
+C {devices/lab_pin.sym} 1530 30 0 0 {name=l111 sig_type=std_logic lab=decision_b}
+N 1640 150 1660 150 {}
+C {devices/lab_pin.sym} 1640 150 0 0 {name=l112 sig_type=std_logic lab=decision_b}
+N 1700 90 1800 90 {}
+C {devices/lab_pin.sym} 1800 90 0 1 {name=l113 sig_type=std_logic lab=decision}
+T {DACP SELECT} 2360 -820 0 0 0.4 0.4 {}
+T {DACN SELECT} 2360 180 0 0 0.4 0.4 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 2400 -630 0 0 {name=MDACPGPA
 W=0.84
 L=0.15
@@ -671,7 +565,6 @@ N 2420 -360 2420 -340 {lab=VSS}
 C {devices/lab_pin.sym} 2420 -340 0 0 {name=l36 sig_type=std_logic lab=VSS}
 N 2740 -570 2740 -50 {lab=dacp_sel}
 N 2740 -50 2840 -50 {lab=dacp_sel}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 2860 -630 0 0 {name=MDACPTP
 W=0.84
 L=0.15
@@ -715,7 +608,6 @@ N 2800 -460 2880 -460 {lab=dacp_sel}
 N 2880 -460 2880 -480 {lab=dacp_sel}
 N 2880 -570 3560 -570 {lab=dacp_c0}
 C {devices/lab_wire.sym} 3520 -570 0 0 {name=l39 sig_type=std_logic lab=dacp_c0}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 2880 -110 0 0 {name=MDACPC1P
 W=0.84
 L=0.15
@@ -757,7 +649,6 @@ N 2840 10 2860 10 {lab=dacp_sel}
 N 2840 -110 2840 10 {lab=dacp_sel}
 N 2900 -50 3560 -50 {lab=dacp_t1}
 C {devices/lab_wire.sym} 3520 -50 0 0 {name=l41 sig_type=std_logic lab=dacp_t1}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3040 -370 0 0 {name=MDACPXAP
 W=0.84
 L=0.15
@@ -802,7 +693,6 @@ N 3000 -370 3020 -370 {lab=dacp_c0}
 N 3000 -250 3020 -250 {lab=dacp_c0}
 N 3060 -290 3220 -290 {lab=dacp_t1}
 N 3220 -290 3220 -50 {lab=dacp_t1}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3400 -370 0 1 {name=MDACPXBP
 W=0.84
 L=0.15
@@ -847,7 +737,6 @@ N 3420 -370 3440 -370 {lab=dacp_t1}
 N 3420 -250 3440 -250 {lab=dacp_t1}
 N 3380 -330 3180 -330 {lab=dacp_c0}
 N 3180 -330 3180 -570 {lab=dacp_c0}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 -630 0 0 {name=MDACPDP
 W=2
 L=0.15
@@ -888,7 +777,6 @@ N 3560 -630 3580 -630 {lab=dacp_c0}
 N 3560 -510 3580 -510 {lab=dacp_c0}
 N 3560 -630 3560 -510 {lab=dacp_c0}
 N 3620 -570 3840 -570 {lab=DACP}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 -110 0 0 {name=MDACPC2P
 W=4
 L=0.15
@@ -931,7 +819,6 @@ N 3560 -110 3560 10 {lab=dacp_t1}
 N 3620 -50 3840 -50 {lab=DACPB}
 N 2860 80 3620 80 {lab=VSS}
 C {devices/lab_pin.sym} 2860 80 0 0 {name=l48 sig_type=std_logic lab=VSS}
-
 N 2400 270 3620 270 {lab=VDD}
 C {devices/lab_pin.sym} 2400 270 0 0 {name=l49 sig_type=std_logic lab=VDD}
 C {sky130_fd_pr/pfet3_01v8.sym} 2400 340 0 0 {name=MDACNGPA
@@ -1015,7 +902,6 @@ N 2420 610 2420 630 {lab=VSS}
 C {devices/lab_pin.sym} 2420 630 0 0 {name=l56 sig_type=std_logic lab=VSS}
 N 2740 400 2740 920 {lab=dacn_sel}
 N 2740 920 2840 920 {lab=dacn_sel}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 2860 340 0 0 {name=MDACNTP
 W=0.84
 L=0.15
@@ -1059,7 +945,6 @@ N 2800 510 2880 510 {lab=dacn_sel}
 N 2880 510 2880 490 {lab=dacn_sel}
 N 2880 400 3560 400 {lab=dacn_c0}
 C {devices/lab_wire.sym} 3520 400 0 0 {name=l59 sig_type=std_logic lab=dacn_c0}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 2880 860 0 0 {name=MDACNC1P
 W=0.84
 L=0.15
@@ -1101,7 +986,6 @@ N 2840 980 2860 980 {lab=dacn_sel}
 N 2840 860 2840 980 {lab=dacn_sel}
 N 2900 920 3560 920 {lab=dacn_t1}
 C {devices/lab_wire.sym} 3520 920 0 0 {name=l61 sig_type=std_logic lab=dacn_t1}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3040 600 0 0 {name=MDACNXAP
 W=0.84
 L=0.15
@@ -1146,7 +1030,6 @@ N 3000 600 3020 600 {lab=dacn_c0}
 N 3000 720 3020 720 {lab=dacn_c0}
 N 3060 680 3220 680 {lab=dacn_t1}
 N 3220 680 3220 920 {lab=dacn_t1}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3400 600 0 1 {name=MDACNXBP
 W=0.84
 L=0.15
@@ -1191,7 +1074,6 @@ N 3420 600 3440 600 {lab=dacn_t1}
 N 3420 720 3440 720 {lab=dacn_t1}
 N 3380 640 3180 640 {lab=dacn_c0}
 N 3180 640 3180 400 {lab=dacn_c0}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 340 0 0 {name=MDACNDP
 W=2
 L=0.15
@@ -1232,7 +1114,6 @@ N 3560 340 3580 340 {lab=dacn_c0}
 N 3560 460 3580 460 {lab=dacn_c0}
 N 3560 340 3560 460 {lab=dacn_c0}
 N 3620 400 3840 400 {lab=DACN}
-
 C {sky130_fd_pr/pfet3_01v8.sym} 3600 860 0 0 {name=MDACNC2P
 W=4
 L=0.15
@@ -1275,15 +1156,10 @@ N 3560 860 3560 980 {lab=dacn_t1}
 N 3620 920 3840 920 {lab=DACNB}
 N 2860 1050 3620 1050 {lab=VSS}
 C {devices/lab_pin.sym} 2860 1050 0 0 {name=l68 sig_type=std_logic lab=VSS}
-
-N -700 1270 2160 1270 {lab=VDD}
-C {devices/lab_pin.sym} -700 1270 0 0 {name=l69 sig_type=std_logic lab=VDD}
-N 800 1830 1560 1830 {lab=VSS}
-C {devices/lab_pin.sym} 800 1830 0 0 {name=l70 sig_type=std_logic lab=VSS}
-
-N -720 1400 -640 1400 {lab=PH1D}
-C {devices/lab_pin.sym} -720 1400 0 0 {name=l71 sig_type=std_logic lab=PH1D}
-C {sky130_fd_pr/pfet3_01v8.sym} -600 1340 0 0 {name=MCK1P
+T {DOUT LATCH} 880 1220 0 0 0.4 0.4 {}
+N 900 1400 980 1400 {}
+C {devices/lab_pin.sym} 900 1400 0 0 {name=l114 sig_type=std_logic lab=PH1D}
+C {sky130_fd_pr/pfet3_01v8.sym} 1000 1340 0 0 {name=MCKP
 W=0.84
 L=0.15
 nf=1
@@ -1298,8 +1174,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {one small load on PH1D} -570 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} -600 1460 0 0 {name=MCK1N
+T {clock for the latch} 1030 1332 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1000 1460 0 0 {name=MCKN
 W=0.42
 L=0.15
 nf=1
@@ -1314,17 +1190,57 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {one small load on PH1D} -570 1495 0 0 0.2 0.2 {}
-N -580 1270 -580 1310 {lab=VDD}
-N -580 1490 -580 1510 {lab=VSS}
-C {devices/lab_pin.sym} -580 1510 0 0 {name=l72 sig_type=std_logic lab=VSS}
-N -580 1370 -580 1430 {lab=clock_b}
-N -640 1340 -620 1340 {lab=PH1D}
-N -640 1460 -620 1460 {lab=PH1D}
-N -640 1340 -640 1460 {lab=PH1D}
-N -580 1400 -400 1400 {lab=clock_b}
-C {devices/lab_wire.sym} -430 1400 0 0 {name=l73 sig_type=std_logic lab=clock_b}
-C {sky130_fd_pr/pfet3_01v8.sym} -360 1340 0 0 {name=MCK2P
+N 980 1340 980 1460 {}
+N 1020 1370 1020 1430 {}
+N 1020 1310 1020 1270 {}
+C {devices/lab_pin.sym} 1020 1270 0 0 {name=l115 sig_type=std_logic lab=VDD}
+N 1020 1490 1020 1530 {}
+C {devices/lab_pin.sym} 1020 1530 0 0 {name=l116 sig_type=std_logic lab=VSS}
+N 1020 1400 1100 1400 {}
+C {devices/lab_pin.sym} 1100 1400 0 1 {name=l117 sig_type=std_logic lab=ph1d_b}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 1340 0 0 {name=MSTP
+W=0.42
+L=0.15
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1460 0 0 {name=MSTN
+W=0.42
+L=0.15
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {passes the decision while PH1D is low} 1230 1500 0 0 0.2 0.2 {}
+N 1360 1340 1380 1340 {}
+C {devices/lab_pin.sym} 1360 1340 0 0 {name=l118 sig_type=std_logic lab=PH1D}
+N 1360 1460 1380 1460 {}
+C {devices/lab_pin.sym} 1360 1460 0 0 {name=l119 sig_type=std_logic lab=ph1d_b}
+N 1420 1370 1420 1430 {}
+N 1300 1400 1420 1400 {}
+C {devices/lab_pin.sym} 1300 1400 0 0 {name=l120 sig_type=std_logic lab=decision}
+N 1420 1310 1460 1310 {}
+N 1460 1310 1460 1490 {}
+N 1460 1490 1420 1490 {}
+N 1460 1400 1620 1400 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1640 1340 0 0 {name=MSIP
 W=0.84
 L=0.15
 nf=1
@@ -1339,8 +1255,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {local clock} -330 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} -360 1460 0 0 {name=MCK2N
+C {sky130_fd_pr/nfet3_01v8.sym} 1640 1460 0 0 {name=MSIN
 W=0.42
 L=0.15
 nf=1
@@ -1355,364 +1270,15 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {local clock} -330 1495 0 0 0.2 0.2 {}
-N -340 1270 -340 1310 {lab=VDD}
-N -340 1490 -340 1510 {lab=VSS}
-C {devices/lab_pin.sym} -340 1510 0 0 {name=l74 sig_type=std_logic lab=VSS}
-N -340 1370 -340 1430 {lab=clock}
-N -400 1340 -380 1340 {lab=clock_b}
-N -400 1460 -380 1460 {lab=clock_b}
-N -400 1340 -400 1460 {lab=clock_b}
-N -340 1400 -240 1400 {lab=clock}
-C {devices/lab_pin.sym} -240 1400 0 1 {name=l75 sig_type=std_logic lab=clock}
-
-N 20 1400 100 1400 {lab=decision}
-C {devices/lab_pin.sym} 20 1400 0 0 {name=l76 sig_type=std_logic lab=decision}
-C {sky130_fd_pr/pfet3_01v8.sym} 200 1340 0 0 {name=MMTP
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {conducts while PH1D high} 230 1372 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 180 1340 0 0 {name=l77 sig_type=std_logic lab=clock_b}
-C {sky130_fd_pr/nfet3_01v8.sym} 200 1460 0 0 {name=MMTN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {conducts while
-PH1D high} 230 1495 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 180 1460 0 0 {name=l78 sig_type=std_logic lab=clock}
-N 220 1370 220 1430 {lab=master}
-N 220 1310 220 1290 {lab=decision}
-N 220 1290 100 1290 {lab=decision}
-N 100 1290 100 1510 {lab=decision}
-N 100 1510 220 1510 {lab=decision}
-N 220 1510 220 1490 {lab=decision}
-N 220 1400 680 1400 {lab=master}
-C {devices/lab_wire.sym} 600 1400 0 0 {name=l79 sig_type=std_logic lab=master}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 500 1640 0 1 {name=MMKP
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {closes the
-keeper loop} 610 1615 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 1640 0 1 {name=l80 sig_type=std_logic lab=clock}
-C {sky130_fd_pr/nfet3_01v8.sym} 500 1760 0 1 {name=MMKN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {closes the
-keeper loop} 610 1765 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 520 1760 0 1 {name=l81 sig_type=std_logic lab=clock_b}
-N 480 1670 480 1730 {lab=master}
-N 480 1610 480 1590 {lab=master_f}
-N 480 1590 600 1590 {lab=master_f}
-N 600 1590 600 1810 {lab=master_f}
-N 600 1810 480 1810 {lab=master_f}
-N 480 1810 480 1790 {lab=master_f}
-N 480 1700 340 1700 {lab=master}
-N 340 1700 340 1400 {lab=master}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 720 1340 0 0 {name=MMIP
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {minimum} 750 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 720 1460 0 0 {name=MMIN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {minimum} 750 1495 0 0 0.2 0.2 {}
-N 740 1270 740 1310 {lab=VDD}
-N 740 1490 740 1510 {lab=VSS}
-C {devices/lab_pin.sym} 740 1510 0 0 {name=l82 sig_type=std_logic lab=VSS}
-N 740 1370 740 1430 {lab=master_b}
-N 680 1340 700 1340 {lab=master}
-N 680 1460 700 1460 {lab=master}
-N 680 1340 680 1460 {lab=master}
-N 740 1400 1000 1400 {lab=master_b}
-C {devices/lab_wire.sym} 960 1400 0 0 {name=l83 sig_type=std_logic lab=master_b}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 840 1640 0 1 {name=MMFP
-W=0.42
-L=0.3
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {weak keeper} 890 1672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 840 1760 0 1 {name=MMFN
-W=0.42
-L=0.3
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {weak keeper} 890 1795 0 0 0.2 0.2 {}
-N 820 1610 820 1590 {lab=VDD}
-C {devices/lab_pin.sym} 820 1590 0 1 {name=l84 sig_type=std_logic lab=VDD}
-N 820 1790 820 1830 {lab=VSS}
-N 820 1670 820 1730 {lab=master_f}
-N 880 1400 880 1760 {lab=master_b}
-N 860 1640 880 1640 {lab=master_b}
-N 860 1760 880 1760 {lab=master_b}
-N 820 1700 600 1700 {lab=master_f}
-C {devices/lab_wire.sym} 720 1700 0 0 {name=l85 sig_type=std_logic lab=master_f}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1100 1340 0 0 {name=MSTP
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {conducts while PH1D low} 1130 1372 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1080 1340 0 0 {name=l86 sig_type=std_logic lab=clock}
-C {sky130_fd_pr/nfet3_01v8.sym} 1100 1460 0 0 {name=MSTN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {conducts while
-PH1D low} 1130 1495 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1080 1460 0 0 {name=l87 sig_type=std_logic lab=clock_b}
-N 1120 1370 1120 1430 {lab=slave}
-N 1120 1310 1120 1290 {lab=master_b}
-N 1120 1290 1000 1290 {lab=master_b}
-N 1000 1290 1000 1510 {lab=master_b}
-N 1000 1510 1120 1510 {lab=master_b}
-N 1120 1510 1120 1490 {lab=master_b}
-N 1120 1400 2100 1400 {lab=slave}
-C {devices/lab_wire.sym} 1600 1400 0 0 {name=l88 sig_type=std_logic lab=slave}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1300 1640 0 0 {name=MSIP
-W=0.84
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {minimum} 1330 1672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1300 1760 0 0 {name=MSIN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {minimum} 1330 1795 0 0 0.2 0.2 {}
-N 1320 1610 1320 1590 {lab=VDD}
-C {devices/lab_pin.sym} 1320 1590 0 0 {name=l89 sig_type=std_logic lab=VDD}
-N 1320 1790 1320 1830 {lab=VSS}
-N 1320 1670 1320 1730 {lab=slave_b}
-N 1260 1400 1260 1760 {lab=slave}
-N 1260 1640 1280 1640 {lab=slave}
-N 1260 1760 1280 1760 {lab=slave}
-N 1320 1700 1500 1700 {lab=slave_b}
-C {devices/lab_wire.sym} 1460 1700 0 0 {name=l90 sig_type=std_logic lab=slave_b}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1540 1640 0 0 {name=MSFP
-W=0.42
-L=0.3
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {weak keeper} 1570 1672 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 1540 1760 0 0 {name=MSFN
-W=0.42
-L=0.3
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {weak keeper} 1570 1795 0 0 0.2 0.2 {}
-N 1560 1610 1560 1590 {lab=VDD}
-C {devices/lab_pin.sym} 1560 1590 0 0 {name=l91 sig_type=std_logic lab=VDD}
-N 1560 1790 1560 1830 {lab=VSS}
-N 1560 1670 1560 1730 {lab=slave_f}
-N 1500 1640 1520 1640 {lab=slave_b}
-N 1500 1760 1520 1760 {lab=slave_b}
-N 1500 1640 1500 1760 {lab=slave_b}
-N 1560 1700 1700 1700 {lab=slave_f}
-C {devices/lab_wire.sym} 1660 1700 0 0 {name=l92 sig_type=std_logic lab=slave_f}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 1800 1640 0 0 {name=MSKP
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8
-spiceprefix=X
-}
-T {closes the keeper loop} 1830 1672 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 1640 0 0 {name=l93 sig_type=std_logic lab=clock_b}
-C {sky130_fd_pr/nfet3_01v8.sym} 1800 1760 0 0 {name=MSKN
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8
-spiceprefix=X
-}
-T {closes the keeper loop} 1830 1795 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 1780 1760 0 0 {name=l94 sig_type=std_logic lab=clock}
-N 1820 1670 1820 1730 {lab=slave}
-N 1820 1610 1820 1590 {lab=slave_f}
-N 1820 1590 1700 1590 {lab=slave_f}
-N 1700 1590 1700 1810 {lab=slave_f}
-N 1700 1810 1820 1810 {lab=slave_f}
-N 1820 1810 1820 1790 {lab=slave_f}
-N 1820 1700 2000 1700 {lab=slave}
-N 2000 1700 2000 1400 {lab=slave}
-
-C {sky130_fd_pr/pfet3_01v8.sym} 2140 1340 0 0 {name=MDOP
+N 1620 1340 1620 1460 {}
+N 1660 1370 1660 1430 {}
+N 1660 1310 1660 1270 {}
+C {devices/lab_pin.sym} 1660 1270 0 0 {name=l121 sig_type=std_logic lab=VDD}
+N 1660 1490 1660 1530 {}
+C {devices/lab_pin.sym} 1660 1530 0 0 {name=l122 sig_type=std_logic lab=VSS}
+N 1660 1400 1800 1400 {}
+N 1800 1400 1980 1400 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 2000 1340 0 0 {name=MDOP
 W=1.68
 L=0.15
 nf=1
@@ -1727,8 +1293,8 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {drives 50 fF} 2170 1372 0 0 0.2 0.2 {}
-C {sky130_fd_pr/nfet3_01v8.sym} 2140 1460 0 0 {name=MDON
+T {DOUT: 50 fF} 2030 1332 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 2000 1460 0 0 {name=MDON
 W=0.84
 L=0.15
 nf=1
@@ -1743,12 +1309,97 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {drives 50 fF} 2170 1495 0 0 0.2 0.2 {}
-N 2160 1270 2160 1310 {lab=VDD}
-N 2160 1490 2160 1510 {lab=VSS}
-C {devices/lab_pin.sym} 2160 1510 0 0 {name=l95 sig_type=std_logic lab=VSS}
-N 2160 1370 2160 1430 {lab=DOUT}
-N 2100 1340 2120 1340 {lab=slave}
-N 2100 1460 2120 1460 {lab=slave}
-N 2100 1340 2100 1460 {lab=slave}
-N 2160 1400 3840 1400 {lab=DOUT}
+N 1980 1340 1980 1460 {}
+N 2020 1370 2020 1430 {}
+N 2020 1310 2020 1270 {}
+C {devices/lab_pin.sym} 2020 1270 0 0 {name=l123 sig_type=std_logic lab=VDD}
+N 2020 1490 2020 1530 {}
+C {devices/lab_pin.sym} 2020 1530 0 0 {name=l124 sig_type=std_logic lab=VSS}
+N 2020 1400 3840 1400 {}
+N 1800 1400 1800 1540 {}
+N 1800 1540 1500 1540 {}
+N 1500 1540 1500 1700 {}
+N 1500 1700 1540 1700 {}
+C {sky130_fd_pr/pfet3_01v8.sym} 1560 1640 0 0 {name=MSFP
+W=0.42
+L=0.3
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+T {weak keeper} 1590 1632 0 0 0.2 0.2 {}
+C {sky130_fd_pr/nfet3_01v8.sym} 1560 1760 0 0 {name=MSFN
+W=0.42
+L=0.3
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+N 1540 1640 1540 1760 {}
+N 1580 1670 1580 1730 {}
+N 1580 1610 1580 1570 {}
+C {devices/lab_pin.sym} 1580 1570 0 0 {name=l125 sig_type=std_logic lab=VDD}
+N 1580 1790 1580 1830 {}
+C {devices/lab_pin.sym} 1580 1830 0 0 {name=l126 sig_type=std_logic lab=VSS}
+C {sky130_fd_pr/pfet3_01v8.sym} 1400 1640 0 0 {name=MSKP
+W=0.42
+L=0.15
+nf=1
+mult=1
+body=VDD
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=pfet_01v8
+spiceprefix=X
+}
+C {sky130_fd_pr/nfet3_01v8.sym} 1400 1760 0 0 {name=MSKN
+W=0.42
+L=0.15
+nf=1
+mult=1
+body=VSS
+ad="'int((nf+1)/2) * W/nf * 0.29'"
+pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
+as="'int((nf+2)/2) * W/nf * 0.29'"
+ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
+nrd="'0.29 / W'" nrs="'0.29 / W'"
+sa=0 sb=0 sd=0
+model=nfet_01v8
+spiceprefix=X
+}
+T {holds while PH1D is high} 1230 1800 0 0 0.2 0.2 {}
+N 1360 1640 1380 1640 {}
+C {devices/lab_pin.sym} 1360 1640 0 0 {name=l127 sig_type=std_logic lab=ph1d_b}
+N 1360 1760 1380 1760 {}
+C {devices/lab_pin.sym} 1360 1760 0 0 {name=l128 sig_type=std_logic lab=PH1D}
+N 1420 1670 1420 1730 {}
+N 1420 1610 1460 1610 {}
+N 1460 1610 1460 1790 {}
+N 1460 1790 1420 1790 {}
+N 1580 1700 1620 1700 {}
+N 1620 1700 1620 1860 {}
+N 1620 1860 1460 1860 {}
+N 1460 1860 1460 1790 {}
+N 1420 1700 1340 1700 {}
+C {devices/lab_pin.sym} 1340 1700 0 0 {name=l129 sig_type=std_logic lab=slave}
+C {devices/lab_pin.sym} 1460 1490 0 1 {name=l130 sig_type=std_logic lab=slave}
