@@ -1,4 +1,4 @@
-# dsm_comparator: a 51-transistor version, withdrawn
+# dsm_comparator: 67 transistors in place of 81
 
 ## What was wrong
 
@@ -44,4 +44,10 @@ The block benches pass at every corner and at the five crossings, but a whole-mo
 
 The old DAC select reaches its lines two stages after the NAND, with true and complement aligned by a transmission gate and a cross-coupled pair. The new one reaches the NMOS gates one stage after the NAND and the PMOS gates two stages after it, and the new clock generator starts PH2D only two gate delays after PH2. The Cs1 bottom plate is therefore likely to move before the top-plate switch of phase 2 is fully on, and through one device of the DAC switch at first. This is not yet confirmed by a probe of the switch nodes.
 
-The comparator is back at 81 transistors (30e7cac). A next attempt should keep the aligned two-stage DAC select of the old cell (24 transistors for both lines instead of 32, without the cross-coupled pairs) and be judged by the same record's CM peak before its block figures.
+The comparator went back to 81 transistors (30e7cac).
+
+## The cell kept
+
+The cell at a0893dd keeps the old DAC select exactly as drawn (32 transistors) and takes the rest of the 51-transistor version: one isolation inverter per side, the NOR latch and the DOUT latch, 67 transistors in all. Its block figures equal the 51-transistor ones in the table above (resolve_ns, dout_delay_ns and dout_delay_min_ns within 0.001 ns at all five corners), and idd_ua reads 3.67 to 5.38 uA.
+
+The same tt record with the new clock generator and this comparator read density_pct 75, cm_error_mv 6.92, cm_peak_mv 45.8 and power_mw 0.716 over 49,149 points in 1194 s of CPU time, on a machine less loaded than in the earlier records. OTA 1's output CM dips -31.1 mV on average and -33.0 mV at worst over the last 40 cycles, 19.3 ns after phase 2 starts, as with the old comparator, so the DAC select was the cause of the kick. A smaller DAC select must keep its lines aligned and as late as the old one, and be judged by this record's CM peak.
