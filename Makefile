@@ -26,6 +26,9 @@ layout:
 	rm -rf build/layout
 	magic -dnull -noconsole -rcfile $(MAGICRC) layout/dsm_ota.tcl </dev/null >build/layout.log 2>&1
 	test -s build/layout/dsm_ota.gds
+	mkdir -p build/layout/extract
+	magic -dnull -noconsole -rcfile $(MAGICRC) layout/extract.tcl </dev/null >build/layout-extract.log 2>&1
+	test -s build/layout/dsm_ota.spice
 
 # MAIN JOB
 sim: build layout
