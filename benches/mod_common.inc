@@ -75,4 +75,8 @@ let input = v(inp_source)[last] - v(inn_source)[last]
 let scale = v(refp_source)[last] - v(refn_source)[last]
 let u_applied = input / scale
 echo "u_applied = $&u_applied"
+
+* RUN COST
+rusage tranpoints
+rusage
 .endc

@@ -16,6 +16,8 @@ SETTLE_COLUMNS = ["time", "ph2", "ph2d", "o1p", "o1n"]
 OFFSET_TRIALS = 10
 OFFSET_RESOLUTION_MV = 0.1
 OFFSET_TRIAL = re.compile(r"^offset_trial\b(.*)$")
+WALL_TIME = re.compile(r"^Total elapsed time \(seconds\) = ([0-9]+(?:\.[0-9]*)?) *$", re.M)
+TIME_POINTS = re.compile(r"^Transient timepoints = ([0-9]+) *$", re.M)
 
 
 def env_float(name):
@@ -85,14 +87,36 @@ def mod_figures(path, vdd, vrefp, vrefn):
     }
 
 
-def dc_figures(path, vdd, u):
+def dc_figures(path, log, vdd, u):
     data = read_columns(path, ["time", "clk", "dout"])
     clock_edges(data["time"], data["clk"], vdd)
     density = measure.density_pct(data["time"], data["clk"], data["dout"], vdd, FIRST_BIT, BITS)
     return {
         "density_pct": density,
         "density_error_pp": abs(density - 100 * (1 + u) / 2),
+        **run_cost(log),
     }
+
+
+def run_cost(path):
+    try:
+        text = Path(path).read_text()
+    except OSError as error:
+        raise MeasureError(f"cannot read {path}: {error}") from None
+    wall = logged_value(text, WALL_TIME, path)
+    points = logged_value(text, TIME_POINTS, path)
+    if not math.isfinite(wall) or wall <= 0:
+        raise MeasureError(f"{path}: wall time {wall} s")
+    if points < 1 or points != int(points):
+        raise MeasureError(f"{path}: {points} time points")
+    return {"wall_s": wall, "time_points": points}
+
+
+def logged_value(text, pattern, path):
+    found = pattern.findall(text)
+    if len(found) != 1:
+        raise MeasureError(f"{path}: {len(found)} lines match {pattern.pattern!r}, not one")
+    return float(found[0])
 
 
 # INTEGRATOR STEP
@@ -226,7 +250,8 @@ def main(argv=None):
             figures = mod_figures(folder / "mod.txt", env_float("SIGNOFF_VDD"),
                                   env_float("SIGNOFF_VREFP"), env_float("SIGNOFF_VREFN"))
         elif args.kind == "dc":
-            figures = dc_figures(folder / "mod.txt", env_float("SIGNOFF_VDD"), env_float("SIGNOFF_U"))
+            figures = dc_figures(folder / "mod.txt", folder / "run.log", env_float("SIGNOFF_VDD"),
+                                 env_float("SIGNOFF_U"))
         elif args.kind == "settle":
             figures = settle_figures(folder, env_float("SIGNOFF_VDD"))
         else:

@@ -78,11 +78,13 @@ def test_mod_and_dc_fail_on_a_record_longer_than_the_count(tmp_path):
 # DC TRANSFER
 
 def test_dc_case(tmp_path):
-    folder = folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
+    folder = folder_with(tmp_path, **{"mod.txt": "post_mod.txt", "run.log": "post_dc_run.log"})
     code, figures, _ = run_post(folder, "dc", u=0.49)
     assert code == 0
     assert figures["density_pct"] == pytest.approx(75.0)
     assert figures["density_error_pp"] == pytest.approx(0.5)
+    assert figures["wall_s"] == pytest.approx(743.906)
+    assert figures["time_points"] == 56812
     code, figures, _ = run_post(folder, "dc", u=-0.5)
     assert figures["density_error_pp"] == pytest.approx(50.0)
 
@@ -91,10 +93,36 @@ def test_dc_fails_on_garbled_file(tmp_path):
     lines = (CASES / "post_mod.txt").read_text().splitlines()
     lines[900] = lines[900].replace("e-", "e-x", 1)
     (tmp_path / "mod.txt").write_text("\n".join(lines) + "\n")
+    folder_with(tmp_path, **{"run.log": "post_dc_run.log"})
     code, figures, _ = run_post(tmp_path, "dc", u=0.5)
     assert code != 0 and not figures
     folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
     assert run_post(tmp_path, "dc")[0] != 0
+
+
+@pytest.mark.parametrize("change", [
+    ("Total elapsed time (seconds) = 743.906 \n", ""),
+    ("Total elapsed time (seconds) = 743.906", "Total elapsed time (seconds) = 7x3.906"),
+    ("Total elapsed time (seconds) = 743.906", "Total elapsed time (seconds) = 0"),
+    ("Transient timepoints = 56812\n", ""),
+    ("Transient timepoints = 56812", "Transient timepoints = 56812.5"),
+    ("Transient timepoints = 56812\n", "Transient timepoints = 56812\nTransient timepoints = 3\n"),
+])
+def test_dc_fails_without_a_clean_run_cost(tmp_path, change):
+    old, new = change
+    text = (CASES / "post_dc_run.log").read_text()
+    assert old in text
+    (tmp_path / "run.log").write_text(text.replace(old, new))
+    folder = folder_with(tmp_path, **{"mod.txt": "post_mod.txt"})
+    code, figures, error = run_post(folder, "dc", u=0.5)
+    assert code != 0 and not figures
+    assert "run.log" in error
+
+
+def test_dc_fails_without_a_log(tmp_path):
+    code, figures, error = run_post(folder_with(tmp_path, **{"mod.txt": "post_mod.txt"}), "dc", u=0.5)
+    assert code != 0 and not figures
+    assert "run.log" in error
 
 
 # INTEGRATOR STEP
