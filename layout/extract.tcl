@@ -1,8 +1,8 @@
-# Simulation netlist of the drawn OTA: the flattened layout as the sign-off extraction takes it,
-# with the parallel units of every device merged into one instance.
-
 crashbackups stop
 drc off
+
+# FLAT COPY
+# The sign-off extraction reads the flattened GDS, so the merged netlist is taken from the same.
 cd build/layout/extract
 gds read ../dsm_ota.gds
 cellname rename dsm_ota dsm_ota_cells
@@ -18,8 +18,8 @@ extract do aliases
 extract all
 
 # SPICE
-# Magic gives a merged device the junction area of its first unit and multiplies it by m, unless
-# the areas of each node are shared out over its devices by width (-d).
+# A merged device keeps the junction areas of its first unit, which m then multiplies. Magic puts
+# the whole area of a node on one of its devices, so the areas are first shared out by width (-d).
 ext2spice lvs
 ext2spice hierarchy off
 ext2spice subcircuit top on
@@ -28,8 +28,8 @@ ext2spice merge conservative
 ext2spice -d -o merged.spice
 
 # DUMMIES AND MISMATCH
-# A unit's mismatch sigma scales with 1/sqrt(l*w*mult) in the kit's models, which never see m,
-# so every merged device gets mult equal to its m. A dummy with all four terminals on one net
+# The kit's models divide the threshold mismatch by sqrt(l*w*mult), and m does not enter it, so
+# every merged device gets mult equal to its m. A dummy with all four terminals on one net
 # carries no current and no charge, and is left out.
 set source [open merged.spice]
 set sink [open ../dsm_ota.spice w]
