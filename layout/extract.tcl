@@ -32,16 +32,36 @@ ext2spice -d -o merged.spice
 # every merged device gets mult equal to its m. A dummy with all four terminals on one net
 # carries no current and no charge, and is left out.
 set source [open merged.spice]
+set lines [split [string trimright [read $source] \n] \n]
+close $source
 set sink [open ../dsm_ota.spice w]
-while {[gets $source line] >= 0} {
+set capacitors {}
+foreach line $lines {
     set fields [split $line]
     if {[string match X* $line] && [llength $fields] > 5 &&
         [llength [lsort -unique [lrange $fields 1 4]]] == 1} {
         continue
     }
+    if {[string match C* $line]} {
+        lassign $fields name first second value
+        if {$value ne "0"} {
+            lappend capacitors [list {*}[lsort [list $first $second]] $value]
+        }
+        continue
+    }
+    if {[string match .ends* $line]} {
+        # COUPLING CAPACITORS
+        # Magic lists them in hash order, which changes from run to run, so they are sorted by
+        # their nets to keep the netlist and the simulations repeatable. Those below its
+        # printed resolution read 0 and are left out.
+        set count 0
+        foreach capacitor [lsort $capacitors] {
+            puts $sink "C$count [join $capacitor]"
+            incr count
+        }
+    }
     regsub { M=([0-9]+)} $line { m=\1 mult=\1} line
     puts $sink $line
 }
-close $source
 close $sink
 quit -noprompt
