@@ -1,10 +1,12 @@
 # dsm_ota: merged extraction for the loop benches
 
-Every bench simulates the drawn first OTA from `build/layout/dsm_ota.spice`, which `make layout` writes with Magic (`layout/extract.tcl`) and which both configurations give as the `extracted` netlist of dsm_ota. Magic extracts the flattened layout as the sign-off extraction does (no resistance, every coupling capacitance) and merges the parallel units of each device (`ext2spice merge conservative`). The script then writes `mult` equal to `m` on each merged device and leaves out the six merged dummies whose four terminals are on one net. The netlist has the schematic's 49 transistors and 10 MIM capacitors, against 221 transistors (28 of them shorted dummies) in the unit-by-unit extraction, and the same 329 coupling capacitors (1062.5 fF). `signoff extract signoff/dsm.toml dsm_ota` matches it to the schematic.
+Every bench simulates the drawn first OTA from `build/layout/dsm_ota.spice`, which `make layout` writes with Magic (`layout/extract.tcl`) and which both configurations give as the `extracted` netlist of dsm_ota. Magic extracts the flattened layout as the sign-off extraction does (no resistance, every coupling capacitance) and merges the parallel units of each device (`ext2spice merge conservative`). The script then writes `mult` equal to `m` on each merged device, leaves out the six merged dummies whose four terminals are on one net, and sorts the coupling capacitors by their nets. The netlist has the schematic's 49 transistors and 10 MIM capacitors, against 221 transistors (28 of them shorted dummies) in the unit-by-unit extraction, and the same coupling capacitance (1062.5 fF in 302 capacitors, without the 27 that Magic prints as 0). `signoff extract signoff/dsm.toml dsm_ota` matches it to the schematic.
 
 ## What failed
 
 With the unit-by-unit extraction a whole-modulator record evaluates 442 OTA transistors where the schematic has 98. The `mod_pos` record at tt did not finish within its 30 minutes in `signoff sim` on a machine with a load average of 7 to 9 (1736 s of user time when it was stopped). Run by ngspice alone on the same deck it took 2238 s of user time.
+
+Magic lists the coupling capacitors in hash order, which differs between two runs on the same GDS. The order of the elements changes the rounding of every time point, and over a record that can turn a near-tie of the comparator, so the netlist must be the same from run to run.
 
 ## Junction areas
 
@@ -35,7 +37,7 @@ ngspice honours `m` on a kit instance, and without `mult` a merged device would 
 
 ## Figures
 
-Unit by unit against merged, both at trim code 11 and tt. The `mod_pos` rows are ngspice runs of the deck that `signoff sim` wrote, the same deck with either netlist.
+Unit by unit against merged, both at trim code 11 and tt. The `mod_pos` rows are ngspice runs of the deck that `signoff sim` wrote, the same deck with either netlist. These runs took the merged netlist before its capacitors were sorted (the same elements in Magic's order).
 
 | Figure | Unit by unit | Merged |
 |---|---|---|
