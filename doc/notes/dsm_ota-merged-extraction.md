@@ -37,14 +37,18 @@ ngspice honours `m` on a kit instance, and without `mult` a merged device would 
 
 ## Figures
 
-Unit by unit against merged, both at trim code 11 and tt. The `mod_pos` rows are ngspice runs of the deck that `signoff sim` wrote, the same deck with either netlist. These runs took the merged netlist before its capacitors were sorted (the same elements in Magic's order).
+Unit by unit against merged, both at trim code 11, at tt unless the row names ss_cold. The `mod_pos` rows are ngspice runs of the deck that `signoff sim` wrote, the same deck with either netlist. These runs took the merged netlist before its capacitors were sorted (the same elements in Magic's order).
 
 | Figure | Unit by unit | Merged |
 |---|---|---|
 | `mod_pos` density_pct | 75.00 | 75.00 |
 | `mod_pos` cm_error_mv, OTA 1 | 6.879 | 6.835 |
 | `mod_pos` cm_error_mv, OTA 2 | 3.734 | 3.710 |
+| `mod_pos` cm_peak_mv | 44.80 | 44.74 |
 | `mod_pos` power_mw | 0.72401 | 0.72400 |
+| `mod_pos` at ss_cold: density_pct, power_mw | 75.00, 0.51002 | 75.00, 0.51001 |
+| `mod_pos` at ss_cold: cm_error_mv, OTA 1 and 2 | 25.667, 2.725 | 25.697, 2.701 |
+| `mod_pos` at ss_cold: cm_peak_mv | 69.20 | 69.32 |
 | `trim` code, gain_db, ugbw_mhz, pm_deg | 11, 57.42, 86.92, 58.6 | 11, 57.42, 86.94, 58.6 |
 | `trim`, 20 samples: code | 9 to 13 (sigma 1.17) | 10 to 13 (sigma 0.91) |
 | `trim`, 20 samples: gain_db | 56.60 to 58.02 | 56.49 to 57.84 |
@@ -52,7 +56,7 @@ Unit by unit against merged, both at trim code 11 and tt. The `mod_pos` rows are
 | `trim`, 20 samples: meets | 1 | 1 |
 | `settle` settle_ns (pos, neg), window_ns | 48.89 (48.89, 45.44), 72.39 | 48.87 (48.87, 45.40), 72.39 |
 
-The `mod_pos` bits agree up to bit 121 of the 256 counted, after which both records run the same pattern shifted by a few cycles, with 192 ones each. The loop resolves a near-tie differently, and any change of the time points can do that. The end-of-phase CM of either OTA differs by at most 0.16 mV over the 32 bits of a 48-cycle run where the bits agree. The samples of `trim` draw different numbers when the instance count changes, so they compare as spreads and not sample by sample.
+The ss_cold rows are from the same kind of runs, the merged one in `signoff sim`. At tt the `mod_pos` bits agree up to bit 121 of the 256 counted, and at ss_cold up to cycle 84 of the warm-up. After that both records run the same pattern shifted by a few cycles, with 192 ones each. The loop resolves a near-tie differently, and any change of the time points can do that. The end-of-phase CM of either OTA differs by at most 0.16 mV over the 32 bits of a 48-cycle run where the bits agree. The samples of `trim` draw different numbers when the instance count changes, so they compare as spreads and not sample by sample.
 
 ## Run cost
 
@@ -62,21 +66,25 @@ User time of one ngspice process, both records run side by side on the machine a
 |---|---|---|---|---|
 | `mod_pos`, tt | unit by unit | 2238 s | 75,091 (57,075) | 373,407 |
 | `mod_pos`, tt | merged | 1332 s | 74,929 (57,029) | 373,247 |
+| `mod_pos`, ss_cold | unit by unit | 1806 s | 76,663 (57,600) | 354,176 |
+| `mod_pos`, ss_cold | merged, in `signoff sim` | 1064 s | 76,715 (57,630) | |
 
-The merge takes 40 % of a record's time away with the same time points. Scaled from the 12 to 13 minutes that the unit-by-unit record took alone at tt, a merged record takes 7.1 to 7.7 minutes alone. In `signoff sim` with one core, `trim` at tt with its 20 samples took 291 s against 1084 s (run one after the other), and `settle` at tt 586 s against 1113 s (side by side).
+The merge takes 40 % of a record's time away with the same time points, at both corners. A `dc` record at tt and u = +0.75 in `signoff sim` on the merged netlist took 999 s of user time and printed wall_s = 1030.3 and time_points = 74529 (density_error_pp = 0). Scaled from the 12 to 13 minutes that the unit-by-unit record took alone at tt, a merged record takes 7.1 to 7.7 minutes alone. In `signoff sim` with one core, `trim` at tt with its 20 samples took 291 s against 1084 s (run one after the other), and `settle` at tt 586 s against 1113 s (side by side).
 
 ## Not taken
 
 Each was run on 48 cycles of the merged `mod_pos` deck at tt (16 of warm-up, 32 counted), against the same deck with the present options. The figures are over the 32 counted bits.
 
-| Setting | Newton iterations | User time, side by side | Bits | cm_error_mv, OTA 1 and 2 | power_mw |
+| Setting | Newton iterations | User time | Bits | cm_error_mv, OTA 1 and 2 | power_mw |
 |---|---|---|---|---|---|
-| present options | 52,179 | 170 to 179 s | reference | 5.572, 2.558 | 0.72413 |
+| present options | 52,179 | 151 to 179 s | reference | 5.572, 2.558 | 0.72413 |
 | `bypass=1` | 53,015 | 128 s (25 % less) | same | 6.051, 3.711 | 0.72384 |
 | `abstol=1e-10` | 51,019 | 164 s | same | 5.775, 2.555 | 0.72402 |
 | `vntol=1e-5` | 51,613 | 169 s | same | 5.559, 2.556 | 0.72417 |
-| `itl4=30` | 52,179 | same run | same | 5.572, 2.558 | 0.72413 |
-| no coupling capacitors in the OTA | 52,511 | 6 % less | same | 5.602, 1.527 | 0.72315 |
+| `itl4=30` | 52,179 | 151 s, the same run | same | 5.572, 2.558 | 0.72413 |
+| no coupling capacitors in the OTA | 52,511 | 167 s against 179 s | same | 5.602, 1.527 | 0.72315 |
+
+Only the present options and the run without coupling capacitors were timed side by side. The other times come from runs one after the other, and the same deck took 151 to 179 s in four runs, so only the iterations compare exactly.
 
 - Device bypass skips a device whose terminal voltages moved less than reltol of their size (about 1 mV here), which moves the CM error of OTA 2 by 1.2 mV.
 - `abstol` and `vntol` barely change the iterations, so the Newton loop is not held by them. `itl4` changes nothing, because no time point is rejected for want of convergence. The 18,000 rejected points of a record are rejected by the truncation error, which `trtol` sets (see the loop decks' note on step and clock).
