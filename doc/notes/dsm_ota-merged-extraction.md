@@ -81,12 +81,12 @@ Each was run on 48 cycles of the merged `mod_pos` deck at tt (16 of warm-up, 32 
 | `bypass=1` | 53,015 | 128 s (25 % less) | same | 6.051, 3.711 | 0.72384 |
 | `abstol=1e-10` | 51,019 | 164 s | same | 5.775, 2.555 | 0.72402 |
 | `vntol=1e-5` | 51,613 | 169 s | same | 5.559, 2.556 | 0.72417 |
-| `itl4=30` | 52,179 | 151 s, the same run | same | 5.572, 2.558 | 0.72413 |
+| `itl4=30` | 52,179 | 151 s (the same time points) | same | 5.572, 2.558 | 0.72413 |
 | no coupling capacitors in the OTA | 52,511 | 167 s against 179 s | same | 5.602, 1.527 | 0.72315 |
 
-Only the present options and the run without coupling capacitors were timed side by side. The other times come from runs one after the other, and the same deck took 151 to 179 s in four runs, so only the iterations compare exactly.
+Only the present options and the run without coupling capacitors were timed side by side. The other times come from runs one after the other, and the same deck took 151 to 179 s in three runs, so only the iterations compare exactly.
 
 - Device bypass skips a device whose terminal voltages moved less than reltol of their size (about 1 mV here), which moves the CM error of OTA 2 by 1.2 mV.
 - `abstol` and `vntol` barely change the iterations, so the Newton loop is not held by them. `itl4` changes nothing, because no time point is rejected for want of convergence. The 18,000 rejected points of a record are rejected by the truncation error, which `trtol` sets (see the loop decks' note on step and clock).
-- All 658 coupling capacitors of the two OTAs cost about 6 % of a record, so a capacitance threshold could gain at most that.
-- The warm-up stays at 96 cycles. No count from 32 to 95 reaches the worst error of 128 cycles at all seven inputs of the ideal loop started from railed states (`tests/test_warmup.py`), so the CM settling, which is flat from cycle 16 on, does not set the limit.
+- The coupling capacitors of the two OTAs (658 in that run) cost about 6 % of a record, so a capacitance threshold could gain at most that.
+- The warm-up stays at 96 cycles. No count from 32 to 95 reaches the worst error of 128 cycles at all seven inputs of the ideal loop started from railed states (`tests/test_warmup.py`), so the CM settling does not set the limit. In the merged record at tt the largest end-of-phase CM error in each block of 16 cycles is flat from cycle 16 on (OTA 1 5.6 to 6.8 mV, OTA 2 1.6 to 3.9 mV).
