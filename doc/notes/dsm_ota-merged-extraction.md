@@ -56,7 +56,7 @@ Unit by unit against merged, both at trim code 11, at tt unless the row names ss
 | `trim`, 20 samples: meets | 1 | 1 |
 | `settle` settle_ns (pos, neg), window_ns | 48.89 (48.89, 45.44), 72.39 | 48.87 (48.87, 45.40), 72.39 |
 
-The ss_cold rows are from the same kind of runs, the merged one in `signoff sim`. At tt the `mod_pos` bits agree up to bit 121 of the 256 counted, and at ss_cold up to cycle 84 of the warm-up. After that both records run the same pattern shifted by a few cycles, with 192 ones each. The loop resolves a near-tie differently, and any change of the time points can do that. The end-of-phase CM of either OTA differs by at most 0.16 mV over the 32 bits of a 48-cycle run where the bits agree. The samples of `trim` draw different numbers when the instance count changes, so they compare as spreads and not sample by sample.
+The ss_cold rows are from the same kind of runs, the merged one in `signoff sim`. The final netlist, with its capacitors sorted, gave density_pct = 75, cm_error_mv = 6.852 (OTA 1) and 3.657 (OTA 2), cm_peak_mv = 44.85 and power_mw = 0.72401 at tt in `signoff sim`. At tt the `mod_pos` bits agree up to bit 121 of the 256 counted, and at ss_cold up to cycle 84 of the warm-up. After that both records run the same pattern shifted by a few cycles, with 192 ones each. The loop resolves a near-tie differently, and any change of the time points can do that. The end-of-phase CM of either OTA differs by at most 0.16 mV over the 32 bits of a 48-cycle run where the bits agree. The samples of `trim` draw different numbers when the instance count changes, so they compare as spreads and not sample by sample.
 
 ## Run cost
 
@@ -68,8 +68,9 @@ User time of one ngspice process, both records run side by side on the machine a
 | `mod_pos`, tt | merged | 1332 s | 74,929 (57,029) | 373,247 |
 | `mod_pos`, ss_cold | unit by unit | 1806 s | 76,663 (57,600) | 354,176 |
 | `mod_pos`, ss_cold | merged, in `signoff sim` | 1064 s | 76,715 (57,630) | |
+| `mod_pos`, tt | merged and sorted, in `signoff sim`, load falling from 8 to 0.4 | 896 s | 74,967 (57,049) | |
 
-The merge takes 40 % of a record's time away with the same time points, at both corners. A `dc` record at tt and u = +0.75 in `signoff sim` on the merged netlist took 999 s of user time and printed wall_s = 1030.3 and time_points = 74529 (density_error_pp = 0). Scaled from the 12 to 13 minutes that the unit-by-unit record took alone at tt, a merged record takes 7.1 to 7.7 minutes alone. In `signoff sim` with one core, `trim` at tt with its 20 samples took 291 s against 1084 s (run one after the other), and `settle` at tt 586 s against 1113 s (side by side).
+The merge takes 40 % of a record's time away with the same time points, at both corners. A `dc` record at tt and u = +0.75 in `signoff sim` on the merged netlist took 999 s of user time and printed wall_s = 1030.3 and time_points = 74529 (density_error_pp = 0). Scaled from the 12 to 13 minutes that the unit-by-unit record was said to take alone at tt, a merged record would take 7.1 to 7.7 minutes alone. That was not borne out here: the final merged deck, run by ngspice with no other simulation on the machine (load average under 1 for its first 9 minutes, then 5), had used 13.2 minutes of user time and not finished when it was stopped. The 7-minute record is not reached by the merge alone. In `signoff sim` with one core, `trim` at tt with its 20 samples took 291 s against 1084 s (run one after the other), and `settle` at tt 586 s against 1113 s (side by side).
 
 ## Not taken
 
