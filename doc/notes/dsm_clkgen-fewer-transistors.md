@@ -64,3 +64,16 @@ One `mod_pos` record at tt (+0.5 of full scale, extracted OTA, decks at code 11)
 The record costs 21 % less CPU time. A point costs 8 % less, and the solver took 14 % fewer points.
 
 The clock generator also holds its budgets at the five crossings of `crossings/dsm_crossings.toml` (`signoff sim` with `--samples 0`): the gap reads 1.83 to 2.64 ns, the bottom-plate delay 0.61 to 0.83 ns and the window 71.1 ns or more.
+
+## Withdrawn: the settle step takes seven times the Newton iterations
+
+The 54-transistor cell is not in the design. The `settle` deck runs the whole loop with a 0.5 ns step cap, and with the new cell each time point took about seven times the Newton iterations of the old one. We ran six cycles of the settle deck at ss_cold (merged extraction of the OTA, 67-transistor comparator) with `ngspice -b` and `rusage all`, the two cells side by side:
+
+| Step cap | Cell | Transient iterations | Time points | CPU time |
+|---|---|---|---|---|
+| 0.5 ns | 152 transistors | 22,214 | 7,713 | 45 s |
+| 0.5 ns | 54 transistors | 155,614 | 9,987 | 207 s |
+| 5 ns | 152 transistors | 8,455 | 1,956 | 25 s |
+| 5 ns | 54 transistors | 12,148 | 1,668 | 20 s |
+
+Up to the first clock edge (1.9 us, supply ramp and idle) the new cell already took 27,324 iterations against 8,992. With the 5 ns cap of the whole-modulator decks it is the cheaper cell, which is what the record above showed. The settle deck runs at every corner in three benches and in the Cs1 fault, so a full settle run at ss_cold took over 19 CPU-minutes and the cell would have cost CI far more than it saves in the records. The old cell is back at 152 transistors. The likely cause, the slow RC nodes of the resistor and PMOS-load delays under a forced small step, has not been isolated.
