@@ -20,10 +20,10 @@ set_load 0.02 [all_outputs]
 # DOUT leaves the comparator's flip-flop when delayed phase 1 falls, just after CLK falls, and is
 # captured on the next CLK rising. The delays count from CLK at the macro pin, where the tree starts
 # too, so they take no reference pin. Both are after CLK falling, from benches/comparator.sp at every
-# corner with the 54-transistor clock generator and the 67-transistor comparator: dout_delay_ns
-# 3.067 at ss_cold, the latest, and dout_delay_min_ns 1.662 at ff_cold, the earliest.
-set_input_delay -clock clk -clock_fall -max 3.067 [get_ports dout]
-set_input_delay -clock clk -clock_fall -min 1.662 [get_ports dout]
+# corner with the 67-transistor comparator: dout_delay_ns 2.907 at ss_cold, the latest, and
+# dout_delay_min_ns 1.407 at ff_cold, the earliest.
+set_input_delay -clock clk -clock_fall -max 2.907 [get_ports dout]
+set_input_delay -clock clk -clock_fall -min 1.407 [get_ports dout]
 
 # RESET AND OUTPUT WORD
 # Budgets for the logic beside the decimator, a fifth of the period.

@@ -41,8 +41,8 @@ The clock is 156.25 ns with 81.25 ns high and 75.0 ns low, as in the loop decks.
 
 | Figure | Value | Source |
 |---|---|---|
-| Latest DOUT change | 3.067 ns | `dout_delay_ns` of `benches/comparator.sp` at ss_cold, schematic, with the 54-transistor clock generator and the 67-transistor comparator |
-| Earliest DOUT change | 1.662 ns | `dout_delay_min_ns` of the same bench at ff_cold |
+| Latest DOUT change | 2.907 ns | `dout_delay_ns` of `benches/comparator.sp` at ss_cold, schematic, with the 67-transistor comparator |
+| Earliest DOUT change | 1.407 ns | `dout_delay_min_ns` of the same bench at ff_cold |
 
 The flow times the slow corner (`ss_100C_1v60`) and the fast corner (`ff_n40C_1v95`) together, with a 5 % derate, early and late, and 0.2 ns of clock uncertainty. The kit has no Liberty at 1.62 V or 1.98 V, so these are the nearest. The fast corner at 1.95 V is a little slower than the top of the supply range, so the hold slack at 1.98 V will be slightly smaller than the figure below. No Liberty at 1.98 V was made to measure by how much. Repair after the clock tree is done by `flow/post_cts.tcl` with the SDC read again. After routing, `flow/report.tcl` extracts the parasitics twice (maximum RC for the slow corner, minimum for the fast) and reports the worst slack at each corner. `dsm/flow.py` takes the worse of the two and reads the violation count from the detailed routing log, which must agree with the routing DRC report.
 

@@ -51,3 +51,17 @@ The comparator went back to 81 transistors (30e7cac).
 The cell at a0893dd keeps the old DAC select exactly as drawn (32 transistors) and takes the rest of the 51-transistor version: one isolation inverter per side, the NOR latch and the DOUT latch, 67 transistors in all. Its block figures equal the 51-transistor ones in the table above (resolve_ns, dout_delay_ns and dout_delay_min_ns within 0.001 ns at all five corners), and idd_ua reads 3.67 to 5.38 uA.
 
 The same tt record with the new clock generator and this comparator read density_pct 75, cm_error_mv 6.92, cm_peak_mv 45.8 and power_mw 0.716 over 49,149 points in 1194 s of CPU time, on a machine less loaded than in the earlier records. OTA 1's output CM dips -31.1 mV on average and -33.0 mV at worst over the last 40 cycles, 19.3 ns after phase 2 starts, as with the old comparator, so the DAC select was the cause of the kick. A smaller DAC select must keep its lines aligned and as late as the old one, and be judged by this record's CM peak.
+
+## Behind the 152-transistor clock generator
+
+The 54-transistor clock generator was withdrawn (see its note), so the comparator runs behind the old one. `signoff sim signoff/dsm.toml comparator --corner C` at every corner on that tree decided +-1 mV correctly and drove the DAC selects to match:
+
+| Corner | resolve_ns | dout_delay_min_ns | dout_delay_ns | idd_ua |
+|---|---|---|---|---|
+| tt | 0.518 | 1.858 | 1.942 | |
+| ss_cold | 0.856 | 2.713 | 2.907 | 3.67 |
+| ss_hot | 0.757 | 2.636 | 2.768 | 3.88 |
+| ff_cold | 0.378 | 1.407 | 1.473 | 4.55 |
+| ff_hot | 0.394 | 1.448 | 1.491 | 5.38 |
+
+The decimator flow takes DOUT's input delays from this table, 1.407 ns at ff_cold and 2.907 ns at ss_cold.
