@@ -4,7 +4,9 @@ Design review
 The table carries every finding of the plan's design review, of the second review of the plan and
 of the review of the first transistor-level cut, each with the test or run that covers it in this
 project. Findings 1 to 13 come from the design review of the plan, R1 to R5 from the second
-review, and F1 to F15 from the review of the first cut (c6aca87) and of the plan revised after it.
+review, F1 to F15 from the review of the first cut (c6aca87) and of the plan revised after it,
+and G1 to G21 from the review of the built modulator (0f37376) and of the plan revised after it.
+The G rows that this table does not list yet stand open.
 Where the covering part is not built yet, or a run still misses, the row says so and the item
 stands in ``signoff/pending``.
 
@@ -283,3 +285,50 @@ stands in ``signoff/pending``.
        SNDR at ss_cold). The NMOS output sources' flicker, 2.2e-10 of the OTA's term at tt,
        is the next largest.
      - The model bench's noise_v2 with its breakdown at every corner.
+   * - G1
+     - The whole-modulator decks and the model bench held trim code 8 while the trim picks 11 at
+       tt, ss and ff on the extracted OTA, so no loop row described a part that is produced.
+     - high
+     - The decks hold 11 (``spice/dsm_trim_code.sp``), and every transistor row and both model
+       benches run at it. ``trim`` exits with an error, naming both codes, where its unsampled
+       run at one of the five locked corners picks another code. It tells a sample from the
+       unsampled run by SIGNOFF_SEED and the header's MC_MM_SWITCH together, and a crossing
+       by a corner name that the lock does not hold; under mismatch, at crossings and inside
+       the model benches it prints both codes and goes on. See the note on the decks' code.
+     - ``trim`` at the five corners (code 11, deck_code 11) and its 20 samples in the
+       clean-clone CI at CI_COMMIT; ``tests/test_trim.py`` (a differing code at a locked corner,
+       a sample, a crossing, and a missing or garbled seed or header).
+   * - G4
+     - The model's ``sndr_db`` was one draw of its noise, with a spread of about 0.3 dB (sigma)
+       over seeds.
+     - high
+     - ``sndr_db`` is the mean over eight fixed seeds of 2^17 bits, and ``sndr_spread_db`` the
+       largest less the smallest of them. The noise estimate itself (the second half of this
+       finding) is not reduced here and stands at SNDR_NOISE.
+     - ``model`` at every corner in the clean-clone CI at CI_COMMIT (SNDR_FIGURES);
+       ``tests/test_model.py`` checks that the mean is taken over every seed.
+   * - G8
+     - ``ota_pm`` in the drawn OTA's configuration stood open, because its trim bench listed
+       the undrawn bias and divider.
+     - medium
+     - The trim bench of ``signoff/dsm_ota.toml`` lists ``dsm_ota`` alone and the trim includes
+       ``build/dsm_bias.spice`` and ``build/dsm_refdiv.spice`` itself (``--include``). The
+       pending row is gone.
+     - ``signoff run signoff/dsm_ota.toml`` in the clean-clone CI at CI_COMMIT: ota_pm judged on
+       the layout, OTA_PM_FIGURE.
+   * - G14
+     - A model parameter that a bench did not pass ran at its tt default.
+     - medium
+     - The block parameters of the SystemVerilog model have no usable default: a run that is not
+       given one stops at time 0 with the names of those without a value, and the bench refuses
+       a parameter list that lacks one, names an unknown one or names one twice.
+     - ``tests/test_model.py`` (one parameter dropped, both in the list and in the run).
+   * - G15
+     - The noise estimate's kT/C floor used a fixed Cs1, so the Cs1 fault moved it 1.7 times
+       where the circuit moves it 3 times.
+     - low
+     - Cs1 is the measured integrator gain times the drawn Ci1 of 6 pF. Under the Cs1 fault at
+       tt the two Cs1 terms rose 3.0 and 3.1 times and ``sndr_db`` read 75.13 dB
+       (``signoff sim`` on a patched copy, see the model note).
+     - The Cs1 fault in the clean-clone CI at CI_COMMIT (CS1_FIGURES); ``tests/test_noise.py``
+       checks the floor for a known gain.

@@ -42,6 +42,8 @@ def read_values(path):
 
 def source_of(figure):
     bench = figure.split(".")[0]
+    if figure == "modulator.density_diff_pp":
+        return "model and extracted OTA"
     if bench == "model":
         return "model"
     if bench in ("decimator_bench", "decimator_reset"):
