@@ -72,10 +72,10 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Command | What it does |
 |---|---|
 | `bash .ci/run` | installs the packages (apt and pip), builds every netlist from the schematics, runs the unit tests and `signoff run` on each configuration in `signoff/`; this is the test command |
-| `bash .ci/run sim` | the same set-up, then the main job: the whole modulator at +0.5 of full scale at tt (`make sim`, about 5 minutes) |
+| `bash .ci/run sim` | the same set-up, then the main job: the `modulator` bench at tt, both half-scale records of the whole modulator and the model beside them (`make sim`, about 15 minutes) |
 | `make sim` | the main job alone, on a machine that is set up |
 | `make build` | xschem netlists of the leaf cells into `build/` |
-| `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds` |
+| `make layout` | runs `layout/dsm_ota.tcl` in Magic and writes `build/layout/dsm_ota.mag` and `.gds`, then `layout/extract.tcl`, which writes the simulation netlist `build/layout/dsm_ota.spice` with the parallel units of each device merged |
 | `make test` | build, layout, unit tests and `signoff run`, as CI runs it after the installs |
 | `signoff sim signoff/dsm.toml BENCH --corner tt` | one bench at one corner while designing; `tgate`, `clkgen` and `comparator` hold the plan's switch, timing and comparator budgets, and `comparator_offset` gives the comparator's input offset for the model; none carries a row |
 | `make decimator` | the decimator's bench, reset test and OpenROAD flow (about 3 minutes) |
@@ -88,10 +88,10 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | Folder | Contents |
 |---|---|
 | `xschem/` | leaf cells: `dsm_ota`, `dsm_bias`, `dsm_refdiv`, `dsm_tgate`, `dsm_clkgen`, `dsm_comparator` |
-| `layout/` | `dsm_ota.tcl`, the Magic script that draws the first OTA with the kit's device generators |
+| `layout/` | `dsm_ota.tcl`, the Magic script that draws the first OTA with the kit's device generators, and `extract.tcl`, which extracts it for simulation |
 | `spice/` | the levels above them: `dsm_integrator1`, `dsm_integrator2`, `dsm_modulator`, and the nominal trim code |
 | `benches/` | ngspice decks |
-| `dsm/` | Python: measurements, bench post scripts, the trim procedure, the CM loop bench, the noise estimate, the model bench and the decimator flow |
+| `dsm/` | Python: measurements, bench post scripts, the trim procedure, the CM loop bench, the noise estimate, the model bench, the modulator bench and the decimator flow |
 | `tests/` | unit tests; `tests/cases/` holds inputs written here, each with its generator where it was generated; `tests/faults/` the planted faults |
 | `signoff/` | the configurations (`dsm.toml`, and `dsm_ota.toml` for the drawn OTA), the locked limits and the pending list |
 | `crossings/` | the configuration of the crossing corners, which only `make crossings` runs |
