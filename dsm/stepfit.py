@@ -203,7 +203,12 @@ def slew_from(record, kick, tau, tail, tail_tau):
         return arrival_ns(time_ns, residue)
 
     low, high = SLEW_RANGE_V_PER_US
-    if not model_arrival(high) <= target <= model_arrival(low):
+    # A small step at a fast corner (Cs1 drawn too small, ff_cold) arrives before the fitted
+    # pole would bring even an unlimited slew there, so it never slews: it takes the top of
+    # the range, where the slew limit no longer acts.
+    if model_arrival(high) > target:
+        return high
+    if target > model_arrival(low):
         raise MeasureError(f"no slew rate within {SLEW_RANGE_V_PER_US} V/us arrives at {target:.1f} ns")
     for _ in range(60):
         middle = math.sqrt(low * high)

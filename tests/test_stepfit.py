@@ -78,6 +78,18 @@ def test_fit_follows_an_overshoot_by_its_arrival_and_decay():
     assert abs(stepfit.model_residue(fitted, ringing, 70.0) - stepfit.residue(ringing, 70.0)) < 2e-5
 
 
+def test_a_step_that_arrives_before_the_pole_takes_the_top_of_the_slew_range():
+    # fast first pole to arrival, then the slower pole that the decay fit sees
+    start, final, kick = 0.25, 0.37, 1.6
+    step = final - start
+    time_ns = np.arange(0.0, 300.0, stepfit.GRID_NS)
+    residue = np.where(time_ns < 2.0, -(1 + kick) * np.exp(-time_ns / 0.5),
+                       -(1 + kick) * np.exp(-4.0) * np.exp(-(time_ns - 2.0) / 3.0))
+    fitted = stepfit.fit(Record(time_ns, final + residue * step, start, final))
+    assert fitted.slew_v_per_us == stepfit.SLEW_RANGE_V_PER_US[1]
+    assert fitted.tau_ns == pytest.approx(3.0, rel=0.2)
+
+
 def test_fit_fails_without_a_decay():
     record = synthetic()
     flat = Record(record.time_ns, np.full_like(record.output, record.start), record.start, record.final)
