@@ -296,7 +296,7 @@ stands in ``signoff/pending``.
        by a corner name that the lock does not hold; under mismatch, at crossings and inside
        the model benches it prints both codes and goes on. See the note on the decks' code.
      - ``trim`` at the five corners (code 11, deck_code 11) and its 20 samples in the
-       clean-clone CI at CI_COMMIT; ``tests/test_trim.py`` (a differing code at a locked corner,
+       clean-clone CI at 8301d97; ``tests/test_trim.py`` (a differing code at a locked corner,
        a sample, a crossing, and a missing or garbled seed or header).
    * - G4
      - The model's ``sndr_db`` was one draw of its noise, with a spread of about 0.3 dB (sigma)
@@ -304,8 +304,8 @@ stands in ``signoff/pending``.
      - high
      - ``sndr_db`` is the mean over eight fixed seeds of 2^17 bits, and ``sndr_spread_db`` the
        largest less the smallest of them. The noise estimate itself (the second half of this
-       finding) is not reduced here and stands at SNDR_NOISE.
-     - ``model`` at every corner in the clean-clone CI at CI_COMMIT (SNDR_FIGURES);
+       finding) is not reduced here and reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2.
+     - ``model`` at every corner in the clean-clone CI at 8301d97 (80.79 to 81.30 dB, spread 0.93 to 1.49 dB);
        ``tests/test_model.py`` checks that the mean is taken over every seed.
    * - G8
      - ``ota_pm`` in the drawn OTA's configuration stood open, because its trim bench listed
@@ -314,8 +314,8 @@ stands in ``signoff/pending``.
      - The trim bench of ``signoff/dsm_ota.toml`` lists ``dsm_ota`` alone and the trim includes
        ``build/dsm_bias.spice`` and ``build/dsm_refdiv.spice`` itself (``--include``). The
        pending row is gone.
-     - ``signoff run signoff/dsm_ota.toml`` in the clean-clone CI at CI_COMMIT: ota_pm judged on
-       the layout, OTA_PM_FIGURE.
+     - ``signoff run signoff/dsm_ota.toml`` in the clean-clone CI at 8301d97: ota_pm judged on
+       the layout, 56.34 deg at ss_cold, SIGNOFF PASS.
    * - G14
      - A model parameter that a bench did not pass ran at its tt default.
      - medium
@@ -330,5 +330,5 @@ stands in ``signoff/pending``.
      - Cs1 is the measured integrator gain times the drawn Ci1 of 6 pF. Under the Cs1 fault at
        tt the two Cs1 terms rose 3.0 and 3.1 times and ``sndr_db`` read 75.13 dB
        (``signoff sim`` on a patched copy, see the model note).
-     - The Cs1 fault in the clean-clone CI at CI_COMMIT (CS1_FIGURES); ``tests/test_noise.py``
+     - The Cs1 fault in the clean-clone CI at 8301d97 (74.75 to 75.21 dB at four corners; at ff_cold the step fit stopped on the fault's small step, mended in beb0d1a and rerun on a patched copy); ``tests/test_noise.py``
        checks the floor for a known gain.

@@ -18,40 +18,46 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench of `signoff/dsm.toml` simulates its extracted layout. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 49 transistors in place of 221 and the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` at 6a5c8f8 (`signoff/dsm.toml`; its spec checks took 60 minutes on 8 cores). Every bench of `signoff/dsm.toml` simulates the extracted layout of the first OTA and the schematics of the other cells; the SNDR rows come from the real-number model with each corner's block parameters. Each figure is the worst over the corners that the row names. The whole-modulator rows run at code 8 (see `loop_deck_code` in `signoff/pending`: with the 5 um refresh capacitors the trim now picks 11). The full table, with each corner, is in `doc/datasheet.md`.
+The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. That run ended SIGNOFF PASS for `signoff/dsm_ota.toml` and SIGNOFF FAIL for `signoff/dsm.toml`, where every row was met or pending but the Cs1 fault's model bench stopped at ff_cold because the step fit found no slew rate for the fault's small step. The step fit now takes the top of its slew range for a step that never slews (beb0d1a), and the fault's model bench at ff_cold on a patched copy of that commit reads FF_COLD_FAULT; the whole run has not been repeated on it. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the code that the trim picks at all five corners (it stops with an error where they differ). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that the row names, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
 
-| Row | Limit | Worst | Corner | Source | Status |
-|---|---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 55.08 dB | ss_hot | extracted | met |
-| First OTA unity-gain bandwidth after trim | 40 MHz min | 79.26 MHz | ss_hot | extracted | met |
-| First OTA phase margin after trim | 55 deg min | 56.34 deg | ss_cold | extracted | met |
-| Trim yield, 20 mismatch samples | 0.95 min | 1.00 | tt | extracted | met |
-| Unity-gain bandwidth, stretch | 55 MHz min | 79.26 MHz | ss_hot | extracted | met |
-| Common-mode loop phase margin, 16 codes | 45 deg min | 82.51 deg | ss_cold | extracted | met |
-| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | ss_cold | schematic | met |
-| First integrator settling, worst step | 70 ns max | 69.24 ns (59.79 ns at ss_hot, 49.40 ns at tt) | ss_cold | extracted | met |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 74.61 % | ff_hot | extracted | met |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.39 % | tt | extracted | met |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 23.68 mV | ss_cold | extracted | met |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 30.18 mV (14.83 mV at ss_hot, 12.69 mV at tt) | ss_cold | extracted | missed, pending |
-| Power, supply and reference | 1.8 mW max | 0.738 mW | tt | extracted | met |
-| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp | tt | extracted | met |
-| SNDR at -6 dBFS, model | 80 dB min | 80.33 dB (80.68 dB at tt, 81.51 dB at ff_cold) | ss_hot | model | met |
-| SNDR at -6 dBFS, stretch | 85 dB min | 80.33 dB | ss_hot | model | missed (stretch, gates nothing) |
-| Model against transistors, density | 2 pp max | 0.39 pp | tt, ss_hot, ff | model and extracted | met |
-| Decimator bench failures | 0 | 0 | | RTL | met |
-| Decimator outputs unknown after reset | 0 | 0 | | RTL | met |
-| Decimator setup slack, slow and fast | 0 ns min | 61.36 ns | slow | routed | met |
-| Decimator hold slack, slow and fast | 0 ns min | 0.097 ns | fast | routed | met |
-| Decimator routing violations | 0 | 0 | | routed | met |
+| Row | Limit | Worst | Margin | Corner | Source | Status |
+|---|---|---|---|---|---|---|
+| First OTA DC gain after trim | 50 dB min | 55.08 dB | 5.08 dB | ss_hot | extracted | met |
+| First OTA unity-gain bandwidth after trim | 40 MHz min | 79.29 MHz | 39.3 MHz | ss_hot | extracted | met |
+| First OTA phase margin after trim | 55 deg min | 56.34 deg | 1.34 deg | ss_cold | extracted | met |
+| Trim yield, 20 mismatch samples | 0.95 min | 1.00 | 0.05 | tt | extracted | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | 79.29 MHz | 24.3 MHz | ss_hot | extracted | met |
+| Common-mode loop phase margin, 16 codes | 45 deg min | 82.52 deg | 37.5 deg | ss_cold | extracted | met |
+| Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | 9.8 us | ss_cold | schematic | met |
+| First integrator settling, worst step | 70 ns max | 69.56 ns | 0.44 ns | ss_cold | extracted | met |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.00 % | 1.5 pp | all | extracted | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.00 % | 1.5 pp | all | extracted | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 26.08 mV (peak 69.4 mV) | 3.92 mV | ss_cold | extracted | met |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 31.32 mV (peak 70.1 mV; 12.98 mV at tt) | -1.32 mV | ss_cold | extracted | missed, pending |
+| Power, supply and reference | 1.8 mW max | 0.724 mW | 1.08 mW | tt | extracted | met |
+| DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp | 1.11 pp | tt | extracted | met |
+| SNDR at -6 dBFS, model, mean of 8 seeds | 80 dB min | 80.79 dB (spread 0.93 dB) | 0.79 dB | ss_hot | model | met |
+| SNDR at -6 dBFS, stretch | 85 dB min | 80.79 dB | -4.21 dB | ss_hot | model | missed (stretch, gates nothing) |
+| Model against transistors, density | 2 pp max | 0.39 pp | 1.61 pp | ff_cold, ff_hot | model and extracted | met |
+| Decimator bench failures | 0 | 0 | | | RTL | met |
+| Decimator outputs unknown after reset | 0 | 0 | | | RTL | met |
+| Decimator setup slack, slow and fast | 0 ns min | 61.30 ns | 61.30 ns | slow | routed | met |
+| Decimator hold slack, slow and fast | 0 ns min | 0.095 ns | 0.095 ns | fast | routed | met |
+| Decimator routing violations | 0 | 0 | | | routed | met |
 
-The project's own aims beside the rows were met in the same run: the CM time constant of the `cmloop` bench is 13.4 to 15.8 ns at the five corners against the plan's 20 ns, and the gain after trim at ss_hot is 53.66 dB on the schematic (code 9, with VCMI still at 0.80 V; not rerun at 0.85 V) against the 53 dB that the plan asks for before drawing. The CM miss at ss_cold comes from the class-AB stage in phase 2 and is described, with the attempts, in `doc/notes/dsm_ota-output-cascode.md`. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2), the same with the 5 um refresh capacitors, whose column starts 10 um lower. The phase margin row there stays open because signoff judges it on the extracted layout only when the bias and reference divider of its bench are drawn too. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.29 dB at the five corners, and the 16-bit decimator registers give 6 failures of its bench, each in the CI run at 6a5c8f8, so every planted fault is caught.
+Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the phase margin (57 deg asked), the settling (63 ns), the CM error at +0.5 (27 mV) and the model's SNDR (82 dB). The noise estimate reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, the drawn cell is 80.4 um x 130.1 um (10457 um^2), and the first OTA's phase margin after trim is judged on the extraction (56.34 deg at ss_cold); that configuration ended SIGNOFF PASS. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.21 dB at tt, ss_cold, ss_hot and ff_hot in the same CI run and to FF_COLD_FAULT at ff_cold on the patched copy, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
 
-The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c).
+### CI time
+
+The clean-clone run at 8301d97 took 80.8 minutes of wall time on 8 cores and 505 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`). Each whole-modulator record took 15 to 27 minutes of wall time in that run, with up to 13 simulations sharing the 8 cores, and each corner's block simulations for the model took 8.7 to 17.4 CPU-minutes. Under that load a simulation costs about twice the CPU time that it takes alone: a record at ss_cold took 8.5 CPU-minutes beside two other simulations, and the same record took 16 to 27 minutes in CI.
+
+### Block budgets
+
+The block benches hold the plan's budgets, which carry no row of the specification (`signoff sim signoff/dsm.toml BENCH --corner C` at af04a9e; the clock half of the loop decks and the integration window at bd3e52c; the comparator at every corner on the tree of 8301d97).
 
 | Budget | Plan | Figure | Corner |
 |---|---|---|---|
@@ -61,9 +67,9 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 | Switch on-resistance at 0.9 V | 1 kohm max at ss_cold | 920 ohm | ss_cold |
 | Comparator, +-1 mV | resolves within 20 ns at ss_hot | 0.76 ns | ss_hot |
 
-The comparator's input offset over the 20 fixed-seed mismatch samples at tt has a standard deviation of 4.54 mV and a worst sample of -11.1 mV (`doc/crossings.md`). The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
+The comparator has 67 transistors (81 before): one isolation inverter per side into a NOR latch, the DAC selects as before, and one DOUT latch behind the SR latch (`doc/notes/dsm_comparator-fewer-transistors.md`). DOUT changes 1.41 ns (ff_cold) to 2.91 ns (ss_cold) after CLK falls, which are the decimator flow's input delays. A clock generator of 54 transistors held every budget but was withdrawn, because the settle step's 0.5 ns step cap took seven times the Newton iterations with it (`doc/notes/dsm_clkgen-fewer-transistors.md`). The comparator's input offset over the 20 fixed-seed mismatch samples at tt, in the model bench's search, is 10.5 mV at worst. The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA with the 2.5 um refresh capacitors it was 8 for the tt, ss and ff processes, so 8 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`), and the trim prints it as deck_code beside the code it picks. With the 5 um refresh capacitors the trim's hold is 1.56 Mohm and it picks 11; at 11 and ss_cold, single-corner runs read 69.55 ns of settling and 31.27 mV of CM error at -0.5, and the whole run at 11 is still to be made (`loop_deck_code` in `signoff/pending`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on. The CM search of the trim, CM-loop and noise decks halves a bracket of operating points instead of sweeping, which gives the same vcm within 1 uV and makes those decks 8 times faster. The clean-clone CI run at 6a5c8f8 ended SIGNOFF OPEN for both configurations and exit 0 in 116 minutes, against the 30-minute aim: 60 minutes of spec checks and 55 minutes of faults in `signoff/dsm.toml`, where the Cs1 fault reruns the model bench at five corners, two at a time. Since that run the model bench starts its simulations on idle cores (two model benches at once, as a fault reruns them, took 12.5 and 11.6 minutes at ss_cold and ss_hot with the same figures, against 19 to 26 minutes in that CI's fault) and the two configurations run side by side; no whole run has been made with them (`loop_deck_time` in `signoff/pending`).
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`). The trim prints it as deck_code beside the code it picks, and stops with an error where the two differ in its unsampled run at a locked corner (`doc/notes/trim-deck-code-check.md`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on.
 
 ## Set-up and commands
 

@@ -32,36 +32,36 @@ Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C fo
 The rows table below is written by `tools/datasheet.py` from a whole `signoff run` of both configurations, with each figure at each corner, its source (model, extracted OTA, schematic, RTL or routed logic) and its status. The table names the run that made it.
 
 <!-- rows: begin -->
-The table is written by `tools/datasheet.py` from the clean-clone CI run at 6a5c8f8 for signoff/dsm.toml and signoff run signoff/dsm_ota.toml at f12f3f2. Each figure is the worst of its corner; a blank corner is one that the row does not name.
+The table is written by `tools/datasheet.py` from the clean-clone CI run at 8301d97 (both configurations). Each figure is the worst of its corner; a blank corner is one that the row does not name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
 | First OTA DC gain after trim | 50 dB min | 57.42 | 56.47 | 55.08 | 58.45 | 56.74 | extracted OTA | met |
-| First OTA unity-gain bandwidth after trim, 1 pF each output | 40 MHz min | 86.92 | 84.71 | 79.26 | 104.1 | 101.9 | extracted OTA | met |
-| First OTA phase margin after trim, 1 pF each output | 55 deg min | 58.6 | 56.34 | 58.31 | 56.93 | 57.88 | extracted OTA | met |
+| First OTA unity-gain bandwidth after trim, 1 pF each output | 40 MHz min | 86.94 | 84.74 | 79.29 | 104.1 | 101.9 | extracted OTA | met |
+| First OTA phase margin after trim, 1 pF each output | 55 deg min | 58.6 | 56.34 | 58.31 | 56.92 | 57.88 | extracted OTA | met |
 | Share of 20 mismatch samples that meet gain and phase margin after trim | 0.95 min | 1 |  |  |  |  | extracted OTA | met |
-| First OTA unity-gain bandwidth after trim, stretch | 55 MHz min | 86.92 | 84.71 | 79.26 | 104.1 | 101.9 | extracted OTA | stretch, met |
-| First OTA common-mode loop phase margin, worst over the 16 trim codes | 45 deg min | 83.31 | 82.51 | 82.64 | 84.12 | 84.35 | extracted OTA | met |
+| First OTA unity-gain bandwidth after trim, stretch | 55 MHz min | 86.94 | 84.74 | 79.29 | 104.1 | 101.9 | extracted OTA | stretch, met |
+| First OTA common-mode loop phase margin, worst over the 16 trim codes | 45 deg min | 83.3 | 82.52 | 82.64 | 84.12 | 84.34 | extracted OTA | met |
 | Bias start-up, from the supply reaching 90% to the bias current last rising through 90% of its final value, worse of a 1 us and a 1 ms ramp | 10 us max | 0.04671 | 0.2255 | 0.1308 | 0 | 0 | schematic | met |
-| First integrator worst step settles to 0.1%, from the start of the integration phase | 70 ns max | 49.4 | 69.24 | 59.79 | 40.13 | 34.19 | extracted OTA | met |
-| Mean of 256 output bits at +0.5 of full scale | 73.5 to 76.5 % | 75 | 75 | 75 | 75 | 74.61 | extracted OTA | met |
-| Mean of 256 output bits at -0.5 of full scale | 23.5 to 26.5 % | 25.39 | 25 | 25 | 25 | 25 | extracted OTA | met |
-| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, +0.5 of full scale | 30 mV max | 6.382 | 23.68 | 8.754 | 6.157 | 5.596 | extracted OTA | met |
-| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, -0.5 of full scale | 30 mV max | 12.69 | 30.18 | 14.83 | 9.196 | 7.735 | extracted OTA | missed, pending |
-| Power from the supply and the reference, typical | 1.8 mW max | 0.7383 |  |  |  |  | extracted OTA | met |
+| First integrator worst step settles to 0.1%, from the start of the integration phase | 70 ns max | 48.62 | 69.56 | 61.84 | 35.42 | 34.84 | extracted OTA | met |
+| Mean of 256 output bits at +0.5 of full scale | 73.5 to 76.5 % | 75 | 75 | 75 | 75 | 75 | extracted OTA | met |
+| Mean of 256 output bits at -0.5 of full scale | 23.5 to 26.5 % | 25 | 25 | 25 | 25 | 25 | extracted OTA | met |
+| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, +0.5 of full scale | 30 mV max | 6.779 | 26.08 | 6.884 | 5.868 | 6.029 | extracted OTA | met |
+| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, -0.5 of full scale | 30 mV max | 12.98 | 31.32 | 12.37 | 10.35 | 7.211 | extracted OTA | missed, pending |
+| Power from the supply and the reference, typical | 1.8 mW max | 0.7238 |  |  |  |  | extracted OTA | met |
 | Largest error of the mean of 256 output bits from (1 + u)/2, DC inputs u of -0.75 to +0.75 of full scale, typical | 1.5 pp max | 0.3906 |  |  |  |  | extracted OTA | met |
-| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min | 80.68 | 80.89 | 80.33 | 81.51 | 80.53 | model | met |
-| SNDR at -6 dBFS on the model, stretch | 85 dB min | 80.68 | 80.89 | 80.33 | 81.51 | 80.53 | model | stretch, missed |
-| Largest bit-density difference between model and transistors at +-0.5 of full scale | 2 pp max | 0.3906 | 0 | 0.3906 | 0.3906 | 0.3906 | model | met |
+| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min | 80.92 | 81.23 | 80.79 | 81.3 | 80.91 | model | met |
+| SNDR at -6 dBFS on the model, stretch | 85 dB min | 80.92 | 81.23 | 80.79 | 81.3 | 80.91 | model | stretch, missed |
+| Largest bit-density difference between model and transistors at +-0.5 of full scale | 2 pp max | 0 | 0 | 0 | 0.3906 | 0.3906 | model and extracted OTA | met |
 | Failed checks of the decimator bench around the model | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
 | Decimator outputs unknown after reset | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
-| Worst setup slack of the routed decimator, slow and fast corners | 0 ns min | 61.36 |  |  |  |  | routed, OpenROAD | met |
-| Worst hold slack of the routed decimator, slow and fast corners | 0 ns min | 0.0972 |  |  |  |  | routed, OpenROAD | met |
+| Worst setup slack of the routed decimator, slow and fast corners | 0 ns min | 61.3 |  |  |  |  | routed, OpenROAD | met |
+| Worst hold slack of the routed decimator, slow and fast corners | 0 ns min | 0.0954 |  |  |  |  | routed, OpenROAD | met |
 | Violations left after detailed routing of the decimator | 0 max | 0 |  |  |  |  | routed, OpenROAD | met |
-| First OTA phase margin after trim, 1 pF each output, on its extracted layout | 55 deg min | 58.6 | 56.34 | 58.31 | 56.93 | 57.88 | extracted OTA | met |
+| First OTA phase margin after trim, 1 pF each output, on its extracted layout | 55 deg min | 58.6 | 56.34 | 58.31 | 56.92 | 57.88 | extracted OTA | met |
 <!-- rows: end -->
 
-The last row, the phase margin in `signoff/dsm_ota.toml`, meets its limit but stands open in `signoff/pending` with a 'tool:' reason: signoff takes it as a schematic figure because the bias and reference divider of its bench are not drawn, although its OTA is the extracted one. The whole-modulator rows are at trim code 8 while the trim now picks 11 (see Known limits).
+The last row, the phase margin in `signoff/dsm_ota.toml`, is judged on the extracted layout of the drawn OTA, with the bias and reference divider included from their schematics. Every whole-modulator row and both model benches ran at trim code 11, the code that the trim picks at every corner.
 
 ## Curves
 
@@ -69,7 +69,7 @@ The same script draws the curves into `doc/plots/` from the run's folders: the m
 
 ## Known limits
 
-- The output common mode at -0.5 of full scale misses at ss_cold with 30.18 mV against 30 mV (class-AB pull-down in phase 2 at the slow corner and 1.62 V; 33.1 mV before the 5 um refresh capacitors). The other corners read 7.7 to 14.8 mV.
-- SNDR at -6 dBFS on the model meets 80 dB at every corner with 0.33 dB to spare at ss_hot; the in-band noise estimate, 6.1e-10 to 6.8e-10 V^2, is twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
-- Settling at ss_cold is 69.24 ns against 70 ns.
-- The whole-modulator decks hold trim code 8, which the trim picked before the 5 um refresh capacitors; it now picks 11. At 11 and ss_cold, settling reads 69.55 ns and the CM error at -0.5 31.27 mV (single-corner runs); the whole run at 11 has not been made.
+- The output common mode at -0.5 of full scale misses at ss_cold with 31.32 mV against 30 mV (class-AB pull-down in phase 2 at the slow corner and 1.62 V). The other corners read 7.2 to 13.0 mV.
+- SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.79 dB to spare at ss_hot, and the seeds spread over 0.93 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
+- Settling at ss_cold is 69.56 ns against 70 ns, and the phase margin after trim 56.34 deg against 55 deg.
+- The clean-clone run at 8301d97 that made this table ended SIGNOFF FAIL for `signoff/dsm.toml`, with every row met or pending, because the Cs1 fault's model bench stopped at ff_cold in its step fit; that fit is mended and the whole run has not been repeated (see the README).
