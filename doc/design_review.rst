@@ -267,8 +267,12 @@ stands in ``signoff/pending``.
        6a5c8f8 took 116 minutes, 55 of them for the faults, where the Cs1 fault reruns the
        model bench two corners at a time; the model bench now starts its simulations on idle
        cores and the configurations run side by side, and the CM search is a bisection of
-       operating points (trim and CM-loop decks 8 times faster).
-     - CI's wall time in the README.
+       operating points (trim and CM-loop decks 8 times faster). The model bench now runs no
+       record, the ``modulator`` bench runs the ten half-scale records with the model beside
+       them, the drawn OTA is simulated with its parallel units merged, and the comparator has
+       67 transistors in place of 81: the clean-clone CI at 8301d97 took 80.8 minutes and 505
+       CPU-minutes, still over the 220 CPU-minutes that 2 cores need (``loop_deck_time``).
+     - CI's wall and CPU time in the README.
    * - F15
      - The first cut's noise bench read 1.1e-9 V^2, 92 % from its 1 Gohm holds, and the NMOS
        output devices gave the largest flicker term.
