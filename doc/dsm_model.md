@@ -1,6 +1,6 @@
 # dsm_model
 
-`model/dsm_model.sv` is a real-number SystemVerilog model of the modulator for Icarus (`iverilog -g2012`). It carries the loop of the plan with the finite gain, the settling, the comparator offset and the sampled noise of the transistor circuit, and it runs 2^17 bits in a few seconds. The model bench takes every block parameter from transistor simulations at its own corner, so the `sndr` row is judged on the worst corner's parameters, and the `model_agreement` row compares the model with the transistor modulator at +-0.5 of full scale.
+`model/dsm_model.sv` is a real-number SystemVerilog model of the modulator for Icarus (`iverilog -g2012`). It carries the loop of the plan with the finite gain, the settling, the comparator offset and the sampled noise of the transistor circuit, and it runs 2^17 bits in a few seconds. The model bench takes every block parameter from transistor simulations at its own corner, so the `sndr` row is judged on the worst corner's parameters, and the `modulator` bench runs the same model, with its own block simulations, beside the transistor records at +-0.5 of full scale for the `model_agreement` row.
 
 ## Ports and parameters
 
@@ -112,6 +112,18 @@ From `signoff sim signoff/dsm.toml model --corner C` with the decks at trim code
 | Wall time | 9 minutes | 8.5 minutes |
 
 With Cs1 drawn at 2 units (`tests/faults/integrator1_cs1_two_units.patch`, applied in a copy of the tree at e5f9421) the bench at tt read `integrator1_gain` = 0.083, `noise_v2` = 1.01e-9 V^2 and `sndr_db` = 75.13 dB (74.32 to 75.51 dB over the seeds), so the `sndr` row fails. Cs1 from the gain is then 0.498 pF, and the two sampled terms of Cs1 rose from 4.3e-11 and 1.52e-10 V^2 to 1.30e-10 and 4.69e-10 V^2, 3.0 and 3.1 times, as kT/C does.
+
+In the clean-clone CI run at 8301d97, at trim code 11 with the merged extraction of the drawn OTA and the 67-transistor comparator:
+
+| Figure | tt | ss_cold | ss_hot | ff_cold | ff_hot |
+|---|---|---|---|---|---|
+| `sndr_db` (model, mean of 8 seeds) | 80.92 dB | 81.23 dB | 80.79 dB | 81.30 dB | 80.91 dB |
+| `sndr_spread_db` | 1.14 dB | 1.27 dB | 0.93 dB | 1.04 dB | 1.49 dB |
+| `noise_v2` (estimate) | 5.97e-10 V^2 | 5.77e-10 V^2 | 6.58e-10 V^2 | 5.45e-10 V^2 | 6.32e-10 V^2 |
+| `gain_db` at code 11 | 57.42 dB | 56.47 dB | 55.08 dB | 58.45 dB | 56.74 dB |
+| `offset_mv`, worst of 20 | -10.5 mV | -10.5 mV | -10.5 mV | -13.5 mV | -12 mV |
+| `block_cpu_min` | 8.7 | 16.7 | 16.0 | 17.4 | 11.6 |
+| `density_diff_pp` (`modulator` bench) | 0.00 pp | 0.00 pp | 0.00 pp | 0.39 pp | 0.39 pp |
 
 The runs below are from before the bench dropped the transistor records, with the SNDR of one seed.
 
