@@ -334,5 +334,5 @@ stands in ``signoff/pending``.
      - Cs1 is the measured integrator gain times the drawn Ci1 of 6 pF. Under the Cs1 fault at
        tt the two Cs1 terms rose 3.0 and 3.1 times and ``sndr_db`` read 75.13 dB
        (``signoff sim`` on a patched copy, see the model note).
-     - The Cs1 fault in the clean-clone CI at 8301d97 (74.75 to 75.21 dB at four corners; at ff_cold the step fit stopped on the fault's small step, mended in beb0d1a and rerun on a patched copy); ``tests/test_noise.py``
+     - The Cs1 fault in the clean-clone CI at 8301d97 (74.75 to 75.21 dB at four corners; at ff_cold the step fit stopped on the fault's small step, mended in beb0d1a; 75.09 dB at ff_cold on a patched copy of beb0d1a); ``tests/test_noise.py``
        checks the floor for a known gain.

@@ -22,7 +22,7 @@ This is the second cut, with every part of the specification built. Every analog
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. That run ended SIGNOFF PASS for `signoff/dsm_ota.toml` and SIGNOFF FAIL for `signoff/dsm.toml`, where every row was met or pending but the Cs1 fault's model bench stopped at ff_cold because the step fit found no slew rate for the fault's small step. The step fit now takes the top of its slew range for a step that never slews (beb0d1a), and the fault's model bench at ff_cold on a patched copy of that commit reads FF_COLD_FAULT; the whole run has not been repeated on it. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the code that the trim picks at all five corners (it stops with an error where they differ). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that the row names, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
+The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. That run ended SIGNOFF PASS for `signoff/dsm_ota.toml` and SIGNOFF FAIL for `signoff/dsm.toml`, where every row was met or pending but the Cs1 fault's model bench stopped at ff_cold because the step fit found no slew rate for the fault's small step. The step fit now takes the top of its slew range for a step that never slews (beb0d1a), and the fault's model bench at ff_cold on a patched copy of that commit reads 75.09 dB; the whole run has not been repeated on it. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the code that the trim picks at all five corners (it stops with an error where they differ). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that the row names, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Margin | Corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -49,7 +49,7 @@ The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. Th
 | Decimator hold slack, slow and fast | 0 ns min | 0.095 ns | 0.095 ns | fast | routed | met |
 | Decimator routing violations | 0 | 0 | | | routed | met |
 
-Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the phase margin (57 deg asked), the settling (63 ns), the CM error at +0.5 (27 mV) and the model's SNDR (82 dB). The noise estimate reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, the drawn cell is 80.4 um x 130.1 um (10457 um^2), and the first OTA's phase margin after trim is judged on the extraction (56.34 deg at ss_cold); that configuration ended SIGNOFF PASS. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.21 dB at tt, ss_cold, ss_hot and ff_hot in the same CI run and to FF_COLD_FAULT at ff_cold on the patched copy, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
+Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the phase margin (57 deg asked), the settling (63 ns), the CM error at +0.5 (27 mV) and the model's SNDR (82 dB). The noise estimate reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, the drawn cell is 80.4 um x 130.1 um (10457 um^2), and the first OTA's phase margin after trim is judged on the extraction (56.34 deg at ss_cold); that configuration ended SIGNOFF PASS. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.21 dB at tt, ss_cold, ss_hot and ff_hot in the same CI run and to 75.09 dB at ff_cold on the patched copy, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
 
 ### CI time
 
