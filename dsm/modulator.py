@@ -19,12 +19,10 @@ class ModulatorError(MeasureError):
 def run_record(corner, polarity):
     """One whole-modulator record at +-0.5 of full scale, its figures and its wall time."""
     folder = corner.folder / f"mod_{polarity}"
-    start = time.monotonic()
     model.ngspice(folder, model.deck_text(model.ROOT / "benches" / f"mod_{polarity}.sp",
                                           corner.header, corner.netlist), f"mod_{polarity}")
-    wall_s = time.monotonic() - start
     figures = post.mod_figures(folder / "mod.txt", corner.vdd, corner.vrefp, corner.vrefn)
-    return figures, wall_s
+    return figures, post.run_cost(folder / "deck.log")["wall_s"]
 
 
 def simulate(corner, code, gate=None):
