@@ -82,6 +82,17 @@ def meets(spec, value):
     return spec.get("min", -math.inf) <= value <= spec.get("max", math.inf)
 
 
+# The condition under which a row's figure is taken, where the locked text does not name it.
+CONDITIONS = {
+    "settling": "worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1)",
+}
+
+
+def row_text(spec):
+    condition = CONDITIONS.get(spec["name"])
+    return f"{spec['about']}; {condition}" if condition else spec["about"]
+
+
 def rows_table(runs, commit):
     pending = (ROOT / "signoff" / "pending").read_text()
     lines = ["| Row | Limit | " + " | ".join(CORNERS) + " | Source | Status |",
@@ -110,7 +121,7 @@ def rows_table(runs, commit):
                 status = f"stretch, {status}"
             elif status != "met" and re.search(rf"^{config}:spec:{spec['name']}\s", pending, re.M):
                 status += ", pending"
-            lines.append(f"| {spec['about']} | {limit_text(spec)} | " + " | ".join(cells)
+            lines.append(f"| {row_text(spec)} | {limit_text(spec)} | " + " | ".join(cells)
                          + f" | {source_of(spec['figure'])} | {status} |")
     return "\n".join(lines)
 

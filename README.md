@@ -33,7 +33,7 @@ The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. Th
 | Unity-gain bandwidth, stretch | 55 MHz min | 79.29 MHz | 24.3 MHz | ss_hot | extracted | met |
 | Common-mode loop phase margin, 16 codes | 45 deg min | 82.52 deg | 37.5 deg | ss_cold | extracted | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | 9.8 us | ss_cold | schematic | met |
-| First integrator settling, worst step | 70 ns max | 69.56 ns | 0.44 ns | ss_cold | extracted | met |
+| First integrator settling, worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 69.56 ns | 0.44 ns | ss_cold | extracted | met |
 | Density at +0.5 of full scale | 73.5 to 76.5 % | 75.00 % | 1.5 pp | all | extracted | met |
 | Density at -0.5 of full scale | 23.5 to 26.5 % | 25.00 % | 1.5 pp | all | extracted | met |
 | Output CM error, end of each phase, +0.5 | 30 mV max | 26.08 mV (peak 69.4 mV) | 3.92 mV | ss_cold | extracted | met |

@@ -43,7 +43,7 @@ The table is written by `tools/datasheet.py` from the clean-clone CI run at 8301
 | First OTA unity-gain bandwidth after trim, stretch | 55 MHz min | 86.94 | 84.74 | 79.29 | 104.1 | 101.9 | extracted OTA | stretch, met |
 | First OTA common-mode loop phase margin, worst over the 16 trim codes | 45 deg min | 83.3 | 82.52 | 82.64 | 84.12 | 84.34 | extracted OTA | met |
 | Bias start-up, from the supply reaching 90% to the bias current last rising through 90% of its final value, worse of a 1 us and a 1 ms ramp | 10 us max | 0.04671 | 0.2255 | 0.1308 | 0 | 0 | schematic | met |
-| First integrator worst step settles to 0.1%, from the start of the integration phase | 70 ns max | 48.62 | 69.56 | 61.84 | 35.42 | 34.84 | extracted OTA | met |
+| First integrator worst step settles to 0.1%, from the start of the integration phase; worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 48.62 | 69.56 | 61.84 | 35.42 | 34.84 | extracted OTA | met |
 | Mean of 256 output bits at +0.5 of full scale | 73.5 to 76.5 % | 75 | 75 | 75 | 75 | 75 | extracted OTA | met |
 | Mean of 256 output bits at -0.5 of full scale | 23.5 to 26.5 % | 25 | 25 | 25 | 25 | 25 | extracted OTA | met |
 | Largest output common-mode error of either OTA from 0.9 V at the end of each phase, +0.5 of full scale | 30 mV max | 6.779 | 26.08 | 6.884 | 5.868 | 6.029 | extracted OTA | met |
@@ -72,4 +72,5 @@ The same script draws the curves into `doc/plots/` from the run's folders: the m
 - The output common mode at -0.5 of full scale misses at ss_cold with 31.32 mV against 30 mV (class-AB pull-down in phase 2 at the slow corner and 1.62 V). The other corners read 7.2 to 13.0 mV.
 - SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.79 dB to spare at ss_hot, and the seeds spread over 0.93 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
 - Settling at ss_cold is 69.56 ns against 70 ns, and the phase margin after trim 56.34 deg against 55 deg.
+- At DC inputs beyond +-0.5 of full scale the worst step fails 70 ns at ss_cold.
 - The clean-clone run at 8301d97 that made this table ended SIGNOFF FAIL for `signoff/dsm.toml`, with every row met or pending, because the Cs1 fault's model bench stopped at ff_cold in its step fit; that fit is mended and the whole run has not been repeated (see the README).
