@@ -83,19 +83,12 @@ echo "trim_done = 1"
 
 
 def deck_text(condition, code, phase, stem):
-    text = trim.deck_text(condition, code, "unused")
+    text = trim.deck_text(condition, code, "unused", phase)
     head, rest = text.split("* AC DRIVE", 1)
     node, rest = rest.split("* CMFB NODE", 1)[1].split(".control", 1)
     head += "* CMFB NODE" + node
     search = rest.split("* OPERATING POINT", 1)[0]
     head = head.replace("trim ac bench", "cm loop bench")
-    if phase == 2:
-        vdd = f"{condition.vdd}"
-        head = (head.replace(f"vph1 ph1 0 {vdd}", "vph1 ph1 0 0")
-                    .replace("vph1b ph1b 0 0", f"vph1b ph1b 0 {vdd}")
-                    .replace("vph2 ph2 0 0", f"vph2 ph2 0 {vdd}")
-                    .replace(f"vph2b ph2b 0 {vdd}", "vph2b ph2b 0 0")
-                    .replace("OTA HELD IN PHASE 1", "OTA HELD IN PHASE 2"))
     loop = LOOP.format(step=STEP_UA, temp=condition.temp)
     search = search.split(f"option temp={condition.temp}", 1)[-1]
     return head + loop + search + TAIL.format(stem=stem)

@@ -49,11 +49,11 @@ vt2 t2 0 {t2}
 vt3 t3 0 {t3}
 xbias vdd 0 t0 t1 t2 t3 vbn vbsh dsm_bias
 
-* OTA HELD IN PHASE 1
-vph1 ph1 0 {vdd}
-vph1b ph1b 0 0
-vph2 ph2 0 0
-vph2b ph2b 0 {vdd}
+* OTA HELD IN PHASE {phase}
+vph1 ph1 0 {ph1}
+vph1b ph1b 0 {ph1b}
+vph2 ph2 0 {ph2}
+vph2b ph2b 0 {ph2b}
 xota vdd 0 inp inn outp outn vcmo vcmi vbn vbsh ph1 ph1b ph2 ph2b dsm_ota
 cl1 outp 0 1p
 cl2 outn 0 1p
@@ -172,6 +172,8 @@ class Figures:
     ugbw_mhz: float
     pm_deg: float
     out_diff_mv: float
+    pm_phase1_deg: float = None   # the margin in each CMFB switch state, where both were read
+    pm_phase2_deg: float = None
 
 
 @dataclass
@@ -210,14 +212,23 @@ def cm_search(prefix):
     return CM_SEARCH.format(prefix=prefix)
 
 
-def deck_text(condition, code, acfile):
+def phase_levels(phase, vdd):
+    """Levels of the four clock phases that hold the OTA's CMFB switches in phase 1 or 2."""
+    if phase == 1:
+        return {"ph1": vdd, "ph1b": 0.0, "ph2": 0.0, "ph2b": vdd}
+    if phase == 2:
+        return {"ph1": 0.0, "ph1b": vdd, "ph2": vdd, "ph2b": 0.0}
+    raise TrimError(f"the OTA has no clock phase {phase!r}")
+
+
+def deck_text(condition, code, acfile, phase=1):
     bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
     includes = "".join(f'.include "{path}"\n' for path in condition.includes)
     return DECK.format(header=condition.header, netlist=condition.netlist, includes=includes,
                        vdd=condition.vdd,
                        temp=condition.temp, vrefp=condition.vrefp, vrefn=condition.vrefn,
                        code=code, acfile=acfile, hold=HOLD_OHM, cm_search=cm_search("trim"),
-                       **bits)
+                       phase=phase, **phase_levels(phase, condition.vdd), **bits)
 
 
 def check_log(text):
@@ -288,12 +299,42 @@ def evaluate(values, acfile, vdd):
         return None, str(error)
 
 
+def worse(phase1, phase2):
+    """Figures of the worse of the two CMFB switch states, each figure on its own, with both
+    margins kept."""
+    return Figures(
+        gain_db=min(phase1.gain_db, phase2.gain_db),
+        gain_band_db=min(phase1.gain_band_db, phase2.gain_band_db),
+        ugbw_mhz=min(phase1.ugbw_mhz, phase2.ugbw_mhz),
+        pm_deg=min(phase1.pm_deg, phase2.pm_deg),
+        out_diff_mv=max(phase1.out_diff_mv, phase2.out_diff_mv, key=abs),
+        pm_phase1_deg=phase1.pm_deg,
+        pm_phase2_deg=phase2.pm_deg,
+    )
+
+
+# The OTA works in both clock phases, and its CMFB switches connect other capacitors to the
+# NMOS output gates in each, so the deck is read with the switches held in phase 1 and in
+# phase 2, and every figure is the worse of the two.
 def run_code(condition, code, folder, label):
-    stem = folder / f"trim_{label}_code{code}"
+    """(figures, reason) of one code: the worse of both switch states, or None with the reason
+    of the first state whose operating point is broken."""
+    states = []
+    for phase in (1, 2):
+        figures, reason = run_state(condition, code, folder, label, phase)
+        if reason:
+            return None, f"{reason} (switches in phase {phase})"
+        states.append(figures)
+    return worse(*states), None
+
+
+def run_state(condition, code, folder, label, phase):
+    stem = folder / f"trim_{label}_code{code}" if phase == 1 else \
+        folder / f"trim_{label}_code{code}_phase{phase}"
     acfile = stem.with_suffix(".ac.txt")
     deck = stem.with_suffix(".sp")
     acfile.unlink(missing_ok=True)
-    deck.write_text(deck_text(condition, code, acfile.name))
+    deck.write_text(deck_text(condition, code, acfile.name, phase))
 
     result = subprocess.run(["ngspice", "-b", deck.name], cwd=folder, capture_output=True, text=True)
     log = result.stdout + result.stderr
@@ -455,6 +496,9 @@ def print_figures(code, figures, pm_trim=None, qualified=True, decks=None):
     print(f"pm_deg = {figures.pm_deg:.4g}")
     print(f"out_diff_mv = {figures.out_diff_mv:.4g}")
     print(f"meets = {int(meets)}")
+    if figures.pm_phase1_deg is not None:
+        print(f"pm_phase1_deg = {figures.pm_phase1_deg:.4g}")
+        print(f"pm_phase2_deg = {figures.pm_phase2_deg:.4g}")
     if pm_trim is not None:
         print(f"pm_trim_deg = {pm_trim:.4g}")
 

@@ -301,3 +301,46 @@ def test_included_netlists_go_in_the_deck(tmp_path):
 def test_missing_included_netlist_fails(tmp_path):
     with pytest.raises(MeasureError):
         trim.included_netlists(["absent.spice"], root=tmp_path)
+
+
+# SWITCH STATES
+
+def test_worse_state_in_both_orders():
+    first = Figures(gain_db=57.0, gain_band_db=56.0, ugbw_mhz=87.0, pm_deg=58.6, out_diff_mv=-0.2)
+    second = Figures(gain_db=56.5, gain_band_db=56.2, ugbw_mhz=101.6, pm_deg=50.1, out_diff_mv=0.5)
+    for a, b in ((first, second), (second, first)):
+        both = trim.worse(a, b)
+        assert (both.gain_db, both.gain_band_db, both.ugbw_mhz, both.pm_deg, both.out_diff_mv) == \
+            (56.5, 56.0, 87.0, 50.1, 0.5)
+        assert (both.pm_phase1_deg, both.pm_phase2_deg) == (a.pm_deg, b.pm_deg)
+
+
+def test_phase_levels_swap_the_switches():
+    assert trim.phase_levels(1, 1.8) == {"ph1": 1.8, "ph1b": 0.0, "ph2": 0.0, "ph2b": 1.8}
+    assert trim.phase_levels(2, 1.62) == {"ph1": 0.0, "ph1b": 1.62, "ph2": 1.62, "ph2b": 0.0}
+    with pytest.raises(MeasureError):
+        trim.phase_levels(3, 1.8)
+
+
+def test_deck_holds_the_asked_phase():
+    condition = trim.Condition("h.spice", "n.spice", 1.62, -20.0, 1.4, 0.4)
+    first = trim.deck_text(condition, 11, "a.txt")
+    second = trim.deck_text(condition, 11, "a.txt", 2)
+    assert "vph1 ph1 0 1.62\nvph1b ph1b 0 0.0\nvph2 ph2 0 0.0\nvph2b ph2b 0 1.62\n" in first
+    assert "vph1 ph1 0 0.0\nvph1b ph1b 0 1.62\nvph2 ph2 0 1.62\nvph2b ph2b 0 0.0\n" in second
+    assert "OTA HELD IN PHASE 2" in second
+
+
+def test_code_takes_the_worse_state(monkeypatch, tmp_path):
+    states = {1: Figures(57.0, 56.0, 87.0, 58.6, 0.0), 2: Figures(57.0, 56.0, 101.6, 50.1, 0.0)}
+    monkeypatch.setattr(trim, "run_state", lambda c, code, f, label, phase: (states[phase], None))
+    figures, reason = trim.run_code(None, 11, tmp_path, "trim")
+    assert reason is None and figures.pm_deg == 50.1 and figures.ugbw_mhz == 87.0
+
+
+def test_broken_second_state_breaks_the_code(monkeypatch, tmp_path):
+    def run_state(condition, code, folder, label, phase):
+        return (Figures(57.0, 56.0, 87.0, 58.6, 0.0), None) if phase == 1 else (None, "outp at rail")
+    monkeypatch.setattr(trim, "run_state", run_state)
+    figures, reason = trim.run_code(None, 11, tmp_path, "trim")
+    assert figures is None and "phase 2" in reason
