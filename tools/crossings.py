@@ -35,6 +35,9 @@ BLOCKS = {
     "bias_trim": "dsm_bias trim DAC",
     "cmloop": "dsm_ota CM loop",
 }
+# The trim over supply and temperature, at each process with its locked resistors and capacitors
+SWEPT = {"tt_nominal": "tt", "ss_nominal": "ss", "ff_nominal": "ff"}
+SWEEP_AT = ["vdd=1.62,1.98", "temp=-20,85"]
 TRIM_SAMPLES_AT = "ss_low_rc_hot"
 CMLOOP_AT = "ff_high_rc_cold"
 SAMPLES = 20
@@ -42,7 +45,8 @@ SAMPLES = 20
 # Figures shown for each bench, in this order; the rest stay in the run folders.
 SHOWN = {
     "startup": ["time_us", "i_final_1us_ua", "i_final_1ms_ua"],
-    "trim": ["code", "deck_code", "gain_db", "ugbw_mhz", "pm_deg", "pm_trim_deg", "meets"],
+    "trim": ["code", "deck_code", "gain_db", "ugbw_mhz", "pm_deg", "pm_phase1_deg", "pm_phase2_deg",
+             "pm_trim_deg", "meets"],
     "settle": ["settle_ns", "window_ns"],
     "tgate": ["ron_ohm"],
     "clkgen": ["gap_min_ns", "gap_max_ns", "bpdelay_min_ns", "bpdelay_max_ns", "window_ns"],
@@ -69,6 +73,7 @@ BUDGETS = {
 }
 
 SUMMARY = re.compile(r"^(\w+) (\S+): (.*)$")
+SWEPT_SUMMARY = re.compile(r"^(\w+) (\S+) (temp=\S+ vdd=\S+): (.*)$")
 FIGURE = re.compile(r"^([a-z]\w*)=(\S+)$")
 LOG_FIGURE = re.compile(r"^([a-z]\w*) = (\S+)\s*$")
 
@@ -87,7 +92,9 @@ def jobs():
         {"name": "comparator_offset/tt", "config": LOCKED_CONFIG, "bench": "comparator_offset",
          "corner": "tt", "samples": SAMPLES},
     ]
-    return single, sampled
+    swept = [{"name": f"trim_supply_temp/{corner}", "config": CONFIG, "bench": "trim",
+              "corner": corner, "samples": 0, "at": SWEEP_AT} for corner in SWEPT]
+    return single + swept, sampled
 
 
 def run_job(job, cores, tree):
@@ -97,6 +104,8 @@ def run_job(job, cores, tree):
                "-j", str(cores), "--out", str(folder / "sim")]
     # --samples 0 keeps a single run single even where a row would add samples
     command += ["--samples", str(job["samples"])]
+    for sweep in job.get("at", []):
+        command += ["--at", sweep]
 
     start = time.monotonic()
     result = subprocess.run(command, cwd=ROOT, capture_output=True, text=True)
@@ -107,6 +116,8 @@ def run_job(job, cores, tree):
                   commit=tree[0], dirty=tree[1])
     if job["samples"]:
         record["figures"] = sample_figures(folder / "sim" / "spec" / job["bench"], job["corner"])
+    elif job.get("at"):
+        record["figures"] = swept_figures(result.stdout, job["bench"], job["corner"])
     else:
         record["figures"] = summary_figures(result.stdout, job["bench"], job["corner"])
     (folder / "job.json").write_text(json.dumps(record, indent=1))
@@ -125,6 +136,22 @@ def summary_figures(text, bench, corner):
                     figures[found.group(1)] = number(found.group(2))
             return figures
     return {}
+
+
+def swept_figures(text, bench, corner):
+    """Figures of each supply and temperature of a swept run, by 'temp=T vdd=V'."""
+    swept = {}
+    for line in text.splitlines():
+        match = SWEPT_SUMMARY.match(line.strip())
+        if not match or match.group(1) != bench or match.group(2) != corner:
+            continue
+        figures = {}
+        for item in match.group(4).split(", "):
+            found = FIGURE.match(item.strip())
+            if found:
+                figures[found.group(1)] = number(found.group(2))
+        swept[match.group(3)] = figures
+    return swept
 
 
 def sample_figures(folder, corner):
@@ -269,6 +296,41 @@ def single_table(records, rows, misses):
     return lines
 
 
+def swept_section(rows, misses):
+    lines = ["## Trim over supply and temperature", "",
+             "Each process trims at 1.8 V and 27 C and holds its code at both supply limits and both "
+             "temperature limits, with the resistors and capacitors of its locked corners. Phase margin "
+             "and every other figure are the worse of the two CMFB switch states; both margins are shown.",
+             "", "| Process | Supply | Temperature | code | gain_db | ugbw_mhz | pm_phase1_deg | "
+             "pm_phase2_deg | Result |", "|---|---|---|---|---|---|---|---|---|"]
+    conditions = [f"temp={float(temp):.1f} vdd={float(vdd):g}"
+                  for temp in SWEEP_AT[1].split("=")[1].split(",")
+                  for vdd in SWEEP_AT[0].split("=")[1].split(",")]
+    for corner, process in SWEPT.items():
+        record = load(f"trim_supply_temp/{corner}")
+        if record is None:
+            misses.append(f"`trim` over supply and temperature at {process}: not run")
+            lines.append(f"| {process} | | | | | | | | not run |")
+            continue
+        for condition in conditions:
+            figures = record["figures"].get(condition)
+            temp, vdd = (part.split("=")[1] for part in condition.split())
+            if record["returncode"] != 0 or not figures:
+                misses.append(f"`trim` at {process}, {vdd} V, {temp} C: no figures "
+                              f"(exit {record['returncode']})")
+                lines.append(f"| {process} | {vdd} V | {temp} C | | | | | | run failed |")
+                continue
+            failed = [f"{name} {fmt(value)} against {limit}"
+                      for label, limit, name, value, met, gating in checks("trim", figures, rows)
+                      if gating and not met]
+            misses.extend(f"`trim` at {process}, {vdd} V, {temp} C: {text}" for text in failed)
+            shown = " | ".join(fmt(figures.get(name)) for name in
+                               ("code", "gain_db", "ugbw_mhz", "pm_phase1_deg", "pm_phase2_deg"))
+            lines.append(f"| {process} | {vdd} V | {temp} C | {shown} | "
+                         f"{'missed: ' + '; '.join(failed) if failed else 'met'} |")
+    return lines + [""]
+
+
 def trim_section(record, rows, misses):
     lines = [f"## Trim under mismatch at `{TRIM_SAMPLES_AT}`", ""]
     if record is None:
@@ -407,6 +469,7 @@ def write_doc():
             if job["corner"] == corner and load(job["name"]) is None:
                 misses.append(f"`{job['bench']}` at `{corner}`: not run")
 
+    lines += swept_section(rows, misses)
     lines += trim_section(load(f"trim_samples/{TRIM_SAMPLES_AT}"), rows, misses)
     lines += offset_section(load("comparator_offset/tt"), misses)
 

@@ -83,7 +83,13 @@ def meets(spec, value):
 
 
 # The condition under which a row's figure is taken, where the locked text does not name it.
+SWITCH_STATES = "the worse of the two CMFB switch states"
 CONDITIONS = {
+    "ota_gain": SWITCH_STATES,
+    "ota_ugbw": SWITCH_STATES,
+    "ota_pm": SWITCH_STATES,
+    "trim_yield": SWITCH_STATES,
+    "ota_ugbw_stretch": SWITCH_STATES,
     "settling": "worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1)",
 }
 
