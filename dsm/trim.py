@@ -75,7 +75,7 @@ ca2 acn inn 1
 
 * CMFB NODE
 * The SC CMFB node has no DC path of its own, so a searched source sets it. The hold
-* resistor stands for the refresh, 1/(fclk Cr) with both refresh capacitors of a gate, so
+* resistor stands for the refresh, 1/(fclk Cr) with all four refresh capacitors of a gate, so
 * the gate stops following the output where it does in the circuit.
 vcm cmc 0 0.6
 rc1 cmc xota.ngp {hold:.6g}
