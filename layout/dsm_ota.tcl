@@ -78,18 +78,9 @@ proc place {name kind x y fingers guard options} {
     lassign $size($kind) model w l
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard $guard topc 1 botc 0 full_metal 1 {*}$options]
     area $x $y $x $y
-    getcell $cell child 0 0 parent [grid $x]um [grid [yy $y]]um
+    set orientation [expr {$axis eq "" ? 0 : "v"}]
+    getcell $cell $orientation child 0 0 parent [grid $x]um [grid [yy $y]]um
     identify $name
-    # Magic turns a cell upside down about the middle of its bounding box, which for most cells
-    # of the kit is not their origin, so the flipped cell is moved back onto it. An orientation
-    # given to getcell instead leaves later flips of other cells undone.
-    if {$axis ne ""} {
-        select cell $name
-        lassign [box values] - low - high
-        upsidedown
-        set shift [expr {(2 * round([yy $y] / 0.005) - $low - $high) * 0.005}]
-        move [expr {$shift < 0 ? "s" : "n"}] [grid [expr {abs($shift)}]]um
-    }
 }
 
 # UNITS
