@@ -427,7 +427,7 @@ foreach {nrow prow first phases suffix} {
     set dummy [expr {$first / 4 + 1}]
     lappend units {*}$holds {*}[lrange $samples 2 3] {*}[lrange $samples 0 1]
     lappend units [list gd[expr {$dummy + 1}] nswitch $sampleb ngn ngn] [list gd$dummy nswitch $sampleb ngp ngp]
-    # Each gate bus lies between VCMO and the bus of its own sampling capacitors' bottom plates,
+    # Each gate bus lies between VCMO and the bus of its own refresh capacitors' bottom plates,
     # which carries the gate itself or vbnr.
     set strips [lmap net {VSS VDD OUTP OUTN rpp rnp rpn rnn gpp ngp VCMO ngn gnn gnp gpn vbnr} {
         expr {[string match {[rg]??} $net] ? "$net$suffix" : $net}
