@@ -5,7 +5,8 @@ The table carries every finding of the plan's design review, of the second revie
 of the review of the first transistor-level cut, each with the test or run that covers it in this
 project. Findings 1 to 13 come from the design review of the plan, R1 to R5 from the second
 review, F1 to F15 from the review of the first cut (c6aca87) and of the plan revised after it,
-and G1 to G21 from the review of the built modulator (0f37376) and of the plan revised after it.
+G1 to G21 from the review of the built modulator (0f37376) and of the plan revised after it,
+and S1 and S2 from later findings on the built macro.
 The G rows that this table does not list yet stand open.
 Where the covering part is not built yet, or a run still misses, the row says so and the item
 stands in ``signoff/pending``.
@@ -336,3 +337,13 @@ stands in ``signoff/pending``.
        (``signoff sim`` on a patched copy, see the model note).
      - The Cs1 fault in the clean-clone CI at 8301d97 (74.75 to 75.21 dB at four corners; at ff_cold the step fit stopped on the fault's small step, mended in beb0d1a; 75.09 dB at ff_cold on a patched copy of beb0d1a); ``tests/test_noise.py``
        checks the floor for a known gain.
+   * - S1
+     - With PH2 high the first OTA's margin fell to 50 deg, because the refresh capacitors left the NMOS gates.
+     - high
+     - A second refresh set with its phases swapped; the trim reads both states.
+     - ``trim`` at every corner and sample.
+   * - S2
+     - The settling row named no input, and a step from u = +0.75 settles later.
+     - low
+     - The row names u = +0.5 against v = -1.
+     - ``settle``.

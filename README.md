@@ -18,7 +18,7 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 49 transistors in place of 221 and the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 75 transistors in place of one for each drawn unit, with the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
@@ -69,7 +69,7 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 
 The comparator has 67 transistors (81 before): one isolation inverter per side into a NOR latch, the DAC selects as before, and one DOUT latch behind the SR latch (`doc/notes/dsm_comparator-fewer-transistors.md`). DOUT changes 1.41 ns (ff_cold) to 2.91 ns (ss_cold) after CLK falls, which are the decimator flow's input delays. A clock generator of 54 transistors held every budget but was withdrawn, because the settle step's 0.5 ns step cap took seven times the Newton iterations with it (`doc/notes/dsm_clkgen-fewer-transistors.md`). The comparator's input offset over the 20 fixed-seed mismatch samples at tt, in the model bench's search, is 10.5 mV at worst. The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
 
-The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. On the extracted OTA it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`). The trim prints it as deck_code beside the code it picks, and stops with an error where the two differ in its unsampled run at a locked corner (`doc/notes/trim-deck-code-check.md`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on.
+The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. The trim reads the OTA with its CMFB switches held in phase 1 and again in phase 2, and each of its figures is the worse of the two switch states. The second refresh set of the CMFB gives the NMOS output gates the same load in both states (`doc/notes/dsm_ota-phase-margin-switch-states.md`). On the extracted OTA it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`). The trim prints it as deck_code beside the code it picks, and stops with an error where the two differ in its unsampled run at a locked corner (`doc/notes/trim-deck-code-check.md`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on.
 
 ## Set-up and commands
 

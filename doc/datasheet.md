@@ -25,7 +25,7 @@ The macro is a fully differential, second-order, single-bit switched-capacitor d
 | Input | through 200 ohm per side or less |
 | DOUT load | 50 fF |
 
-Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C for the part's process, from code 15 down, and picks the largest code whose phase margin is 55 deg plus 3 deg of guard band (`python3 -m dsm.trim`). The part then holds that code over supply and temperature.
+Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C for the part's process, from code 15 down, and picks the largest code whose phase margin is 55 deg plus 3 deg of guard band (`python3 -m dsm.trim`). Each code is measured with the CMFB switches held in phase 1 and again in phase 2, and gain, unity-gain bandwidth and phase margin are each the worse of the two CMFB switch states. The part then holds that code over supply and temperature.
 
 ## Results
 
