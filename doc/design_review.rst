@@ -340,8 +340,8 @@ stands in ``signoff/pending``.
    * - S1
      - With PH2 high the first OTA's margin fell to 50 deg, because the refresh capacitors left the NMOS gates.
      - high
-     - A second refresh set with its phases swapped; the trim reads both states.
-     - ``trim`` at every corner and sample.
+     - Open. The trim reads both states; a second refresh set held 57 deg but slowed the ss_cold step to 104 ns.
+     - ``trim`` at every corner and sample; pending.
    * - S2
      - The settling row named no input, and a step from u = +0.75 settles later.
      - low

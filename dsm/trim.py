@@ -20,7 +20,7 @@ RAIL_MARGIN = 0.15     # V, outputs and mirror diodes
 DIODE_OFF = 0.10       # V, mirror diode's gate drive below the replica's; k has then reached 1
 BAND_HZ = 25e3
 CLOCK_HZ = 6.4e6
-REFRESH_F = 200e-15    # four refresh capacitors of one NMOS gate, two in each phase, 5 um x 5 um each
+REFRESH_F = 100e-15    # both refresh capacitors of one NMOS gate, 5 um x 5 um each
 HOLD_OHM = 1 / (CLOCK_HZ * REFRESH_F)
 ROOT = Path(__file__).resolve().parent.parent
 DECK_CODE_FILE = ROOT / "spice" / "dsm_trim_code.sp"
@@ -75,7 +75,7 @@ ca2 acn inn 1
 
 * CMFB NODE
 * The SC CMFB node has no DC path of its own, so a searched source sets it. The hold
-* resistor stands for the refresh, 1/(fclk Cr) with all four refresh capacitors of a gate, so
+* resistor stands for the refresh, 1/(fclk Cr) with both refresh capacitors of a gate, so
 * the gate stops following the output where it does in the circuit.
 vcm cmc 0 0.6
 rc1 cmc xota.ngp {hold:.6g}

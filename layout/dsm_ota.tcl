@@ -16,8 +16,8 @@ array set size {
     rnout    {sky130_fd_pr__nfet_01v8      2     1     1   1}
     rcascode {sky130_fd_pr__nfet_01v8_lvt  2     0.5   3   1}
     rpout    {sky130_fd_pr__pfet_01v8      2     8     6   1}
-    nswitch  {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   36}
-    pswitch  {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   16}
+    nswitch  {sky130_fd_pr__nfet_01v8_lvt  0.42  0.15  1   18}
+    pswitch  {sky130_fd_pr__pfet_01v8_lvt  0.84  0.35  1   8}
 }
 # name      w     l
 array set capsize {
@@ -32,33 +32,20 @@ set linkpitch 0.8    ;# vertical link pitch, m3
 set rowgap 1.2
 set left 4.5         ;# first unit of every row
 set extent 0.0
-set axis ""          ;# mirror line while a mirrored part is drawn
 
 # HELPERS
 proc grid {value} {
     return [format %.3f [expr {round($value / 0.005) * 0.005}]]
 }
 
-# Height as drawn: reflected about the mirror line while there is one.
-proc yy {y} {
-    global axis
-    return [expr {$axis eq "" ? $y : 2.0 * $axis - $y}]
-}
-
-proc area {x1 y1 x2 y2} {
-    set y1 [yy $y1]
-    set y2 [yy $y2]
-    box [grid $x1]um [grid [expr {min($y1, $y2)}]]um [grid $x2]um [grid [expr {max($y1, $y2)}]]um
-}
-
 proc rect {layer x1 y1 x2 y2} {
-    area $x1 $y1 $x2 $y2
+    box [grid $x1]um [grid $y1]um [grid $x2]um [grid $y2]um
     paint $layer
 }
 
 proc via {kind x y} {
     set half [dict get {1 0.13 2 0.14 3 0.16} $kind]
-    area [expr {$x - $half}] [expr {$y - $half}] [expr {$x + $half}] [expr {$y + $half}]
+    box [grid [expr {$x - $half}]]um [grid [expr {$y - $half}]]um [grid [expr {$x + $half}]]um [grid [expr {$y + $half}]]um
     sky130::via${kind}_draw
 }
 
@@ -74,12 +61,11 @@ proc frame {kind fingers} {
 
 # One device of the kit with its origin at x y, with or without its own ring.
 proc place {name kind x y fingers guard options} {
-    global size axis
+    global size
     lassign $size($kind) model w l
     set cell [magic::gencell_makecell sky130::$model w $w l $l nf $fingers guard $guard topc 1 botc 0 full_metal 1 {*}$options]
-    area $x $y $x $y
-    set orientation [expr {$axis eq "" ? 0 : "v"}]
-    getcell $cell $orientation child 0 0 parent [grid $x]um [grid [yy $y]]um
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
+    getcell $cell child 0 0 parent [grid $x]um [grid $y]um
     identify $name
 }
 
@@ -178,7 +164,7 @@ proc row {name x y units gates strips rail {height 0}} {
         # ring of an array, on the centre line that the units' own rings would have
         if {!$single} {
             lassign $size($kind) model
-            area [expr {$x + $left}] $y [expr {$x + $right}] [expr {$y + $height}]
+            box [grid [expr {$x + $left}]]um [grid $y]um [grid [expr {$x + $right}]]um [grid [expr {$y + $height}]]um
             if {[string match *pfet* $model]} {sky130::nwell_draw} else {sky130::subconn_guard_draw}
         }
     }
@@ -246,7 +232,7 @@ proc row {name x y units gates strips rail {height 0}} {
     set yr [dict get $level $rail]
     set shortest [expr {min([lindex $placed 0 2], [lindex $placed end 2])}]
     foreach xr [list $start $right] {
-        area [expr {$xr - 0.085}] [expr {$y + 0.3}] [expr {$xr + 0.085}] [expr {$y + $shortest - 0.3}]
+        box [grid [expr {$xr - 0.085}]]um [grid [expr {$y + 0.3}]]um [grid [expr {$xr + 0.085}]]um [grid [expr {$y + $shortest - 0.3}]]um
         sky130::mcon_draw
         rect m1 [expr {$xr - 0.115}] [expr {$yr - 0.13}] [expr {$xr + 0.115}] [expr {$y + 0.6}]
         via 1 $xr $yr
@@ -262,7 +248,7 @@ proc row {name x y units gates strips rail {height 0}} {
         set x2 [expr {[tcl::mathfunc::max {*}$xs] + 0.25}]
         set half [expr {$net in {dp dn} ? 0.15 : 0.2}]
         rect m2 $x1 [expr {$yb - $half}] $x2 [expr {$yb + $half}]
-        set bus($name.$net) [list [yy $yb] $x1 $x2]
+        set bus($name.$net) [list $yb $x1 $x2]
     }
     set bottom [expr {$y - 0.75 - ([llength $strips] - 1) * $track - 0.2}]
     set roof [expr {$top + 0.75 + ([llength $gates] - 1) * $track + 0.2}]
@@ -318,19 +304,12 @@ proc pin {net key} {
 # plate is on the left. The top plate leaves upwards and then left in m4, the bottom plate
 # leaves left from the strip. Returns where both wires start.
 proc cap {name kind x y} {
-    global capsize axis
+    global capsize
     lassign $capsize($kind) w l
-    area $x $y $x $y
+    box [grid $x]um [grid $y]um [grid $x]um [grid $y]um
     magic::gencell sky130::sky130_fd_pr__cap_mim_m3_1 $name w $w l $l
     select cell $name
     sideways
-    # In a mirrored part the plate has to hang below the point, so the cell is turned upside
-    # down in place and moved down by its own height.
-    if {$axis ne ""} {
-        upsidedown
-        lassign [box values] - y1 - y2
-        move s [expr {($y2 - $y1) * 0.005}]um
-    }
     select clear
     set ytop [expr {$y + $l + 1.2}]
     set xt [expr {$x + 1.66 + $w / 2.0}]
@@ -362,8 +341,8 @@ cd build/layout
 load dsm_ota
 box 0 0 0 0
 
-# Rows from the bottom: NMOS outputs, the two sets of CMFB switches, input pair, shunt sources,
-# mirror, PMOS outputs and their replica. The pair, the shunt sources and the mirror are neighbours, so dp
+# Rows from the bottom: NMOS outputs, CMFB switches, input pair, shunt sources, mirror, PMOS
+# outputs and their replica. The pair, the shunt sources and the mirror are neighbours, so dp
 # and dn stay short.
 
 # N2: NMOS OUTPUTS, CASCODES AND REPLICA
@@ -400,57 +379,28 @@ set height [lindex [frame rpair 1] 2]
 lassign [row N2 $left $y $units $gates $strips VSS $height] bottom roof right
 set roof [expr {$roof + 1.0}]
 
-# N3 AND P3, N4 AND P4: CMFB SWITCHES
-# Each refresh set has an NMOS and a PMOS row side by side on one set of bus heights, where a
-# net that both rows use shares one bus. The second set is the first one with its phases
-# exchanged, drawn as its mirror image about a line just above the first set's gate buses, so
-# that ngp and ngn carry the same wiring toward the outputs in both phases.
-set height [lindex [frame pswitch 1] 2]
-foreach {nrow prow first phases suffix} {
-    N3 P3 1 {PH1 PH2 PH1B PH2B} ""
-    N4 P4 9 {PH2 PH1 PH2B PH1B} 2
-} {
-    lassign $phases sample hold sampleb holdb
-    # The switches on ngp and ngn stand at the right end, those on ngp two units further right
-    # since its link is two tracks further right, so that both gate buses are equally short.
-    set units {}
-    set holds {}
-    set samples {}
-    set n $first
-    foreach {out side ng} {OUTP pp ngp OUTN np ngp OUTP pn ngn OUTN nn ngn} {
-        set m [expr {$n + 4}]
-        lappend units [list s${n}n nswitch $sample $out r$side$suffix] [list s${m}n nswitch $hold r$side$suffix VCMO]
-        lappend holds [list g$m nswitch $hold g$side$suffix vbnr]
-        lappend samples [list g$n nswitch $sample $ng g$side$suffix]
-        incr n
-    }
-    set dummy [expr {$first / 4 + 1}]
-    lappend units {*}$holds {*}[lrange $samples 2 3] {*}[lrange $samples 0 1]
-    lappend units [list gd[expr {$dummy + 1}] nswitch $sampleb ngn ngn] [list gd$dummy nswitch $sampleb ngp ngp]
-    # Each gate bus lies between VCMO and the bus of its own refresh capacitors' bottom plates,
-    # which carries the gate itself or vbnr.
-    set strips [lmap net {VSS VDD OUTP OUTN rpp rnp rpn rnn gpp ngp VCMO ngn gnn gnp gpn vbnr} {
-        expr {[string match {[rg]??} $net] ? "$net$suffix" : $net}
-    }]
-    if {$suffix eq ""} {
-        set y [expr {[above $roof $strips] + 1.0}]
-    } else {
-        set axis $mirror
-    }
-    lassign [row $nrow $left $y $units $phases $strips VSS $height] bottom roof right
-
-    set units {}
-    set n $first
-    foreach {out side} {OUTP pp OUTN np OUTP pn OUTN nn} {
-        set m [expr {$n + 4}]
-        lappend units [list s${n}p pswitch $sampleb $out r$side$suffix] [list s${m}p pswitch $holdb r$side$suffix VCMO]
-        incr n
-    }
-    lassign [row $prow [expr {$right + 3.0}] $y $units $phases $strips VDD $height] base roof switches
-    if {$suffix eq ""} {set mirror [expr {$roof + 0.2}]}
+# N3 AND P3: CMFB SWITCHES
+# Side by side on one set of bus heights: a net that both rows use shares one bus.
+set units {}
+foreach {n out r g ng} {1 OUTP rpp gpp ngp 2 OUTN rnp gnp ngp 3 OUTP rpn gpn ngn 4 OUTN rnn gnn ngn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}n nswitch PH1 $out $r] [list s${m}n nswitch PH2 $r VCMO]
+    lappend units [list g$n nswitch PH1 $ng $g] [list g$m nswitch PH2 $g vbnr]
 }
-set axis ""
-set roof [expr {2.0 * $mirror - $base + 1.0}]
+lappend units {gd1 nswitch PH1B ngp ngp} {gd2 nswitch PH1B ngn ngn}
+set strips {VSS VDD OUTP OUTN VCMO vbnr ngp ngn rpp rnp rpn rnn gpp gnp gpn gnn}
+set gates {PH1 PH2 PH1B PH2B}
+set y [expr {[above $roof $strips] + 1.0}]
+set height [lindex [frame pswitch 1] 2]
+lassign [row N3 $left $y $units $gates $strips VSS $height] bottom roof right
+
+set units {}
+foreach {n out r} {1 OUTP rpp 2 OUTN rnp 3 OUTP rpn 4 OUTN rnn} {
+    set m [expr {$n + 4}]
+    lappend units [list s${n}p pswitch PH1B $out $r] [list s${m}p pswitch PH2B $r VCMO]
+}
+lassign [row P3 [expr {$right + 3.0}] $y $units $gates $strips VDD $height] base roof switches
+set roof [expr {$roof + 1.0}]
 
 # N1: TAIL AND INPUT PAIR
 # ABBA in units of four and five fingers inside one ring. The inner units share their tail
@@ -534,33 +484,19 @@ lappend units {drr pout -}
 lassign [row R5 $left [above $roof {VDD vbnr}] $units {VBSH} {VDD vbnr} VDD] bottom roof
 
 # CMFB CAPACITORS
-# One column right of the links, with every terminal wired left in m4 to its link. The refresh
-# capacitors of the first set stand below the mirror line, centred on the height of their eight
-# buses, and those of the second set are their mirror image. The sense capacitors follow above,
-# the ngn ones first, so that no wire takes the ngn link above the level-shift capacitors. The
-# top one is ccpp because its OUTP wire ends right of the ngp link, clear of the end of the
-# ngp wire of clsp at about the same height.
-lassign $capsize(refresh) w l
-set xc [expr {$width - $w - 1.86}]
-set middle [expr {[tcl::mathop::+ {*}[lmap net {rpp rnp rpn rnn gpp gnp gpn gnn} {lindex $bus(N3.$net) 0}]] / 8.0}]
-set foot [expr {$middle - 1.5 * ($l + 2.6) - (1.4 + 1.5 * $l) / 2.0}]   ;# wires 0.2 + l/2 and l + 1.2 up
-# A net and its twin share a link track, so the last top-plate wire must keep its m4 and m3 a
-# spacing away from its mirror image, or the two nets are shorted on the mirror line.
-set foot [expr {min($foot, $mirror - 0.35 - 3 * ($l + 2.6) - $l - 1.2)}]
-set wires {}
-foreach {suffix line} [list "" "" 2 $mirror] {
-    set axis $line
-    set yc $foot
-    foreach side {pn nn pp np} {
-        lassign [cap xcr$side$suffix refresh $xc $yc] ytop xtop ybot xstrip
-        lappend wires [list r$side$suffix [yy $ytop] $xtop] [list g$side$suffix [yy $ybot] $xstrip]
-        set yc [expr {$ytop + 1.4}]
-    }
+# One column right of the links, from 10 um below the lowest switch bus upwards, where the rows
+# leave room, with every terminal wired left in m4 to its link. Its top then lies below the
+# level-shift capacitors, whose wires take the ngp and ngn links up to the P5 rows anyway, so
+# the sense capacitors add no length to them.
+set column {
+    crpp refresh rpp gpp  crnp refresh rnp gnp  crpn refresh rpn gpn  crnn refresh rnn gnn
+    ccpp sense OUTP ngp  ccnp sense OUTN ngp  ccpn sense OUTP ngn  ccnn sense OUTN ngn
 }
-set axis ""
-set yc [expr {2.0 * $mirror - $foot + 3.0}]
-foreach {name top bottom} {ccpn OUTP ngn  ccnn OUTN ngn  ccnp OUTN ngp  ccpp OUTP ngp} {
-    lassign [cap x$name sense $xc $yc] ytop xtop ybot xstrip
+set xc [expr {$width - [lindex $capsize(sense) 0] - 1.86}]
+set yc [expr {$base - 10.0}]
+set wires {}
+foreach {name kind top bottom} $column {
+    lassign [cap x$name $kind $xc $yc] ytop xtop ybot xstrip
     lappend wires [list $top $ytop $xtop] [list $bottom $ybot $xstrip]
     set yc [expr {$ytop + 1.4}]
 }
@@ -568,33 +504,23 @@ set xlink [expr {$switches + 2.0}]
 
 # LINKS
 # left of the rows
-link VSS 1.0 {N1.VSS N2.VSS N3.VSS N4.VSS}
-link VDD 0.0 [concat {P3.VDD P4.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}] R5.VDD]
+link VSS 1.0 {N1.VSS N2.VSS N3.VSS}
+link VDD 0.0 [concat {P3.VDD P2.VDD P1.VDD} [lmap row $outputs {set row $row.VDD}] R5.VDD]
 link VBN 2.0 {N1.g.VBN N2.g.VBN}
 link VBSH 3.0 [concat {P2.g.VBSH} [lmap row $outputs {set row $row.g.VBSH}] R5.g.VBSH]
 bridge N3.VCMO P3.VCMO
-bridge N4.VCMO P4.VCMO
 bridge N3.g.PH1B P3.g.PH1B
-bridge N4.g.PH2B P4.g.PH2B
-
-# phases across the mirror line, in the middle of the spans that both sets share
-foreach {net first second offset} {PH1 N3 N4 -0.4  PH2 N3 N4 0.4  PH1B P3 P4 -0.4  PH2B P3 P4 0.4} {
-    lassign $bus($first.g.$net) - x1 x2
-    lassign $bus($second.g.$net) - x3 x4
-    link $net [expr {(max($x1, $x3) + min($x2, $x4)) / 2.0 + $offset}] [list $first.g.$net $second.g.$net]
-}
 
 # between the switches and the capacitors
 set plan {
-    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr N4.vbnr P1.vbnr}
+    vbnr  {N2.vbnr N2.g.vbnr N3.vbnr P1.vbnr}
     dp    {N1.dp P2.dp P1.dp P1.g.dp}
     rt    {N2.rt P2.rt P1.rt P1.g.rt}
     dn    {N1.dn P2.dn P1.dn P1.g.dn}
-    OUTN  {N2.OUTN N3.OUTN P3.OUTN N4.OUTN P4.OUTN P1.OUTN}
-    ngn   {N2.g.ngn N3.ngn N4.ngn}
-    VCMO  {N2.g.VCMO N3.VCMO N4.VCMO}
-    ngp   {N2.g.ngp N3.ngp N4.ngp}
-    OUTP  {N2.OUTP N3.OUTP P3.OUTP N4.OUTP P4.OUTP P1.OUTP}
+    ngn   {N2.g.ngn N3.ngn}
+    OUTN  {N2.OUTN N3.OUTN P3.OUTN P1.OUTN}
+    ngp   {N2.g.ngp N3.ngp}
+    OUTP  {N2.OUTP N3.OUTP P3.OUTP P1.OUTP}
     rpp   {N3.rpp P3.rpp}
     gpp   {N3.gpp}
     rnp   {N3.rnp P3.rnp}
@@ -603,22 +529,19 @@ set plan {
     gpn   {N3.gpn}
     rnn   {N3.rnn P3.rnn}
     gnn   {N3.gnn}
+    VCMO  {N2.g.VCMO N3.VCMO}
 }
-# Tracks from the left, "-" for a free one. ngp and ngn keep a free track on either side,
-# because coupling to the neighbouring links is a large part of their wiring. Each has its own
-# output on the outside and VCMO on the inside.
+# ngp and ngn keep a free track on either side, because coupling to the neighbouring links is
+# a large part of their wiring.
 set x $xlink
-foreach net {vbnr rt - OUTN - ngn - VCMO - ngp - OUTP rpp gpp rnp gnp rpn gpn rnn gnn} {
-    if {$net ne "-"} {set linkx($net) $x}
+foreach {net keys} $plan {
+    if {$net in {dp dn}} continue
+    if {$net in {ngp ngn}} {set x [expr {$x + $linkpitch}]}
+    set linkx($net) $x
     set x [expr {$x + $linkpitch}]
+    if {$net in {ngp ngn}} {set x [expr {$x + $linkpitch}]}
 }
 set spare $x
-
-# The second set's links take the tracks of the first set's, on the other side of the mirror line.
-foreach net {rpp gpp rnp gnp rpn gpn rnn gnn} {
-    set linkx(${net}2) $linkx($net)
-    dict set plan ${net}2 [lmap key [dict get $plan $net] {set key [string map {N3 N4 P3 P4} $key]2}]
-}
 
 # dp and dn links
 # Each stands inside the span that its own buses share, so no bus reaches beyond its array.

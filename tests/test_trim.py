@@ -156,7 +156,7 @@ def test_deck_carries_code_and_condition():
     for line in ["vt0 t0 0 0.0", "vt1 t1 0 1.62", "vt2 t2 0 0.0", "vt3 t3 0 1.62",
                  "vdd vdd 0 1.62", "option temp=-20", "vrp vrefp_s 0 1.4",
                  "wrdata ac.txt hre him", '.include "cells.spice"',
-                 "rc1 cmc xota.ngp 781250"]:
+                 "rc1 cmc xota.ngp 1.5625e+06"]:
         assert line in text.splitlines()
 
 

@@ -666,7 +666,7 @@ N 2680 -190 2680 -160 {lab=VCMO}
 N 2480 -160 2680 -160 {lab=VCMO}
 C {devices/lab_pin.sym} 2480 -160 0 0 {name=l23 sig_type=std_logic lab=VCMO}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 -250 0 0 {name=crnn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 2895 -215 0 0 0.2 0.2 {}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 2895 -215 0 0 0.2 0.2 {}
 N 2880 -310 2880 -280 {lab=rnn}
 N 2880 -220 2880 -170 {lab=gnn}
 N 2880 -170 3100 -170 {lab=gnn}
@@ -793,7 +793,7 @@ N 2680 110 2680 80 {lab=VCMO}
 N 2480 80 2680 80 {lab=VCMO}
 C {devices/lab_pin.sym} 2480 80 0 0 {name=l33 sig_type=std_logic lab=VCMO}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 170 2 1 {name=crpn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 2895 105 0 0 0.2 0.2 {}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 2895 105 0 0 0.2 0.2 {}
 N 2880 230 2880 200 {lab=rpn}
 N 2880 140 2880 90 {lab=gpn}
 N 2880 90 3100 90 {lab=gpn}
@@ -955,7 +955,7 @@ N 4140 -190 4140 -160 {lab=VCMO}
 N 3940 -160 4140 -160 {lab=VCMO}
 C {devices/lab_pin.sym} 3940 -160 0 0 {name=l44 sig_type=std_logic lab=VCMO}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 -250 0 0 {name=crnp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 4355 -215 0 0 0.2 0.2 {}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 4355 -215 0 0 0.2 0.2 {}
 N 4340 -310 4340 -280 {lab=rnp}
 N 4340 -220 4340 -170 {lab=gnp}
 N 4340 -170 4560 -170 {lab=gnp}
@@ -1082,7 +1082,7 @@ N 4140 110 4140 80 {lab=VCMO}
 N 3940 80 4140 80 {lab=VCMO}
 C {devices/lab_pin.sym} 3940 80 0 0 {name=l54 sig_type=std_logic lab=VCMO}
 C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 170 2 1 {name=crpp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 4355 105 0 0 0.2 0.2 {}
+T {1.6 Mohm at 6.4 MHz, in-band refresh noise a quarter of 2.5 um} 4355 105 0 0 0.2 0.2 {}
 N 4340 230 4340 200 {lab=rpp}
 N 4340 140 4340 90 {lab=gpp}
 N 4340 90 4560 90 {lab=gpp}
@@ -1124,565 +1124,4 @@ spiceprefix=X
 }
 T {minimum size, least charge} 4570 70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 4520 30 0 0 {name=l57 sig_type=std_logic lab=PH2}
-N 2480 540 2680 540 {lab=OUTN}
-N 3940 540 4140 540 {lab=OUTN}
-N 2480 1380 2680 1380 {lab=OUTP}
-N 2240 960 2880 960 {lab=ngn}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2220 890 0 0 {name=gd4
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {takes back g11 and g12 charge} 2250 970 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2200 890 0 0 {name=l117 sig_type=std_logic lab=PH2B}
-N 2240 860 2240 830 {lab=ngn}
-N 2240 830 2360 830 {lab=ngn}
-N 2360 830 2360 940 {lab=ngn}
-N 2360 940 2240 940 {lab=ngn}
-N 2240 920 2240 940 {lab=ngn}
-N 2240 940 2240 960 {lab=ngn}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2460 630 2 1 {name=s12n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2490 670 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2440 630 0 0 {name=l118 sig_type=std_logic lab=PH2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2660 630 0 0 {name=s12p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 2690 660 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 630 0 0 {name=l119 sig_type=std_logic lab=PH2B}
-N 2480 600 2480 540 {lab=OUTN}
-N 2680 600 2680 540 {lab=OUTN}
-N 2480 660 2480 690 {lab=rnn2}
-N 2680 660 2680 690 {lab=rnn2}
-N 2480 690 2680 690 {lab=rnn2}
-N 2680 690 2880 690 {lab=rnn2}
-N 2480 690 2480 750 {lab=rnn2}
-N 2680 690 2680 750 {lab=rnn2}
-C {devices/lab_wire.sym} 2840 690 0 0 {name=l120 sig_type=std_logic lab=rnn2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2460 780 0 0 {name=s16n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2490 810 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2440 780 0 0 {name=l121 sig_type=std_logic lab=PH1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2660 780 2 1 {name=s16p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 2690 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 780 0 0 {name=l122 sig_type=std_logic lab=PH1B}
-N 2480 810 2480 840 {lab=VCMO}
-N 2680 810 2680 840 {lab=VCMO}
-N 2480 840 2680 840 {lab=VCMO}
-C {devices/lab_pin.sym} 2480 840 0 0 {name=l123 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 750 0 0 {name=crnn2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 2895 785 0 0 0.2 0.2 {}
-N 2880 690 2880 720 {lab=rnn2}
-N 2880 780 2880 830 {lab=gnn2}
-N 2880 830 3100 830 {lab=gnn2}
-N 2880 830 2880 860 {lab=gnn2}
-N 3100 830 3100 860 {lab=gnn2}
-C {devices/lab_wire.sym} 2880 810 0 0 {name=l124 sig_type=std_logic lab=gnn2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2860 890 0 0 {name=g12
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2890 920 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2840 890 0 0 {name=l125 sig_type=std_logic lab=PH2}
-N 2880 920 2880 960 {lab=ngn}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 890 0 0 {name=g16
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3110 920 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3060 890 0 0 {name=l126 sig_type=std_logic lab=PH1}
-N 3100 920 3100 960 {lab=vbnr}
-N 3100 960 3100 1000 {lab=vbnr}
-C {devices/lab_pin.sym} 3100 960 0 1 {name=l127 sig_type=std_logic lab=vbnr}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2460 1290 0 0 {name=s11n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2490 1320 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2440 1290 0 0 {name=l128 sig_type=std_logic lab=PH2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2660 1290 2 1 {name=s11p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 2690 1330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 1290 0 0 {name=l129 sig_type=std_logic lab=PH2B}
-N 2480 1320 2480 1380 {lab=OUTP}
-N 2680 1320 2680 1380 {lab=OUTP}
-N 2480 1260 2480 1230 {lab=rpn2}
-N 2680 1260 2680 1230 {lab=rpn2}
-N 2480 1230 2680 1230 {lab=rpn2}
-N 2680 1230 2880 1230 {lab=rpn2}
-N 2480 1230 2480 1170 {lab=rpn2}
-N 2680 1230 2680 1170 {lab=rpn2}
-C {devices/lab_wire.sym} 2840 1230 0 0 {name=l130 sig_type=std_logic lab=rpn2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2460 1140 2 1 {name=s15n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2490 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2440 1140 0 0 {name=l131 sig_type=std_logic lab=PH1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 2660 1140 0 0 {name=s15p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 2690 1170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2640 1140 0 0 {name=l132 sig_type=std_logic lab=PH1B}
-N 2480 1110 2480 1080 {lab=VCMO}
-N 2680 1110 2680 1080 {lab=VCMO}
-N 2480 1080 2680 1080 {lab=VCMO}
-C {devices/lab_pin.sym} 2480 1080 0 0 {name=l133 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 2880 1170 2 1 {name=crpn2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 2895 1105 0 0 0.2 0.2 {}
-N 2880 1230 2880 1200 {lab=rpn2}
-N 2880 1140 2880 1090 {lab=gpn2}
-N 2880 1090 3100 1090 {lab=gpn2}
-N 2880 1090 2880 1060 {lab=gpn2}
-N 3100 1090 3100 1060 {lab=gpn2}
-C {devices/lab_wire.sym} 2880 1110 0 0 {name=l134 sig_type=std_logic lab=gpn2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 2860 1030 2 1 {name=g11
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 2890 1070 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 2840 1030 0 0 {name=l135 sig_type=std_logic lab=PH2}
-N 2880 1000 2880 960 {lab=ngn}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3080 1030 2 1 {name=g15
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3110 1070 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3060 1030 0 0 {name=l136 sig_type=std_logic lab=PH1}
-N 3940 1380 4140 1380 {lab=OUTP}
-N 3700 960 4340 960 {lab=ngp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3680 890 0 0 {name=gd3
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {takes back g9 and g10 charge} 3710 970 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3660 890 0 0 {name=l138 sig_type=std_logic lab=PH2B}
-N 3700 860 3700 830 {lab=ngp}
-N 3700 830 3820 830 {lab=ngp}
-N 3820 830 3820 940 {lab=ngp}
-N 3820 940 3700 940 {lab=ngp}
-N 3700 920 3700 940 {lab=ngp}
-N 3700 940 3700 960 {lab=ngp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3920 630 2 1 {name=s10n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3950 670 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3900 630 0 0 {name=l139 sig_type=std_logic lab=PH2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4120 630 0 0 {name=s10p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 4150 660 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4100 630 0 0 {name=l140 sig_type=std_logic lab=PH2B}
-N 3940 600 3940 540 {lab=OUTN}
-N 4140 600 4140 540 {lab=OUTN}
-N 3940 660 3940 690 {lab=rnp2}
-N 4140 660 4140 690 {lab=rnp2}
-N 3940 690 4140 690 {lab=rnp2}
-N 4140 690 4340 690 {lab=rnp2}
-N 3940 690 3940 750 {lab=rnp2}
-N 4140 690 4140 750 {lab=rnp2}
-C {devices/lab_wire.sym} 4300 690 0 0 {name=l141 sig_type=std_logic lab=rnp2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3920 780 0 0 {name=s14n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3950 810 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3900 780 0 0 {name=l142 sig_type=std_logic lab=PH1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4120 780 2 1 {name=s14p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 4150 820 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4100 780 0 0 {name=l143 sig_type=std_logic lab=PH1B}
-N 3940 810 3940 840 {lab=VCMO}
-N 4140 810 4140 840 {lab=VCMO}
-N 3940 840 4140 840 {lab=VCMO}
-C {devices/lab_pin.sym} 3940 840 0 0 {name=l144 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 750 0 0 {name=crnp2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 4355 785 0 0 0.2 0.2 {}
-N 4340 690 4340 720 {lab=rnp2}
-N 4340 780 4340 830 {lab=gnp2}
-N 4340 830 4560 830 {lab=gnp2}
-N 4340 830 4340 860 {lab=gnp2}
-N 4560 830 4560 860 {lab=gnp2}
-C {devices/lab_wire.sym} 4340 810 0 0 {name=l145 sig_type=std_logic lab=gnp2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4320 890 0 0 {name=g10
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 4350 920 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4300 890 0 0 {name=l146 sig_type=std_logic lab=PH2}
-N 4340 920 4340 960 {lab=ngp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4540 890 0 0 {name=g14
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 4570 920 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4520 890 0 0 {name=l147 sig_type=std_logic lab=PH1}
-N 4560 920 4560 960 {lab=vbnr}
-N 4560 960 4560 1000 {lab=vbnr}
-C {devices/lab_pin.sym} 4560 960 0 1 {name=l148 sig_type=std_logic lab=vbnr}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3920 1290 0 0 {name=s9n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3950 1320 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3900 1290 0 0 {name=l149 sig_type=std_logic lab=PH2}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4120 1290 2 1 {name=s9p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 4150 1330 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4100 1290 0 0 {name=l150 sig_type=std_logic lab=PH2B}
-N 3940 1320 3940 1380 {lab=OUTP}
-N 4140 1320 4140 1380 {lab=OUTP}
-N 3940 1260 3940 1230 {lab=rpp2}
-N 4140 1260 4140 1230 {lab=rpp2}
-N 3940 1230 4140 1230 {lab=rpp2}
-N 4140 1230 4340 1230 {lab=rpp2}
-N 3940 1230 3940 1170 {lab=rpp2}
-N 4140 1230 4140 1170 {lab=rpp2}
-C {devices/lab_wire.sym} 4300 1230 0 0 {name=l151 sig_type=std_logic lab=rpp2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 3920 1140 2 1 {name=s13n
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 3950 1180 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 3900 1140 0 0 {name=l152 sig_type=std_logic lab=PH1}
-C {sky130_fd_pr/pfet3_01v8_lvt.sym} 4120 1140 0 0 {name=s13p
-W=0.84
-L=0.35
-nf=1
-mult=1
-body=VDD
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=pfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum L, twice NMOS W} 4150 1170 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4100 1140 0 0 {name=l153 sig_type=std_logic lab=PH1B}
-N 3940 1110 3940 1080 {lab=VCMO}
-N 4140 1110 4140 1080 {lab=VCMO}
-N 3940 1080 4140 1080 {lab=VCMO}
-C {devices/lab_pin.sym} 3940 1080 0 0 {name=l154 sig_type=std_logic lab=VCMO}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 4340 1170 2 1 {name=crpp2 model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {with the gate's other three, 0.8 Mohm at 6.4 MHz} 4355 1105 0 0 0.2 0.2 {}
-N 4340 1230 4340 1200 {lab=rpp2}
-N 4340 1140 4340 1090 {lab=gpp2}
-N 4340 1090 4560 1090 {lab=gpp2}
-N 4340 1090 4340 1060 {lab=gpp2}
-N 4560 1090 4560 1060 {lab=gpp2}
-C {devices/lab_wire.sym} 4340 1110 0 0 {name=l155 sig_type=std_logic lab=gpp2}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4320 1030 2 1 {name=g9
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 4350 1070 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4300 1030 0 0 {name=l156 sig_type=std_logic lab=PH2}
-N 4340 1000 4340 960 {lab=ngp}
-C {sky130_fd_pr/nfet3_01v8_lvt.sym} 4540 1030 2 1 {name=g13
-W=0.42
-L=0.15
-nf=1
-mult=1
-body=VSS
-ad="'int((nf+1)/2) * W/nf * 0.29'"
-pd="'2*int((nf+1)/2) * (W/nf + 0.29)'"
-as="'int((nf+2)/2) * W/nf * 0.29'"
-ps="'2*int((nf+2)/2) * (W/nf + 0.29)'"
-nrd="'0.29 / W'" nrs="'0.29 / W'"
-sa=0 sb=0 sd=0
-model=nfet_01v8_lvt
-spiceprefix=X
-}
-T {minimum size, least charge} 4570 1070 0 0 0.2 0.2 {}
-C {devices/lab_pin.sym} 4520 1030 0 0 {name=l157 sig_type=std_logic lab=PH1}
-C {devices/lab_pin.sym} 2480 540 0 0 {name=l200 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 3940 540 0 0 {name=l201 sig_type=std_logic lab=OUTN}
-C {devices/lab_pin.sym} 2480 1380 0 0 {name=l202 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 3940 1380 0 0 {name=l203 sig_type=std_logic lab=OUTP}
-C {devices/lab_pin.sym} 2240 960 0 0 {name=l204 sig_type=std_logic lab=ngn}
-C {devices/lab_pin.sym} 3700 960 0 0 {name=l205 sig_type=std_logic lab=ngp}
-T {SECOND REFRESH SET, PHASES SWAPPED: each NMOS gate has two refresh capacitors
-against the outputs in both phases, so the level shifter sees one load} 2200 440 0 0 0.3 0.3 {}
+

@@ -25,7 +25,7 @@ The macro is a fully differential, second-order, single-bit switched-capacitor d
 | Input | through 200 ohm per side or less |
 | DOUT load | 50 fF |
 
-Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C for the part's process, from code 15 down, and picks the largest code whose phase margin is 55 deg plus 3 deg of guard band (`python3 -m dsm.trim`). Each code is measured with the CMFB switches held in phase 1 and again in phase 2, and gain, unity-gain bandwidth and phase margin are each the worse of the two CMFB switch states. The part then holds that code over supply and temperature.
+Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C for the part's process, from code 15 down, and picks the largest code whose phase margin is 55 deg plus 3 deg of guard band (`python3 -m dsm.trim`). Each code is measured with the CMFB switches held in phase 1 and again in phase 2, and gain, unity-gain bandwidth and phase margin are each the worse of the two CMFB switch states. The part then holds that code over supply and temperature. With PH2 high the phase margin fails 55 deg at every corner: at code 11 it is 50.14 to 51.29 deg, against 56.34 to 58.60 deg with PH1 high, so the trim picks codes 4 to 6 in place of the decks' code 11.
 
 ## Results
 
@@ -71,6 +71,7 @@ The same script draws the curves into `doc/plots/` from the run's folders: the m
 
 - The output common mode at -0.5 of full scale misses at ss_cold with 31.32 mV against 30 mV (class-AB pull-down in phase 2 at the slow corner and 1.62 V). The other corners read 7.2 to 13.0 mV.
 - SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.79 dB to spare at ss_hot, and the seeds spread over 0.93 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
-- Settling at ss_cold is 69.56 ns against 70 ns, and the phase margin after trim 56.34 deg against 55 deg.
+- The first OTA's phase margin fails 55 deg at every corner with the CMFB switches in phase 2 (50.14 to 51.29 deg at code 11). A second refresh set that held it slowed the worst step at ss_cold past 100 ns and was withdrawn.
+- Settling at ss_cold is 69.56 ns against 70 ns.
 - At DC inputs beyond +-0.5 of full scale the worst step fails 70 ns at ss_cold.
 - The clean-clone run at 8301d97 that made this table ended SIGNOFF FAIL for `signoff/dsm.toml`, with every row met or pending, because the Cs1 fault's model bench stopped at ff_cold in its step fit; that fit is mended and the whole run has not been repeated (see the README).
