@@ -40,6 +40,6 @@ The same lighter gate that costs margin in phase 2 is what lets the class-AB sta
 2. The same, with the gate-side switches of both sets and the dummies three fingers wide: 65.63 ns on the schematic, 61.42 deg at tt on the schematic against 62.09 deg with single fingers.
 3. The same, with every switch of the second set ten times wider: 61.60 ns on the schematic.
 
-For comparison, the first cut with 50 fF added from each gate to each output, without switches, settles in 61.44 ns on the schematic. A second set with its switches at minimum size also took 90.74 ns when it was left connected in both phases, so the slow tail comes from the switch resistance between the gate and the refresh capacitors in phase 2, and the rest from the heavier gate itself. A gate that keeps its capacitance in phase 2 costs at least 6 ns at ss_cold. The OTA needs more slewing or a higher mirror pole before its margin can hold in phase 2 and its settling at ss_cold together. The unused power (0.72 mW against 1.8 mW) is the first place to look. The circuit and the layout are back at the first cut, and the second set is withdrawn.
+For comparison, the first cut with 50 fF added from each gate to each output, without switches, settles in 61.44 ns on the schematic. A second set with its switches at minimum size also took 90.74 ns when it was left connected in both phases, so the slow tail comes from the switch resistance between the gate and the refresh capacitors in phase 2, and the rest from the heavier gate itself. A gate that keeps its capacitance in phase 2 costs at least 6 ns at ss_cold. The OTA needs more slewing or a higher mirror pole before its margin can hold in phase 2 and its settling at ss_cold together. The unused power (0.72 mW against 1.8 mW) is the first place to look, but more bias current alone does not reach far enough. With the bias reference resistor shortened from 61 um to 54.6 um (about 25 % more current in every branch), the first cut settles in 49.18 ns on the schematic and keeps 62.34 deg at tt with PH1 high, while the second set with minimum switches takes 96.32 ns and with three-finger gate switches 66.46 ns. The faster edges make the switch lag worse. The circuit and the layout are back at the first cut, and the second set is withdrawn.
 
 While the second set was drawn, two layout slips were met and mended. Its capacitor column crossed the mirror line and shorted rnp to rnp2 (LVS), and a sense capacitor's OUTN wire came 0.17 um from clsp's ngp wire (met4.2).
