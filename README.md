@@ -87,7 +87,7 @@ The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of gua
 | `make decimator` | the decimator's bench, reset test and OpenROAD flow (about 3 minutes) |
 | `make tone` | outside CI: 4096 bits of the transistor modulator with a sine at tt (1 to 2 hours on one core) beside the model at tt; writes `doc/tone.md` |
 | `python3 tools/datasheet.py build/signoff --label "..."` | after a whole run: the rows table and plots of `doc/datasheet.md` (needs matplotlib, `pip install -e '.[doc]'`) |
-| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high resistors and capacitors (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` |
+| `make crossings` | outside CI: each block's shortest bench at the five crossings of the specification's ranges, the trim at tt, ss and ff at both supply and both temperature limits, the trim's 20 mismatch samples at ss with low resistors and capacitors (1.62 V, 85 C), the CM loop at ff with high resistors and capacitors (1.98 V, -20 C) and the comparator offset's 20 samples at tt; writes `doc/crossings.md` |
 
 ## Layout of the repository
 
