@@ -345,5 +345,5 @@ stands in ``signoff/pending``.
    * - S2
      - The settling row named no input, and a step from u = +0.75 settles later.
      - low
-     - The row names u = +0.5 against v = -1.
-     - ``settle``.
+     - The row names u = +0.5 against v = -1; u = +0.75 takes 74.02 ns at ss_cold.
+     - ``settle``; the u = +0.75 run is outside CI.

@@ -73,5 +73,5 @@ The same script draws the curves into `doc/plots/` from the run's folders: the m
 - SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.79 dB to spare at ss_hot, and the seeds spread over 0.93 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
 - The first OTA's phase margin fails 55 deg at every corner with the CMFB switches in phase 2 (50.14 to 51.29 deg at code 11). A second refresh set that held it slowed the worst step at ss_cold past 100 ns and was withdrawn.
 - Settling at ss_cold is 69.56 ns against 70 ns.
-- At DC inputs beyond +-0.5 of full scale the worst step fails 70 ns at ss_cold.
+- At DC inputs beyond +-0.5 of full scale the worst step fails 70 ns at ss_cold. The step from u = +0.75 against v = -1 settles in 74.02 ns there (`settle` with its u_step set to 0.75, extracted OTA, run at 4fe0e23).
 - The clean-clone run at 8301d97 that made this table ended SIGNOFF FAIL for `signoff/dsm.toml`, with every row met or pending, because the Cs1 fault's model bench stopped at ff_cold in its step fit; that fit is mended and the whole run has not been repeated (see the README).
