@@ -26,16 +26,20 @@ DPI = 100
 
 # ROWS
 
-def read_values(path):
+# A run in which no row gave a value writes the header alone, and its rows then read "not run".
+def read_values(path, allow_empty=False):
     values = {}
     with open(path, newline="") as handle:
-        for record in csv.DictReader(handle):
+        reader = csv.DictReader(handle)
+        if not reader.fieldnames or not {"row", "where", "value"} <= set(reader.fieldnames):
+            raise SystemExit(f"{path}: no header with row, where and value")
+        for record in reader:
             try:
                 value = float(record["value"])
-            except (KeyError, ValueError):
+            except (KeyError, TypeError, ValueError):
                 raise SystemExit(f"{path}: unreadable line {record}")
             values.setdefault(record["row"], []).append((record["where"], value))
-    if not values:
+    if not values and not allow_empty:
         raise SystemExit(f"{path}: no rows")
     return values
 
@@ -105,7 +109,7 @@ def rows_table(runs, commit):
              "|---|---|" + "---|" * len(CORNERS) + "---|---|"]
     for config, folder in runs:
         limits = tomllib.loads((ROOT / "signoff" / f"{config}.limits.toml").read_text())
-        values = read_values(folder / config / "spec" / "values.csv")
+        values = read_values(folder / config / "spec" / "values.csv", allow_empty=True)
         for spec in limits.get("spec", []):
             found = values.get(spec["name"], [])
             by_corner = {}

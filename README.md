@@ -22,7 +22,7 @@ This is the second cut, with every part of the specification built. Every analog
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. That run ended SIGNOFF PASS for `signoff/dsm_ota.toml` and SIGNOFF FAIL for `signoff/dsm.toml`, where every row was met or pending but the Cs1 fault's model bench stopped at ff_cold because the step fit found no slew rate for the fault's small step. The step fit now takes the top of its slew range for a step that never slews (beb0d1a), and the fault's model bench at ff_cold on a patched copy of that commit reads 75.09 dB; the whole run has not been repeated on it. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the code that the trim picks at all five corners (it stops with an error where they differ). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that the row names, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
+The figures below come from the clean-clone run of `bash .ci/run` at 4fe0e23. That run ended SIGNOFF OPEN for both `signoff/dsm.toml` and `signoff/dsm_ota.toml`: every failing row stands in `signoff/pending`. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the decks' code. The trim reads both CMFB switch states and picks codes 4 to 6 at the five corners, so it stops with an error on the decks' code there and its rows hold no figure in that run. The trim figures at code 11 below come from `python3 -m dsm.trim --code 11` run by `signoff sim` at each corner on the same tree. The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that the row names, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Margin | Corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -30,18 +30,18 @@ The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. Th
 | First OTA unity-gain bandwidth after trim, worse state | 40 MHz min | not measured (79.29 MHz at code 11) | | ss_hot | extracted | pending |
 | First OTA phase margin after trim, worse state | 55 deg min | 50.14 deg at code 11 (PH2 high) | -4.86 deg | tt | extracted | missed, pending |
 | Trim yield, 20 mismatch samples, worse state | 0.95 min | 1.00 (codes 4 to 6) | 0.05 | tt | extracted | met |
-| Unity-gain bandwidth, stretch | 55 MHz min | 79.29 MHz | 24.3 MHz | ss_hot | extracted | met |
+| Unity-gain bandwidth, stretch | 55 MHz min | not measured (79.29 MHz at code 11) | | ss_hot | extracted | stretch, gates nothing |
 | Common-mode loop phase margin, 16 codes | 45 deg min | 82.52 deg | 37.5 deg | ss_cold | extracted | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.23 us | 9.8 us | ss_cold | schematic | met |
 | First integrator settling, worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 69.56 ns | 0.44 ns | ss_cold | extracted | met |
 | Density at +0.5 of full scale | 73.5 to 76.5 % | 75.00 % | 1.5 pp | all | extracted | met |
 | Density at -0.5 of full scale | 23.5 to 26.5 % | 25.00 % | 1.5 pp | all | extracted | met |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 26.08 mV (peak 69.4 mV) | 3.92 mV | ss_cold | extracted | met |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 31.32 mV (peak 70.1 mV; 12.98 mV at tt) | -1.32 mV | ss_cold | extracted | missed, pending |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 26.08 mV (peak 72.7 mV) | 3.92 mV | ss_cold | extracted | met |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 31.32 mV (peak 74.5 mV; 12.98 mV at tt) | -1.32 mV | ss_cold | extracted | missed, pending |
 | Power, supply and reference | 1.8 mW max | 0.724 mW | 1.08 mW | tt | extracted | met |
 | DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp | 1.11 pp | tt | extracted | met |
-| SNDR at -6 dBFS, model, mean of 8 seeds | 80 dB min | 80.79 dB (spread 0.93 dB) | 0.79 dB | ss_hot | model | met |
-| SNDR at -6 dBFS, stretch | 85 dB min | 80.79 dB | -4.21 dB | ss_hot | model | missed (stretch, gates nothing) |
+| SNDR at -6 dBFS, model, mean of 8 seeds | 80 dB min | 80.81 dB (spread 1.27 dB) | 0.81 dB | ss_hot | model | met |
+| SNDR at -6 dBFS, stretch | 85 dB min | 80.81 dB | -4.19 dB | ss_hot | model | missed (stretch, gates nothing) |
 | Model against transistors, density | 2 pp max | 0.39 pp | 1.61 pp | ff_cold, ff_hot | model and extracted | met |
 | Decimator bench failures | 0 | 0 | | | RTL | met |
 | Decimator outputs unknown after reset | 0 | 0 | | | RTL | met |
@@ -49,11 +49,11 @@ The figures below come from the clean-clone run of `bash .ci/run` at 8301d97. Th
 | Decimator hold slack, slow and fast | 0 ns min | 0.095 ns | 0.095 ns | fast | routed | met |
 | Decimator routing violations | 0 | 0 | | | routed | met |
 
-Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the phase margin (57 deg asked), the settling (63 ns), the CM error at +0.5 (27 mV) and the model's SNDR (82 dB). The noise estimate reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass, the drawn cell is 80.4 um x 130.1 um (10457 um^2), and the first OTA's phase margin after trim is judged on the extraction (56.34 deg at ss_cold); that configuration ended SIGNOFF PASS. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.21 dB at tt, ss_cold, ss_hot and ff_hot in the same CI run and to 75.09 dB at ff_cold on the patched copy, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
+Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the settling (63 ns), the CM error at +0.5 (27 mV) and the model's SNDR (82 dB). The noise estimate reads 5.4e-10 to 6.6e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic) and LVS pass and the drawn cell is 80.4 um x 130.1 um (10457 um^2). Its phase margin row, judged on the extraction, stands in pending for the phase-2 margin, so that configuration ended SIGNOFF OPEN. The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.75 to 75.21 dB at every corner in the same CI run, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
 
 ### CI time
 
-The clean-clone run at 8301d97 took 80.8 minutes of wall time on 8 cores and 505 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`). Each whole-modulator record took 15 to 27 minutes of wall time in that run, with up to 13 simulations sharing the 8 cores, and each corner's block simulations for the model took 8.7 to 17.4 CPU-minutes. Under that load a simulation costs about twice the CPU time that it takes alone: a record at ss_cold took 8.5 CPU-minutes beside two other simulations, and the same record took 16 to 27 minutes in CI.
+The clean-clone run at 4fe0e23 took 90.7 minutes of wall time on 8 cores and 569 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`). Each whole-modulator record took 20 to 32 minutes of wall time in that run, with up to 13 simulations sharing the 8 cores. Each corner's block simulations for the model took 8.7 to 17.4 CPU-minutes in the run at 8301d97, and were not timed again. Under that load a simulation costs about twice the CPU time that it takes alone: a record at ss_cold took 8.5 CPU-minutes beside two other simulations.
 
 ### Block budgets
 

@@ -32,15 +32,15 @@ Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C fo
 The rows table below is written by `tools/datasheet.py` from a whole `signoff run` of both configurations, with each figure at each corner, its source (model, extracted OTA, schematic, RTL or routed logic) and its status. The table names the run that made it.
 
 <!-- rows: begin -->
-The table is written by `tools/datasheet.py` from the clean-clone CI run at 8301d97 (both configurations). Each figure is the worst of its corner; a blank corner is one that the row does not name.
+The table is written by `tools/datasheet.py` from the clean-clone CI run at 4fe0e23 (both configurations). Each figure is the worst of its corner; a blank corner is one that the row does not name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
-| First OTA DC gain after trim | 50 dB min | 57.42 | 56.47 | 55.08 | 58.45 | 56.74 | extracted OTA | met |
-| First OTA unity-gain bandwidth after trim, 1 pF each output | 40 MHz min | 86.94 | 84.74 | 79.29 | 104.1 | 101.9 | extracted OTA | met |
-| First OTA phase margin after trim, 1 pF each output | 55 deg min | 58.6 | 56.34 | 58.31 | 56.92 | 57.88 | extracted OTA | met |
-| Share of 20 mismatch samples that meet gain and phase margin after trim | 0.95 min | 1 |  |  |  |  | extracted OTA | met |
-| First OTA unity-gain bandwidth after trim, stretch | 55 MHz min | 86.94 | 84.74 | 79.29 | 104.1 | 101.9 | extracted OTA | stretch, met |
+| First OTA DC gain after trim; the worse of the two CMFB switch states | 50 dB min |  |  |  |  |  | extracted OTA | not run, pending |
+| First OTA unity-gain bandwidth after trim, 1 pF each output; the worse of the two CMFB switch states | 40 MHz min |  |  |  |  |  | extracted OTA | not run, pending |
+| First OTA phase margin after trim, 1 pF each output; the worse of the two CMFB switch states | 55 deg min |  |  |  |  |  | extracted OTA | not run, pending |
+| Share of 20 mismatch samples that meet gain and phase margin after trim; the worse of the two CMFB switch states | 0.95 min | 1 |  |  |  |  | extracted OTA | met |
+| First OTA unity-gain bandwidth after trim, stretch; the worse of the two CMFB switch states | 55 MHz min |  |  |  |  |  | extracted OTA | stretch, not run |
 | First OTA common-mode loop phase margin, worst over the 16 trim codes | 45 deg min | 83.3 | 82.52 | 82.64 | 84.12 | 84.34 | extracted OTA | met |
 | Bias start-up, from the supply reaching 90% to the bias current last rising through 90% of its final value, worse of a 1 us and a 1 ms ramp | 10 us max | 0.04671 | 0.2255 | 0.1308 | 0 | 0 | schematic | met |
 | First integrator worst step settles to 0.1%, from the start of the integration phase; worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 48.62 | 69.56 | 61.84 | 35.42 | 34.84 | extracted OTA | met |
@@ -50,28 +50,28 @@ The table is written by `tools/datasheet.py` from the clean-clone CI run at 8301
 | Largest output common-mode error of either OTA from 0.9 V at the end of each phase, -0.5 of full scale | 30 mV max | 12.98 | 31.32 | 12.37 | 10.35 | 7.211 | extracted OTA | missed, pending |
 | Power from the supply and the reference, typical | 1.8 mW max | 0.7238 |  |  |  |  | extracted OTA | met |
 | Largest error of the mean of 256 output bits from (1 + u)/2, DC inputs u of -0.75 to +0.75 of full scale, typical | 1.5 pp max | 0.3906 |  |  |  |  | extracted OTA | met |
-| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min | 80.92 | 81.23 | 80.79 | 81.3 | 80.91 | model | met |
-| SNDR at -6 dBFS on the model, stretch | 85 dB min | 80.92 | 81.23 | 80.79 | 81.3 | 80.91 | model | stretch, missed |
+| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min | 80.94 | 81.23 | 80.81 | 81.24 | 80.87 | model | met |
+| SNDR at -6 dBFS on the model, stretch | 85 dB min | 80.94 | 81.23 | 80.81 | 81.24 | 80.87 | model | stretch, missed |
 | Largest bit-density difference between model and transistors at +-0.5 of full scale | 2 pp max | 0 | 0 | 0 | 0.3906 | 0.3906 | model and extracted OTA | met |
 | Failed checks of the decimator bench around the model | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
 | Decimator outputs unknown after reset | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
 | Worst setup slack of the routed decimator, slow and fast corners | 0 ns min | 61.3 |  |  |  |  | routed, OpenROAD | met |
 | Worst hold slack of the routed decimator, slow and fast corners | 0 ns min | 0.0954 |  |  |  |  | routed, OpenROAD | met |
 | Violations left after detailed routing of the decimator | 0 max | 0 |  |  |  |  | routed, OpenROAD | met |
-| First OTA phase margin after trim, 1 pF each output, on its extracted layout | 55 deg min | 58.6 | 56.34 | 58.31 | 56.92 | 57.88 | extracted OTA | met |
+| First OTA phase margin after trim, 1 pF each output, on its extracted layout; the worse of the two CMFB switch states | 55 deg min |  |  |  |  |  | extracted OTA | not run, pending |
 <!-- rows: end -->
 
-The last row, the phase margin in `signoff/dsm_ota.toml`, is judged on the extracted layout of the drawn OTA, with the bias and reference divider included from their schematics. Every whole-modulator row and both model benches ran at trim code 11, the code that the trim picks at every corner.
+The last row, the phase margin in `signoff/dsm_ota.toml`, is judged on the extracted layout of the drawn OTA, with the bias and reference divider included from their schematics. Every whole-modulator row and both model benches ran at trim code 11, the decks' code. The trim, which reads both CMFB switch states, picks codes 4 to 6 and stops at each locked corner on the decks' code, so its rows hold no figure in this run; the margins at code 11 in both states are given in the trim paragraph above.
 
 ## Curves
 
-The same script draws the curves into `doc/plots/` from the run's folders: the model's output spectrum at -6 dBFS at tt and at the worst corner, SNDR against input level from -80 to 0 dBFS on the model at tt, gain and phase margin against trim code at each corner, the first OTA's open-loop response at the held code, the DC transfer of the transistor modulator at tt, and the drawn OTA (`doc/dsm_ota_layout.png`).
+The same script draws the curves into `doc/plots/` from the run's folders: the model's output spectrum at -6 dBFS at tt and at the worst corner, SNDR against input level from -80 to 0 dBFS on the model at tt, gain and phase margin against trim code at each corner from this run's phase-1 records (PH1 high), the first OTA's open-loop response at code 11 with PH1 high from the run at 8301d97, the DC transfer of the transistor modulator at tt, and the drawn OTA (`doc/dsm_ota_layout.png`).
 
 ## Known limits
 
 - The output common mode at -0.5 of full scale misses at ss_cold with 31.32 mV against 30 mV (class-AB pull-down in phase 2 at the slow corner and 1.62 V). The other corners read 7.2 to 13.0 mV.
-- SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.79 dB to spare at ss_hot, and the seeds spread over 0.93 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
+- SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 0.81 dB to spare at ss_hot, and the seeds spread over 0.97 to 1.49 dB. The in-band noise estimate, 5.4e-10 to 6.6e-10 V^2, is about twice the plan's total, and the largest remaining term is the flicker noise of the OTA's NMOS output sources. The 85 dB stretch row is missed.
 - The first OTA's phase margin fails 55 deg at every corner with the CMFB switches in phase 2 (50.14 to 51.29 deg at code 11). A second refresh set that held it slowed the worst step at ss_cold past 100 ns and was withdrawn.
 - Settling at ss_cold is 69.56 ns against 70 ns.
 - At DC inputs beyond +-0.5 of full scale the worst step fails 70 ns at ss_cold. The step from u = +0.75 against v = -1 settles in 74.02 ns there (`settle` with its u_step set to 0.75, extracted OTA, run at 4fe0e23).
-- The clean-clone run at 8301d97 that made this table ended SIGNOFF FAIL for `signoff/dsm.toml`, with every row met or pending, because the Cs1 fault's model bench stopped at ff_cold in its step fit; that fit is mended and the whole run has not been repeated (see the README).
+- The clean-clone run at 4fe0e23 that made this table ended SIGNOFF OPEN for both configurations: every failing row stands in `signoff/pending`, and the Cs1 fault takes the model's SNDR below 80 dB at every corner.
