@@ -18,7 +18,7 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 75 transistors in place of one for each drawn unit, with the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 49 transistors in place of 221 and the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
 
 ## Results
 
