@@ -255,9 +255,7 @@ def sampled_v2(total_v2, osr=OSR):
 
 def network_term(condition, code, folder, phase):
     bits = {f"t{bit}": condition.vdd if code >> bit & 1 else 0.0 for bit in range(4)}
-    high = condition.vdd
-    phases = {"ph1": high, "ph1b": 0.0, "ph2": 0.0, "ph2b": high} if phase == 1 else \
-             {"ph1": 0.0, "ph1b": high, "ph2": high, "ph2b": 0.0}
+    phases = trim.phase_levels(phase, condition.vdd)
     if phase == 1:
         probe = "(v(xint.top_p) - v(xint.bottom_p)) - (v(xint.top_n) - v(xint.bottom_n))"
         low = 1.0
