@@ -37,7 +37,10 @@ BLOCKS = {
 }
 # The trim over supply and temperature, at each process with its locked resistors and capacitors
 SWEPT = {"tt_nominal": "tt", "ss_nominal": "ss", "ff_nominal": "ff"}
-SWEEP_AT = ["vdd=1.62,1.98", "temp=-20,85"]
+SWEPT_SUPPLIES = (1.62, 1.98)
+SWEPT_TEMPERATURES = (-20, 85)
+SWEEP_AT = [f"vdd={','.join(f'{vdd:g}' for vdd in SWEPT_SUPPLIES)}",
+            f"temp={','.join(f'{temp:g}' for temp in SWEPT_TEMPERATURES)}"]
 TRIM_SAMPLES_AT = "ss_low_rc_hot"
 CMLOOP_AT = "ff_high_rc_cold"
 SAMPLES = 20
@@ -125,16 +128,21 @@ def run_job(job, cores, tree):
     return record
 
 
+def listed_figures(listing):
+    """Figures of a summary line's 'name=value, ...' part."""
+    figures = {}
+    for item in listing.split(", "):
+        found = FIGURE.match(item.strip())
+        if found:
+            figures[found.group(1)] = number(found.group(2))
+    return figures
+
+
 def summary_figures(text, bench, corner):
     for line in text.splitlines():
         match = SUMMARY.match(line.strip())
         if match and match.group(1) == bench and match.group(2) == corner:
-            figures = {}
-            for item in match.group(3).split(", "):
-                found = FIGURE.match(item.strip())
-                if found:
-                    figures[found.group(1)] = number(found.group(2))
-            return figures
+            return listed_figures(match.group(3))
     return {}
 
 
@@ -143,14 +151,8 @@ def swept_figures(text, bench, corner):
     swept = {}
     for line in text.splitlines():
         match = SWEPT_SUMMARY.match(line.strip())
-        if not match or match.group(1) != bench or match.group(2) != corner:
-            continue
-        figures = {}
-        for item in match.group(4).split(", "):
-            found = FIGURE.match(item.strip())
-            if found:
-                figures[found.group(1)] = number(found.group(2))
-        swept[match.group(3)] = figures
+        if match and match.group(1) == bench and match.group(2) == corner:
+            swept[match.group(3)] = listed_figures(match.group(4))
     return swept
 
 
@@ -303,18 +305,14 @@ def swept_section(rows, misses):
              "and every other figure are the worse of the two CMFB switch states; both margins are shown.",
              "", "| Process | Supply | Temperature | code | gain_db | ugbw_mhz | pm_phase1_deg | "
              "pm_phase2_deg | Result |", "|---|---|---|---|---|---|---|---|---|"]
-    conditions = [f"temp={float(temp):.1f} vdd={float(vdd):g}"
-                  for temp in SWEEP_AT[1].split("=")[1].split(",")
-                  for vdd in SWEEP_AT[0].split("=")[1].split(",")]
     for corner, process in SWEPT.items():
         record = load(f"trim_supply_temp/{corner}")
         if record is None:
             misses.append(f"`trim` over supply and temperature at {process}: not run")
             lines.append(f"| {process} | | | | | | | | not run |")
             continue
-        for condition in conditions:
-            figures = record["figures"].get(condition)
-            temp, vdd = (part.split("=")[1] for part in condition.split())
+        for temp, vdd in ((temp, vdd) for temp in SWEPT_TEMPERATURES for vdd in SWEPT_SUPPLIES):
+            figures = record["figures"].get(f"temp={float(temp):.1f} vdd={vdd:g}")
             if record["returncode"] != 0 or not figures:
                 misses.append(f"`trim` at {process}, {vdd} V, {temp} C: no figures "
                               f"(exit {record['returncode']})")
