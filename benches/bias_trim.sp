@@ -16,7 +16,7 @@ xloadn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 xloadp vbsh 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 
 * BENCH MIRRORS
-* one tail unit of 5 uA, the current of one pair side over nine
+* one tail unit of 6.7 uA at tt, the current of one pair side over nine
 xtail dtail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vtail dtail 0 0.35
 * one shunt finger, the shunt of one pair side over nine

@@ -340,10 +340,10 @@ stands in ``signoff/pending``.
    * - S1
      - With PH2 high the first OTA's margin fell to 50 deg, because the refresh capacitors left the NMOS gates.
      - high
-     - Open. The trim reads both states; a second refresh set held 57 deg but slowed the ss_cold step to 104 ns.
-     - ``trim`` at every corner and sample; pending.
+     - The trim reads both states. Level shifter 2 um, sense capacitors 6.4 um, 30 % more bias: code 11 holds 58 deg.
+     - ``trim`` at every corner and sample.
    * - S2
      - The settling row named no input, and a step from u = +0.75 settles later.
      - low
-     - The row names u = +0.5 against v = -1; u = +0.75 takes 74.02 ns at ss_cold.
+     - The row names u = +0.5 against v = -1; u = +0.75 takes 68.91 ns at ss_cold.
      - ``settle``; the u = +0.75 run is outside CI.

@@ -21,8 +21,8 @@ array set size {
 }
 # name      w     l
 array set capsize {
-    load    {3.5  3.5}
-    sense   {5    5}
+    load    {2    2}
+    sense   {6.4  6.4}
     refresh {5    5}
 }
 

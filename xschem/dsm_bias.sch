@@ -34,7 +34,7 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {core diode, 5 uA} -40 -455 0 0 0.2 0.2 {}
+T {core diode, 6.7 uA} -40 -455 0 0 0.2 0.2 {}
 C {sky130_fd_pr/pfet3_01v8.sym} 300 -500 0 0 {name=MP2
 W=8
 L=2
@@ -102,11 +102,11 @@ C {devices/lab_wire.sym} 80 -150 0 0 {name=l3 sig_type=std_logic lab=NS}
 
 C {sky130_fd_pr/res_high_po.sym} 80 -100 0 0 {name=R1
 W=1.41
-L=61
+L=49.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {5.0 uA tail unit at tt} 100 -60 0 0 0.2 0.2 {}
+T {6.7 uA tail unit at tt, for OTA 1's settling at ss_cold} 100 -60 0 0 0.2 0.2 {}
 N 80 -70 80 0 {lab=VSS}
 N 60 -100 60 0 {lab=VSS}
 
@@ -188,13 +188,13 @@ sa=0 sb=0 sd=0
 model=pfet_01v8
 spiceprefix=X
 }
-T {twice MP1, 10 uA} 1230 -462 0 0 0.2 0.2 {}
+T {twice MP1, 13.4 uA} 1230 -462 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 1180 -500 0 0 {name=l7 sig_type=std_logic lab=PG}
 N 1220 -600 1220 -530 {lab=VDD}
 N 1220 -470 1220 -410 {lab=VBN}
 C {sky130_fd_pr/res_high_po.sym} 1220 -380 0 0 {name=R2
 W=1.41
-L=61
+L=49.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -204,7 +204,7 @@ N 1220 -350 1220 -310 {lab=RB}
 C {devices/lab_wire.sym} 1220 -330 0 0 {name=l9 sig_type=std_logic lab=RB}
 C {sky130_fd_pr/res_high_po.sym} 1220 -280 0 0 {name=R3
 W=1.41
-L=61
+L=49.8
 model=res_high_po
 spiceprefix=X
 mult=1}
@@ -227,13 +227,13 @@ sa=0 sb=0 sd=0
 model=nfet_01v8
 spiceprefix=X
 }
-T {two tail units of W = 4, 10 uA} 1270 -110 0 0 0.2 0.2 {}
+T {two tail units of W = 4, 13.4 uA} 1270 -110 0 0 0.2 0.2 {}
 N 1220 -120 1220 0 {lab=VSS}
 N 1220 -430 1500 -430 {lab=VBN}
 N 1500 -430 1500 -150 {lab=VBN}
 N 1500 -150 1260 -150 {lab=VBN}
 T {R2 and R3 hold the MN3 drain near 0.4 V, close to the OTA tail drain,
-so the tail copies 5.0 uA without a channel-length error of about 5 %.
+so the tail copies 6.7 uA without a channel-length error of about 5 %.
 Estimated wire load of VBN and VBSH, 0.5 pF each with the OTA gates, is left to the level above.} 1100 60 0 0 0.2 0.2 {}
 
 N 1500 -430 1900 -430 {lab=VBN}

@@ -352,9 +352,9 @@ N 640 -500 720 -500 {lab=dp}
 N 720 -500 720 -650 {lab=dp}
 N 720 -650 760 -650 {lab=dp}
 N 640 -500 640 -380 {lab=dp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=clsp model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {drives ngp for class-AB slewing,
-kept small for the dp pole} 450 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 640 -350 0 0 {name=clsp model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {couples about 2 % (PH1) to 4 % (PH2) of dp onto ngp, class-AB drive;
+the kit's smallest, as a larger share costs phase margin} 450 -300 0 0 0.2 0.2 {}
 N 640 -320 640 -200 {lab=ngp}
 N 640 -200 760 -200 {lab=ngp}
 N 640 -200 640 440 {lab=ngp}
@@ -446,9 +446,9 @@ N 1280 -560 1360 -560 {lab=dn}
 N 1360 -560 1360 -650 {lab=dn}
 N 1360 -650 1400 -650 {lab=dn}
 N 1280 -560 1280 -380 {lab=dn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -350 0 0 {name=clsn model=cap_mim_m3_1 W=3.5 L=3.5 MF=1 spiceprefix=X}
-T {drives ngn for class-AB slewing,
-kept small for the dn pole} 1090 -300 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1280 -350 0 0 {name=clsn model=cap_mim_m3_1 W=2 L=2 MF=1 spiceprefix=X}
+T {couples about 2 % (PH1) to 4 % (PH2) of dn onto ngn, class-AB drive;
+the kit's smallest, as a larger share costs phase margin} 1090 -300 0 0 0.2 0.2 {}
 N 1280 -320 1280 -200 {lab=ngn}
 N 1280 -200 1400 -200 {lab=ngn}
 N 1280 -200 1280 -40 {lab=ngn}
@@ -547,12 +547,12 @@ N 3320 440 3320 -40 {lab=ngp}
 N 3320 -40 3440 -40 {lab=ngp}
 N 4140 380 4740 380 {lab=OUTP}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 0 0 {name=ccnn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {so ngn follows the output CM} 1995 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 -250 0 0 {name=ccnn model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+T {so ngn follows the output CM; its size sets the gate's share of dn} 1995 -215 0 0 0.2 0.2 {}
 N 1980 -460 1980 -280 {lab=OUTN}
 N 1980 -220 1980 -40 {lab=ngn}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 170 2 1 {name=ccpn model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {so ngn follows the output CM} 1995 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 1980 170 2 1 {name=ccpn model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+T {so ngn follows the output CM; its size sets the gate's share of dn} 1995 105 0 0 0.2 0.2 {}
 N 1980 140 1980 -40 {lab=ngn}
 N 1980 200 1980 380 {lab=OUTP}
 N 1940 380 1980 380 {lab=OUTP}
@@ -836,12 +836,12 @@ spiceprefix=X
 T {minimum size, least charge} 3110 70 0 0 0.2 0.2 {}
 C {devices/lab_pin.sym} 3060 30 0 0 {name=l36 sig_type=std_logic lab=PH2}
 
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 -250 0 0 {name=ccnp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {so ngp follows the output CM} 3455 -215 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 -250 0 0 {name=ccnp model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+T {so ngp follows the output CM; its size sets the gate's share of dp} 3455 -215 0 0 0.2 0.2 {}
 N 3440 -460 3440 -280 {lab=OUTN}
 N 3440 -220 3440 -40 {lab=ngp}
-C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 170 2 1 {name=ccpp model=cap_mim_m3_1 W=5 L=5 MF=1 spiceprefix=X}
-T {so ngp follows the output CM} 3455 105 0 0 0.2 0.2 {}
+C {sky130_fd_pr/cap_mim_m3_1.sym} 3440 170 2 1 {name=ccpp model=cap_mim_m3_1 W=6.4 L=6.4 MF=1 spiceprefix=X}
+T {so ngp follows the output CM; its size sets the gate's share of dp} 3455 105 0 0 0.2 0.2 {}
 N 3440 140 3440 -40 {lab=ngp}
 N 3440 200 3440 380 {lab=OUTP}
 N 3400 380 3440 380 {lab=OUTP}

@@ -1,10 +1,10 @@
 # dsm_ota: phase margin in both CMFB switch states
 
-The first OTA works in both clock phases, and it transfers the charge of Cs1 with PH2 high. The trim deck used to hold the CMFB switches in phase 1 only, so the trim's code, `ota_pm`, `trim_yield` and the datasheet's margins all came from one of the two states of the SC CMFB. The trim now reads both states and takes the worse for every figure. The OTA is not mended yet, and the rows of the trim stand in `signoff/pending`.
+The first OTA works in both clock phases, and it transfers the charge of Cs1 with PH2 high. The trim deck used to hold the CMFB switches in phase 1 only, so the trim's code, `ota_pm`, `trim_yield` and the datasheet's margins all came from one of the two states of the SC CMFB. The trim now reads both states and takes the worse for every figure.
 
-## What fails
+## What failed
 
-`python3 -m dsm.trim --code 11` on the extracted OTA, in a scratch copy of `signoff/dsm_ota.toml` run by `signoff sim` at the five corners:
+`python3 -m dsm.trim --code 11` on the extracted OTA of 93979d5 (level shifter 3.5 um, sense and refresh capacitors 5 um squares, bias reference 61 um), in a scratch copy of `signoff/dsm_ota.toml` run by `signoff sim` at the five corners:
 
 | Corner | Gain (dB) | UGBW (MHz) | PM, PH1 high (deg) | PM, PH2 high (deg) |
 |---|---|---|---|---|
@@ -14,32 +14,56 @@ The first OTA works in both clock phases, and it transfers the charge of Cs1 wit
 | ff_cold | 58.45 | 104.1 | 56.92 | 50.31 |
 | ff_hot | 56.74 | 101.9 | 57.88 | 51.29 |
 
-The unity-gain frequency is the lower state's. With PH2 high it is 101.60 MHz at tt. A `signoff sim signoff/dsm.toml trim` with both states read (b857747) picks code 5 at tt, 4 at ss_cold and ss_hot, and 6 at ff_cold and ff_hot. The deck-code check stops every locked corner there, because the decks hold 11. The 20 mismatch samples at tt trim to codes 4 to 6, with 52.6 to 53.9 dB of gain and 58.1 to 58.9 deg of margin. The lower codes give away gain at the corners, so trimming on the worse state alone is no repair.
+With both states read, the trim picked code 5 at tt, 4 at ss and 6 at ff, and the deck-code check stopped every locked corner, because the decks hold 11.
 
 ## Cause
 
-In phase 1 each NMOS output gate (ngp, ngn) carries its two sense capacitors and its two refresh capacitors against the outputs. In phase 2 the refresh capacitors sit between VCMO and vbnr, so the gate carries only the sense capacitors and m4's gate. The level shifter (clsp, clsn) then couples a larger share of the mirror diode's swing onto the gate, the NMOS half of the class-AB output adds transconductance, and the crossover moves toward the mirror pole.
+In phase 1 each NMOS output gate (ngp, ngn) carries its two sense capacitors and its two refresh capacitors against the outputs. In phase 2 the refresh capacitors sit between VCMO and vbnr, so the gate carries only the sense capacitors, m4's gate and its wiring. The level shifter (clsp, clsn) then puts a larger share k of the mirror diode's swing on the gate, k = Cls / (Cls + 2 Cs + Cg + Cwire), the NMOS half of the class-AB output adds transconductance, and the crossover moves toward the mirror pole.
 
-We checked this on the schematic netlist at tt and code 11 with the trim deck:
+On the schematic netlist at tt and code 11, with the trim deck:
 
 | Case | UGBW (MHz) | PM (deg) |
 |---|---|---|
 | PH1 high | 107.28 | 62.06 |
 | PH2 high | 125.46 | 53.55 |
 | PH2 high, 50 fF from each gate to each output | 106.42 | 58.32 |
-| PH2 high, the same 50 fF through 6 kohm each | 106.85 | 59.96 |
 | PH2 high, 100 fF from each gate to ground | 114.26 | 56.26 |
 
-Most of the gap closes when the gate keeps its capacitance against the outputs in phase 2.
+## Withdrawn attempts
 
-## Attempts
+The same light gate that costs margin in phase 2 let the class-AB stage slew the worst step at ss_cold, where the settling row had 0.44 ns to spare. Settling figures are `settle` at ss_cold (u = +0.5 against v = -1, 0.1 % from delayed phase 2 rising). The first cut settles in 55.36 ns on the schematic and 69.56 ns on the extraction.
 
-The same lighter gate that costs margin in phase 2 is what lets the class-AB stage slew the worst step at ss_cold, where the settling row had 0.44 ns to spare. Every attempt that held the margin slowed that step. All settling figures are `settle` at ss_cold, the step u = +0.5 against v = -1, timed to 0.1 % from delayed phase 2 rising. The schematic figures come from the positive step of that deck run by ngspice on the schematic netlist with the circuit edits below. The unchanged schematic settles in 55.36 ns there, and the extracted OTA in 69.56 ns.
+1. A second refresh set, the first with its phases swapped, so that each gate carries two refresh capacitors against the outputs in both phases (drawn, DRC and LVS clean, 80.4 um x 148.9 um). The extraction picked code 11 at every corner with 57.21 to 59.28 deg, and cm_neg at ss_cold fell from 31.32 to 7.73 mV, but the worst step took 104.29 ns on the extraction (90.55 ns on the schematic).
+2. The same with three-finger gate switches: 65.63 ns on the schematic.
+3. The same with ten-times-wider switches: 61.60 ns on the schematic.
 
-1. A second refresh set, the first with its phases swapped (crpp2 to crnn2, 24 switches and two PH2B dummies), so that each gate carries two refresh capacitors against the outputs in both phases. It was drawn as the mirror image of the first set (80.4 um x 148.9 um) and was DRC and LVS clean. On the extraction the trim picked code 11 at every corner, with 57.21 deg (ss_cold) to 59.28 deg (tt) and the two states within 0.01 deg. The CM error at -0.5 of full scale at ss_cold fell from 31.32 mV to 7.73 mV, and at +0.5 to 8.44 mV. The worst step at ss_cold took 104.29 ns on the extraction (90.55 ns on the schematic).
-2. The same, with the gate-side switches of both sets and the dummies three fingers wide: 65.63 ns on the schematic, 61.42 deg at tt on the schematic against 62.09 deg with single fingers.
-3. The same, with every switch of the second set ten times wider: 61.60 ns on the schematic.
+The switch resistance between the gate and the refresh capacitors in phase 2 made the slow tail. With the bias reference shortened to 54.6 um the first cut settled in 49.18 ns on the schematic, but the second set did not (96.32 ns, 66.46 ns with three-finger switches).
 
-For comparison, the first cut with 50 fF added from each gate to each output, without switches, settles in 61.44 ns on the schematic. A second set with its switches at minimum size also took 90.74 ns when it was left connected in both phases, so the slow tail comes from the switch resistance between the gate and the refresh capacitors in phase 2, and the rest from the heavier gate itself. A gate that keeps its capacitance in phase 2 costs at least 6 ns at ss_cold. The OTA needs more slewing or a higher mirror pole before its margin can hold in phase 2 and its settling at ss_cold together. The unused power (0.72 mW against 1.8 mW) is the first place to look, but more bias current alone does not reach far enough. With the bias reference resistor shortened from 61 um to 54.6 um (about 25 % more current in every branch), the first cut settles in 49.18 ns on the schematic and keeps 62.34 deg at tt with PH1 high, while the second set with minimum switches takes 96.32 ns and with three-finger gate switches 66.46 ns. The faster edges make the switch lag worse. The circuit and the layout are back at the first cut, and the second set is withdrawn.
+## The mend
 
-While the second set was drawn, two layout slips were met and mended. Its capacitor column crossed the mirror line and shorted rnp to rnp2 (LVS), and a sense capacitor's OUTN wire came 0.17 um from clsp's ngp wire (met4.2).
+The margin is set by k in phase 2, not by the difference between the phases. So the gate keeps its light phase-2 network and k is made small in both phases: the level shifter is the kit's smallest MIM capacitor (2 um square, about 9.5 fF, from 3.5 um), and the sense capacitors grow from 5 um to 6.4 um squares. k falls from about 12 % to about 4 % in phase 2, and from about 8 % to about 2 % in phase 1 (estimates from the drawn capacitors, m4's gate and the extracted wiring). The slewing that the NMOS half gave is bought back with bias current: the three `res_high_po` segments of `dsm_bias` (R1 of the core, and R2 and R3 that track it) go from 61 um to 49.8 um, and the tail unit from 5.1 to 6.7 uA at tt. The refresh capacitors stay at 5 um squares: the in-band refresh noise scales as 1/Cr (design review, refresh noise row), and a 2 um refresh set, which closes most of the gap between the phases, would raise it about six times.
+
+## Runs of the mend
+
+All on the extraction (`make layout` with the sizes below) and the schematic netlists of the other cells, `signoff sim signoff/dsm_ota.toml trim` at tt, ss_cold and ff_hot (the trim runs at 1.8 V and 27 C, so ss_cold stands for ss and ff_hot for ff), and `settle` at ss_cold at the decks' code. "R1 only" runs shortened R1 alone; the last two shortened R1, R2 and R3 together.
+
+| Level shifter (um) | Sense (um) | Refresh (um) | Bias reference (um) | Codes tt, ss, ff | Settle ss_cold (ns) |
+|---|---|---|---|---|---|
+| 2.7 | 5 | 2 | 61 | 11 decks' code: PH2 margin 54.18 deg at tt | 71.78 (code 11) |
+| 2.7 | 5 | 2 | 54.6, R1 only | 8, 7, 8 | 64.04 (code 11) |
+| 2.4 | 5 | 2 | 49.8, R1 only | 9, 8, 9 | not run |
+| 2 | 5 | 2 | 61 | 10, 10, 10 | 79.79 (code 12) |
+| 2 | 5 | 2 | 54.6, R1 only | 10, 10, 10 | 70.34 (code 12) |
+| 2 | 5 | 2 | 49.8, R1 only | 10, 10, 11 | 62.14 (code 12) |
+| 2 | 5 | 2 | 46.1, R1 only | 10, 10, 11 | 53.25 (code 12) |
+| 2 | 6 | 2 | 49.8, R1 only | 11, 11, 11 | 57.32 (code 11) |
+| 2 | 7 | 2 | 46.1, R1 only | 12, 12, 12 | 64.04 (code 11) |
+| 2 | 6 | 2 | 49.8 | 11, 11, 11; ss at 58.03 deg, 0.03 above the bar | not run |
+| 2 | 6.4 | 2 | 49.8 | 11, 11, 11; ss at 58.63 deg | not run |
+| 2 | 6.4 | 5 | 49.8 | 11, 11, 11; ss at 58.65 deg | 61.50 (code 11) |
+
+The last row is the built circuit. Its phase-2 column is the row above it, as expected, since the refresh capacitors are off the gate in phase 2. At the trim condition the worse state gives 58.9 deg (tt), 58.65 (ss) and 59.17 (ff) at code 11, and 57.3, 56.9 and 57.6 deg at code 12, so tt, ss and ff all pick 11, with 0.65 deg above the bar at ss and 0.4 deg below it at code 12 for ff. The phase-1 state has 62.5 to 64.7 deg.
+
+The built circuit, in a scratch copy of the tree with the extraction, before CI: `settle` at the five corners gave 28.82 ns (ff_hot) to 66.07 ns (ss_hot), with 61.50 ns at ss_cold; with u_step at 0.75 the ss_cold step took 68.91 ns (74.02 ns before). `cmloop` gave 80.04 to 81.68 deg, and `startup` 0.17 us at most, with a final tail current of 9.82 uA at ff_hot against the bench's window of 2.5 to 10 uA. The 20 mismatch samples at tt trimmed to codes 10 to 13, and all met gain and margin in both states (58.01 to 59.48 deg in phase 2). The `modulator` bench at ss_cold read cm_neg 8.76 mV (31.32 mV before) and cm_pos 4.05 mV (26.08 mV before), and at tt a power of 0.935 mW (0.724 mW before).
+
+The settling at ss_hot, 66.07 ns, holds the row but not the plan's 63 ns margin; at 4fe0e23 the worst corner was ss_cold at 69.56 ns.
