@@ -49,33 +49,32 @@ The eight CMFB capacitors stand in one column right of the links, from the lowes
 
 ## Results
 
-All figures come from `signoff run signoff/dsm_ota.toml -j 2` at 8b9e631. The trim bench ran on the extracted layout at the five corners of the locked limits, with dsm_bias and dsm_refdiv from their schematics. The run ended SIGNOFF OPEN, with only the phase margin row open because those two cells are not drawn. The junction figures are the sums of the extracted devices' ad and pd on each node.
+The checks come from `signoff run signoff/dsm_ota.toml -j 1` at cefdbb0 (DRC, LVS, extraction, the planted fault), the trim from `signoff sim signoff/dsm_ota.toml trim` on the extraction and with `--schematic` on the same tree. The trim bench ran at the five corners of the locked limits, with dsm_bias and dsm_refdiv from their schematics. The wiring figures are the sums of the extracted capacitors on each net; the junction figures the sums of the extracted devices' ad and pd on each node.
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no error |
-| LVS against `xschem/dsm_ota.sch` | match (59 devices after merging, 14 ports) |
+| LVS against `xschem/dsm_ota.sch` | match (14 ports) |
 | Area | 10457 um^2 (80.4 um x 130.1 um) |
-| Wiring capacitance, all nets | 1052 fF |
-| Wiring capacitance, dp and dn | 33.5 fF and 36.6 fF, of which 2.4 fF between them |
+| Sum of all extracted wiring capacitors | 593 fF |
+| Wiring capacitance, dp and dn | 32.1 fF and 35.4 fF, of which 2.3 fF between them |
 | Drain junction, dp and dn | 11.0 um^2 and 85 um each, as in the schematic |
-| Wiring capacitance, ngp and ngn | 44.0 fF and 41.8 fF, of which 4.6 fF between them |
-| Wiring capacitance, cp and cn | 11.0 fF and 11.8 fF |
+| Wiring capacitance, ngp and ngn | 45.3 fF and 43.8 fF, of which 4.7 fF between them |
 | Junction, cp and cn | 4.06 um^2 and 32 um each, as in the schematic |
-| Wiring capacitance, OUTP and OUTN | 110 fF and 104 fF |
+| Wiring capacitance, OUTP and OUTN | 113 fF and 106 fF |
 | Planted fault `ota_pair_drain_crossed` | caught by LVS |
 
-Trim bench, extracted layout against schematic (the schematic figures from `signoff sim signoff/dsm_ota.toml trim --schematic` at the same commit):
+Trim bench on the extraction, the worse of the two CMFB switch states, at code 11, which the trim picks for every process:
 
-| Corner | Code, layout | Gain (dB), layout | UGBW (MHz), layout | PM (deg), layout | Code, schematic | Gain (dB), schematic | UGBW (MHz), schematic | PM (deg), schematic |
-|---|---|---|---|---|---|---|---|---|
-| tt | 7 | 54.79 | 94.9 | 59.1 | 9 | 56.12 | 117.6 | 58.7 |
-| ss_cold | 7 | 54.15 | 85.5 | 59.9 | 9 | 55.19 | 106.2 | 59.5 |
-| ss_hot | 7 | 52.51 | 80.8 | 60.5 | 9 | 53.66 | 100.0 | 60.1 |
-| ff_cold | 8 | 56.44 | 113.8 | 57.6 | 9 | 57.39 | 140.8 | 58.3 |
-| ff_hot | 8 | 54.68 | 110.8 | 58.5 | 9 | 55.61 | 137.1 | 59.5 |
+| Corner | Gain (dB) | UGBW (MHz) | PM (deg) | PM with PH1 high (deg) | PM at the trim condition (deg) |
+|---|---|---|---|---|---|
+| tt | 56.66 | 93.94 | 58.90 | 64.38 | 58.90 |
+| ss_cold | 55.86 | 85.46 | 60.04 | 62.94 | 58.65 |
+| ss_hot | 53.81 | 82.73 | 60.06 | 63.89 | 58.65 |
+| ff_cold | 58.03 | 112.8 | 58.35 | 62.54 | 59.17 |
+| ff_hot | 55.43 | 112.1 | 59.43 | 63.69 | 59.17 |
 
-The layout picks code 7 for the tt and ss processes and code 8 for ff, against 9 on the schematic. The gain after trim meets 50 dB at every corner, with 2.51 dB to spare at ss_hot, and the phase margin row holds at every corner (57.6 deg worst, ff_cold). At the trim condition the phase margin for the ss process is 58.98 deg at code 7 and 57.64 deg at code 8, so code 8 misses by 0.36 deg. The schematic holds code 9 by 0.55 deg, and the layout takes 2.2 deg at that code. The wiring on dp and dn still sets the code. The comparison with the layout of f81ba73 and the runs that separate the nets are in the note "dsm_ota layout: the trim code falls on the extracted layout", section "Cascoded output stage".
+On the schematic the trim picks code 14 for every process, where the worse state has 58.37 deg (tt), 58.77 deg (ss) and 58.03 deg (ff) at the trim condition. The extracted wiring takes three codes; which nets it comes from was not separated at this layout. The schematic run stops at the deck-code check, so its figures at the corners' own supply and temperature were not measured.
 
 ## Open points
 
