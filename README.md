@@ -22,7 +22,7 @@ This is the second cut, with every part of the specification built. Every analog
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` at 78c9b75 (the circuit of cefdbb0). That run ended SIGNOFF OPEN for `signoff/dsm.toml` and SIGNOFF PASS for `signoff/dsm_ota.toml`: every failing row stands in `signoff/pending`. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the decks' code, which the trim picks at every locked corner. At ss_hot the modulator and model benches printed no figure, because the model's step fit stops on the late-arriving settle record there, and at ff_cold the modulator bench gave no figure in this run for a reason not yet read (both in `signoff/pending`). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that gave one, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
+The figures below come from the clean-clone run of `bash .ci/run` at 78c9b75 (the circuit of cefdbb0). That run ended SIGNOFF OPEN for `signoff/dsm.toml` and SIGNOFF PASS for `signoff/dsm_ota.toml`: every failing row stands in `signoff/pending`. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the decks' code, which the trim picks at every locked corner. At ss_hot the modulator and model benches printed no figure, because the model's step fit stops on the late-arriving settle record there, and at ff_cold the modulator bench ran past its 60-minute limit in this run, with its first record still running (both in `signoff/pending`). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that gave one, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
 
 | Row | Limit | Worst | Margin | Corner | Source | Status |
 |---|---|---|---|---|---|---|

@@ -73,7 +73,7 @@ The same script draws the curves into `doc/plots/` from the run's folders: the m
 
 These come from the clean-clone CI run at 78c9b75 unless another run is named.
 
-- At ss_hot the modulator and model benches give no figure: the model's step fit stops on the settle record of integrator 1, which comes within 10 % of its step only at 45.9 ns. The density, CM error, model agreement and SNDR rows are therefore not measured at ss_hot, and at ff_cold the modulator bench gave no figure in this run for a reason not yet read. All stand in `signoff/pending`.
+- At ss_hot the modulator and model benches give no figure: the model's step fit stops on the settle record of integrator 1, which comes within 10 % of its step only at 45.9 ns. The density, CM error, model agreement and SNDR rows are therefore not measured at ss_hot, and at ff_cold the modulator bench ran past its 60-minute limit in this run. All stand in `signoff/pending`.
 - Settling at ss_hot is 66.07 ns against 70 ns, beyond the plan's 63 ns margin. The step from u = +0.75 against v = -1 settles in 68.91 ns at ss_cold (`settle` with its u_step set to 0.75, extracted OTA, scratch copy at cefdbb0); it was not run at ss_hot.
 - SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at tt, ss_cold, ff_cold and ff_hot with 1.20 dB to spare at ss_cold, and the seeds spread over 0.88 to 1.42 dB. The in-band noise estimate, 4.9e-10 to 5.4e-10 V^2, is above the plan's total. The 85 dB stretch row is missed.
 - At ss with low resistors and capacitors, 1.62 V and 85 C (`make crossings` at cefdbb0, outside CI) the gain after trim is 49.41 dB and 7 of 20 mismatch samples meet; see `doc/crossings.md`.
