@@ -106,7 +106,7 @@ L=49.8
 model=res_high_po
 spiceprefix=X
 mult=1}
-T {6.7 uA tail unit at tt, for OTA 1's settling at ss_cold} 100 -60 0 0 0.2 0.2 {}
+T {6.7 uA tail unit at tt, for OTA 1's settling at the slow corners} 100 -60 0 0 0.2 0.2 {}
 N 80 -70 80 0 {lab=VSS}
 N 60 -100 60 0 {lab=VSS}
 
