@@ -13,8 +13,9 @@ xloadn vbn 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 xloadp vbsh 0 sky130_fd_pr__cap_mim_m3_1 W=15.6 L=15.6 MF=1 m=1
 
 * BENCH MIRRORS
-* One tail unit of the OTA. Its current is 3.7 to 7.0 uA over the corners when the bias runs,
-* so a final current outside 2.5 to 10 uA fails the ramp.
+* One tail unit of the OTA. Its current is 5.1 to 10.3 uA over the corners and the crossings of
+* supply and temperature when the bias runs (make crossings at cefdbb0), and nA when it has not started,
+* so a final current outside 2.5 to 15 uA fails the ramp.
 xtail dtail vbn 0 0 sky130_fd_pr__nfet_01v8 L=1 W=4 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 nrd=0.0725 nrs=0.0725
 vtail dtail 0 0.35
 xshunt dshunt vbsh vdd vdd sky130_fd_pr__pfet_01v8 L=2 W=2 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58 nrd=0.145 nrs=0.145
@@ -34,7 +35,7 @@ let current_threshold = 0.9 * final_1us
 let i_final_1us_ua = 1e6 * final_1us
 echo "i_final_1us_ua = $&i_final_1us_ua"
 let time_1us_us = 1000
-if final_1us > 2.5e-6 & final_1us < 10e-6
+if final_1us > 2.5e-6 & final_1us < 15e-6
   let index = 1
   while v(vdd)[$&index] < supply_threshold
     let index = index + 1
@@ -52,7 +53,7 @@ if final_1us > 2.5e-6 & final_1us < 10e-6
     let time_1us_us = 0
   end
 else
-  echo "1 us ramp: the final bias current is outside 2.5 to 10 uA, so the bias has not started"
+  echo "1 us ramp: the final bias current is outside 2.5 to 15 uA, so the bias has not started"
 end
 echo "time_1us_us = $&time_1us_us"
 
@@ -69,7 +70,7 @@ let current_threshold = 0.9 * final_1ms
 let i_final_1ms_ua = 1e6 * final_1ms
 echo "i_final_1ms_ua = $&i_final_1ms_ua"
 let time_1ms_us = 1000
-if final_1ms > 2.5e-6 & final_1ms < 10e-6
+if final_1ms > 2.5e-6 & final_1ms < 15e-6
   let index = 1
   while v(vdd)[$&index] < supply_threshold
     let index = index + 1
@@ -87,7 +88,7 @@ if final_1ms > 2.5e-6 & final_1ms < 10e-6
     let time_1ms_us = 0
   end
 else
-  echo "1 ms ramp: the final bias current is outside 2.5 to 10 uA, so the bias has not started"
+  echo "1 ms ramp: the final bias current is outside 2.5 to 15 uA, so the bias has not started"
 end
 echo "time_1ms_us = $&time_1ms_us"
 

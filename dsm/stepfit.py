@@ -14,6 +14,7 @@ DECAY_FLOOR = 2e-3
 DECAY_SPAN_NS = 2.0
 TAIL_FLOOR = 1e-5        # share of the step
 TAIL_SPAN_NS = 5.0
+POLE_SHARE = 0.1         # the tail is read where the decay left is at most this share of the residue
 NO_TAIL_TAU_NS = 1.0
 SLEW_RANGE_V_PER_US = (1.0, 1e4)
 FIT_ROUNDS = 3           # the tail and the decay are each fitted with the other taken out
@@ -115,9 +116,12 @@ def kick_from(record):
 def tail_from(record, kick, decay=None):
     """(share of the travel, time constant in ns) of the residue between TAIL_NS, less the
     decay after arrival (share of the step at 0 ns, time constant) where one is given.
-    Only the stretch from the window start where the residue stays above TAIL_FLOOR counts,
-    because smaller residues are the simulator's tolerance. A tail that stays below it over
-    TAIL_SPAN_NS is set to zero."""
+    Where the decay still makes up more than POLE_SHARE of the residue, the stretch starts
+    later, where it no longer does: a step whose decay is still under way at the window start
+    (ss_hot, within 10 % only at 44 to 46 ns) is timed over the few ns before it, and that
+    decay, taken out at the window start, leaves a residue that changes sign. Only the stretch where the residue stays above TAIL_FLOOR
+    counts, because smaller residues are the simulator's tolerance. A tail that stays below it
+    over TAIL_SPAN_NS is set to zero."""
     first, last = TAIL_NS
     if record.time_ns[-1] < last:
         raise MeasureError(f"the record ends at {record.time_ns[-1]:.0f} ns, before {last:g} ns")
@@ -126,7 +130,10 @@ def tail_from(record, kick, decay=None):
     residue = (record.output[inside] - record.final) / record.step
     if decay is not None:
         scale, tau = decay
-        residue = residue - scale * np.exp(-time_ns / tau)
+        pole = scale * np.exp(-time_ns / tau)
+        clear = np.nonzero(np.abs(pole) <= POLE_SHARE * np.abs(residue))[0]
+        start = clear[0] if len(clear) else len(residue)
+        time_ns, residue = time_ns[start:], (residue - pole)[start:]
 
     below = np.nonzero(np.abs(residue) < TAIL_FLOOR)[0]
     count = below[0] if len(below) else len(residue)

@@ -163,20 +163,48 @@ def test_tail_matched_at_the_window_end():
     assert stepfit.fit(record, window_ns=71.3).tail == pytest.approx(TRUE.tail, rel=0.1)
 
 
-def ring_record():
-    """The rising step of integrator 1 at ss_cold (trim code 11, extracted OTA), on the fit's
-    0.1 ns grid: its ring on arrival still decays through the tail window."""
-    lines = (CASES / "settle_ring_ss_cold.txt").read_text().splitlines()
+def case_record(name):
+    """A settle record of integrator 1 on the fit's 0.1 ns grid (trim code 11, extracted OTA)."""
+    lines = (CASES / name).read_text().splitlines()
     fields = lines[0].split()
     start, final = float(fields[2]), float(fields[4])
     values = np.array([[float(x) for x in line.split()] for line in lines[2:]])
     return Record(values[:, 0], values[:, 1], start, final)
 
 
-def test_a_ring_in_the_tail_window_stays_with_the_pole():
-    record = ring_record()
+def assert_meets_the_record(step, record, window_ns=71.3):
+    residue = (record.output - record.final) / record.step
+    model = stepfit.model_residue(step, record, record.time_ns)
+    assert stepfit.arrival_ns(record.time_ns, model) == pytest.approx(
+        stepfit.arrival_ns(record.time_ns, residue), abs=0.5)
+    assert stepfit.model_residue(step, record, window_ns) == pytest.approx(
+        stepfit.residue(record, window_ns), rel=1e-3)
+
+
+def test_a_ring_in_the_tail_window_does_not_run_away():
+    # The rising step at ss_cold overshoots on arrival and still rings down through the tail
+    # window. The tail is read after the ring, slower than twice the pole, and meets the
+    # record at the window end; the fit once ran away there (a tail share of 16).
+    record = case_record("settle_ring_ss_cold.txt")
     step = stepfit.fit(record, 71.3)
-    assert step.tail == 0.0
+    assert abs(step.tail) < 0.05
+    assert step.tail_tau_ns > stepfit.TAIL_OVER_POLE * step.tau_ns
     assert 3.0 < step.tau_ns < 8.0
     assert 10.0 < step.slew_v_per_us < 100.0
     assert step.kick == pytest.approx(1.666, abs=0.01)
+    assert_meets_the_record(step, record)
+
+
+def test_a_decay_still_under_way_at_the_window_start():
+    # The falling step at ss_hot comes within 10 % only at 44.1 ns and its decay slows from
+    # about 3 ns to about 10 ns after 55 ns. The decay timed before 50 ns, taken out at 50 ns,
+    # leaves a residue that changes sign there; the tail is read where the decay is under a
+    # tenth of the residue, and the fit meets the record's arrival and window-end residue.
+    record = case_record("settle_tail_ss_hot.txt")
+    step = stepfit.fit(record, 71.3)
+    assert step.kick == pytest.approx(1.495, abs=0.01)
+    assert 2.0 < step.tau_ns < 5.0
+    assert 0.0 < step.tail < 0.2
+    assert step.tail_tau_ns > stepfit.TAIL_OVER_POLE * step.tau_ns
+    assert 10.0 < step.slew_v_per_us < 100.0
+    assert_meets_the_record(step, record)
