@@ -23,7 +23,7 @@ No tail share within +-0.2 of the travel meets the record's residue at the windo
 
 With the level shifter at 2 um and the CM sense capacitors at 6.4 um (cefdbb0) the step at ss_hot comes within 10 % of its size only at 45.9 ns rising and 44.1 ns falling, and its decay slows from about 3 ns to about 10 ns after 55 ns. The decay was timed over the 4 to 6 ns before the tail window, and taken out at 50 ns it left more than was there, so the residue less the decay changed sign in the window and the fit stopped with "the residue changes sign from 50 ns on". The modulator and model benches then gave no figure at ss_hot.
 
-The tail is now read only where the decay taken out is a tenth of the residue or less, so the stretch starts later wherever the decay still counts at 50 ns. Both ss_hot records fit, and the two records of the tables above fit as below (settle records of `signoff sim signoff/dsm.toml settle` at 7c92c4d, extracted OTA, trim code 11; the ss_cold ring case is the unit case of 0487d5c). The rising and falling records at tt, ff_cold and the falling one at ss_cold fit as before, and tt falling moves its tail share from 0.0131 to 0.0110.
+The tail is now read only where the decay taken out is a tenth of the residue or less, so the stretch starts later wherever the decay still counts at 50 ns. Both ss_hot records fit, and the two records of the tables above fit as below (settle records of `signoff sim signoff/dsm.toml settle` at 7c92c4d, extracted OTA, trim code 11; the ss_cold ring case is the unit case of 0487d5c). Both records at ff_cold, the falling ones at ss_cold and ff_hot and the rising one at tt fit as before, and tt falling moves its tail share from 0.0131 to 0.0110.
 
 | Step | Before: tau, slew, tail, tail tau | After | Residue at 71.3 ns, record against model, after |
 |---|---|---|---|
