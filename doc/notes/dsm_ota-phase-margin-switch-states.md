@@ -64,12 +64,12 @@ All on the extraction (`make layout` with the sizes below) and the schematic net
 
 The last row is the built circuit. Its phase-2 column is the row above it, as expected, since the refresh capacitors are off the gate in phase 2. At the trim condition the worse state gives 58.9 deg (tt), 58.65 (ss) and 59.17 (ff) at code 11, and 57.3, 56.9 and 57.6 deg at code 12, so tt, ss and ff all pick 11, with 0.65 deg above the bar at ss and 0.4 deg below it at code 12 for ff. The phase-1 state has 62.5 to 64.7 deg.
 
-The built circuit, in a scratch copy of the tree with the extraction, before CI: `settle` at the five corners gave 28.82 ns (ff_hot) to 66.07 ns (ss_hot), with 61.50 ns at ss_cold; with u_step at 0.75 the ss_cold step took 68.91 ns (74.02 ns before). `cmloop` gave 80.04 to 81.68 deg, and `startup` 0.17 us at most, with a final tail current of 9.82 uA at ff_hot against the bench's window of 2.5 to 10 uA. The 20 mismatch samples at tt trimmed to codes 10 to 13, and all met gain and margin in both states (58.01 to 59.48 deg in phase 2). The `modulator` bench at ss_cold read cm_neg 8.76 mV (31.32 mV before) and cm_pos 4.05 mV (26.08 mV before), and at tt a power of 0.935 mW (0.724 mW before).
+The built circuit, in a scratch copy of the tree with the extraction, before CI: `settle` at the five corners gave 28.82 ns (ff_hot) to 66.07 ns (ss_hot), with 61.50 ns at ss_cold; with u_step at 0.75 the ss_cold step took 68.91 ns (74.02 ns before). `cmloop` gave 80.04 to 81.68 deg, and `startup` 0.17 us at most, with a final tail current of 9.82 uA at ff_hot. The 20 mismatch samples at tt trimmed to codes 10 to 13, and all met gain and margin in both states (58.01 to 59.48 deg in phase 2). The `modulator` bench at ss_cold read cm_neg 8.76 mV (31.32 mV before) and cm_pos 4.05 mV (26.08 mV before), and at tt a power of 0.935 mW (0.724 mW before).
 
 The settling at ss_hot, 66.07 ns, holds the row but not the plan's 63 ns margin; at 4fe0e23 the worst corner was ss_cold at 69.56 ns.
 
 ## After the clean-clone CI
 
-The CI at cefdbb0 met every row that it measured, but at ss_hot the modulator and model benches printed no figure: the model's step fit (`dsm.stepfit`) stopped on the settle record of integrator 1 there with "the residue changes sign from 50 ns on". With the smaller level shifter the step first kicks the wrong way by about 1.5 times its size and comes within 10 % only at 45.9 ns (44.1 ns falling), 4 ns before the fit's tail window starts, so the decay fitted in those 4 ns overshoots the tail. The rows at ss_hot stand in `signoff/pending`. A tail window that starts 14 ns after a late arrival fits both ss_hot records, but it also changes the fit of the falling step at ss_cold (arrival at 47.9 ns) to a tail of -0.159 with a 2.34 ns pole, so it is kept off the product for now.
+The CI at cefdbb0 met every row that it measured, but at ss_hot the modulator and model benches printed no figure: the model's step fit (`dsm.stepfit`) stopped on the settle record of integrator 1 there with "the residue changes sign from 50 ns on". The step comes within 10 % of its size only at 45.9 ns (44.1 ns falling), and its decay is still under way at 50 ns, where the fit's tail window starts. The fit now reads the tail only where the decay left is a tenth of the residue or less (doc/notes/model-step-fit-ringing.md), and at e80a0bb `signoff sim signoff/dsm.toml modulator --corner ss_hot` read densities of 75 and 25 %, cm_pos 8.46 mV, cm_neg 5.48 mV and a model agreement of 0.39 pp.
 
-`make crossings` at cefdbb0: the trim keeps code 11 at tt, ss and ff over both supply and both temperature limits, with 58.29 to 61.68 deg and 52.38 to 58.31 dB. At ss with low resistors and capacitors, 1.62 V and 85 C, the gain after trim is 49.41 dB (49.66 dB at 84ff2ec), 7 of the 20 mismatch samples meet (5 before), and the start-up bench reads a started bias (10.25 uA) as not started, because its window of 2.5 to 10 uA was set for the 5 uA tail unit.
+`make crossings` at cefdbb0: the trim keeps code 11 at tt, ss and ff over both supply and both temperature limits, with 58.29 to 61.68 deg and 52.38 to 58.31 dB. At ss with low resistors and capacitors, 1.62 V and 85 C, the gain after trim is 49.41 dB (49.66 dB at 84ff2ec), 7 of the 20 mismatch samples meet (5 before), and the start-up bench read a started bias (10.25 uA) as not started, because its window of 2.5 to 10 uA was set for the 5 uA tail unit. The window now reaches 15 uA (doc/notes/dsm_bias-startup-window.md), and the start-up bench at that crossing reads 0.0357 us at e80a0bb.
