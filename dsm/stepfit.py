@@ -113,40 +113,61 @@ def kick_from(record):
     return max(-wrong_way, 0.0)
 
 
-def tail_from(record, kick, decay=None):
-    """(share of the travel, time constant in ns) of the residue between TAIL_NS, less the
-    decay after arrival (share of the step at 0 ns, time constant) where one is given.
-    Where the decay still makes up more than POLE_SHARE of the residue, the stretch starts
-    later, where it no longer does: a step whose decay is still under way at the window start
-    (ss_hot, within 10 % only at 44 to 46 ns) is timed over the few ns before it, and that
-    decay, taken out at the window start, leaves a residue that changes sign. Only the stretch where the residue stays above TAIL_FLOOR
-    counts, because smaller residues are the simulator's tolerance. A tail that stays below it
-    over TAIL_SPAN_NS is set to zero."""
+def window(record):
+    """(time in ns, residue as a share of the step) over TAIL_NS."""
     first, last = TAIL_NS
     if record.time_ns[-1] < last:
         raise MeasureError(f"the record ends at {record.time_ns[-1]:.0f} ns, before {last:g} ns")
     inside = (record.time_ns >= first) & (record.time_ns <= last)
-    time_ns = record.time_ns[inside]
-    residue = (record.output[inside] - record.final) / record.step
+    return record.time_ns[inside], (record.output[inside] - record.final) / record.step
+
+
+def decay_overshoots(record, decay):
+    """Whether the first decay, taken out over TAIL_NS, leaves a residue that changes sign: it
+    was timed over the few ns between arrival and the window start, while it was still under
+    way there, and takes out more than is left (ss_hot, within 10 % only at 44 to 46 ns)."""
+    scale, tau = decay
+    time_ns, residue = window(record)
+    return changes_sign(residue - scale * np.exp(-time_ns / tau))
+
+
+def tail_from(record, kick, decay=None, clear=False):
+    """(share of the travel, time constant in ns) of the residue between TAIL_NS, less the
+    decay after arrival (share of the step at 0 ns, time constant) where one is given. With
+    clear, the stretch starts where the decay is at most POLE_SHARE of the residue, for a step
+    whose first decay overshoots the window. Only the stretch where the residue stays above
+    TAIL_FLOOR counts, because smaller residues are the simulator's tolerance. A tail that
+    stays below it over TAIL_SPAN_NS is set to zero."""
+    first = TAIL_NS[0]
+    time_ns, residue = window(record)
     if decay is not None:
         scale, tau = decay
         pole = scale * np.exp(-time_ns / tau)
-        clear = np.nonzero(np.abs(pole) <= POLE_SHARE * np.abs(residue))[0]
-        start = clear[0] if len(clear) else len(residue)
-        time_ns, residue = time_ns[start:], (residue - pole)[start:]
+        if clear:
+            start = np.nonzero(np.abs(pole) <= POLE_SHARE * np.abs(residue))[0]
+            start = start[0] if len(start) else len(residue)
+            time_ns, residue, pole = time_ns[start:], residue[start:], pole[start:]
+        residue = residue - pole
 
     below = np.nonzero(np.abs(residue) < TAIL_FLOOR)[0]
     count = below[0] if len(below) else len(residue)
     if count < 2 or time_ns[count - 1] - time_ns[0] < TAIL_SPAN_NS:
         return 0.0, NO_TAIL_TAU_NS
     time_ns, residue = time_ns[:count], residue[:count]
-    if np.any(np.sign(residue) != np.sign(residue[0])):
+    if changes_sign(residue):
         raise MeasureError(f"the residue changes sign from {first:g} ns on, so it holds no single tail")
     slope, intercept = np.polyfit(time_ns, np.log(np.abs(residue)), 1)
     if slope >= 0:
         raise MeasureError(f"the residue grows from {first:g} ns on")
     amplitude = math.copysign(math.exp(intercept), residue[0])
     return -amplitude / (1 + kick), -1.0 / slope
+
+
+def changes_sign(residue):
+    """Whether the residue changes sign before it first falls below TAIL_FLOOR."""
+    below = np.nonzero(np.abs(residue) < TAIL_FLOOR)[0]
+    above = residue[:below[0]] if len(below) else residue
+    return bool(len(above)) and bool(np.any(np.sign(above) != np.sign(above[0])))
 
 
 def arrival_ns(time_ns, residue):
@@ -229,9 +250,12 @@ def slew_from(record, kick, tau, tail, tail_tau):
 def fit(record, window_ns=None):
     kick = kick_from(record)
     tail, tail_tau = 0.0, NO_TAIL_TAU_NS
+    clear = None
     for _ in range(FIT_ROUNDS):
         scale, tau = decay_from(record, kick, tail, tail_tau)
-        tail, tail_tau = tail_from(record, kick, (scale, tau))
+        if clear is None:
+            clear = decay_overshoots(record, (scale, tau))
+        tail, tail_tau = tail_from(record, kick, (scale, tau), clear)
 
         # At slow corners the ring on arrival still decays in the tail window, and a "tail"
         # no slower than the pole is that ring. Taking it out of the decay makes the two fits

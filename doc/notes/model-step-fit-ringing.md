@@ -23,14 +23,15 @@ No tail share within +-0.2 of the travel meets the record's residue at the windo
 
 With the level shifter at 2 um and the CM sense capacitors at 6.4 um (cefdbb0) the step at ss_hot comes within 10 % of its size only at 45.9 ns rising and 44.1 ns falling, and its decay slows from about 3 ns to about 10 ns after 55 ns. The decay was timed over the 4 to 6 ns before the tail window, and taken out at 50 ns it left more than was there, so the residue less the decay changed sign in the window and the fit stopped with "the residue changes sign from 50 ns on". The modulator and model benches then gave no figure at ss_hot.
 
-The tail is now read only where the decay taken out is a tenth of the residue or less, so the stretch starts later wherever the decay still counts at 50 ns. Both ss_hot records fit, and the two records of the tables above fit as below (settle records of `signoff sim signoff/dsm.toml settle` at 7c92c4d, extracted OTA, trim code 11; the ss_cold ring case is the unit case of 0487d5c). Both records at ff_cold, the falling ones at ss_cold and ff_hot and the rising one at tt fit as before, and tt falling moves its tail share from 0.0131 to 0.0110.
+Where the first decay, taken out over the tail window, leaves a residue that changes sign, the tail is now read, in every round, only where the decay is a tenth of the residue or less. Every other record fits as before, since the window moves only where the fit used to stop.
 
-| Step | Before: tau, slew, tail, tail tau | After | Residue at 71.3 ns, record against model, after |
+We first moved the window for every record, wherever the decay was more than a tenth of the residue. That also gave the rising ss_cold step, whose ring crosses zero at 58 ns, a slow tail of the other sign (-0.026 of the travel, 17.3 ns). It met the record at the window end, but it left the model a settling error of about -0.1 % on every small step, which the transistors were not shown to have, and the model's SNDR at ss_cold fell from 81.20 to 79.95 dB in the clean-clone CI at e09f1fb. Moving the window only in the first round fits the rising ss_hot step, but the falling one runs away from 50 ns in the later rounds (a tail of 0.31 of the travel).
+
+On the settle records of the clean-clone CI at e09f1fb (extracted OTA, trim code 11):
+
+| Step at ss_hot | Before | After: tau, slew, tail, tail tau | Residue at 71.3 ns, record against model |
 |---|---|---|---|
-| ss_hot rising | fit failed | 3.41 ns, 19.2 V/us, 0.046, 12.6 ns | -0.0469 % against -0.0469 % |
-| ss_hot falling | fit failed | 2.92 ns, 18.8 V/us, 0.083, 11.1 ns | -0.0345 % against -0.0345 % |
-| ss_cold rising, 7c92c4d | 4.42 ns, 19.4 V/us, 0, - | 4.45 ns, 19.5 V/us, -0.026, 17.3 ns | 0.0243 % against 0.0243 % (before: -0.0662 %) |
-| ss_cold rising, unit case | 5.09 ns, 29.3 V/us, 0, - | 4.72 ns, 28.9 V/us, -0.011, 21.0 ns | 0.0878 % against 0.0878 % (before: -0.0094 %) |
-| ff_hot rising | 1.18 ns, 38.3 V/us, 0, - | 1.18 ns, 34.5 V/us, 0.097, 6.7 ns | -0.0001 % against -0.0006 % |
+| rising | fit failed | 3.41 ns, 19.2 V/us, 0.046, 12.6 ns | -0.0469 % against -0.0469 % |
+| falling | fit failed | 2.92 ns, 18.8 V/us, 0.083, 11.1 ns | -0.0345 % against -0.0345 % |
 
-So the ring at ss_cold no longer leaves the model's residue at the window end with the wrong sign: the part of the ring that is left after the pole is read as a slow tail of the other sign, and the window-end match now finds its share. The model's arrival moves by 0.9 ns at ss_cold rising (50.0 against 49.1 ns) and by 0.4 ns or less elsewhere. At ff_hot rising the residue in the tail window is 1e-5 of the step and below, at the simulator's tolerance, and the fit takes a tail there that changes the slew rate by 10 %; the model still arrives with the record (23.15 ns). The unit cases hold the ss_cold ring and the ss_hot falling record, and both fail on the fit before.
+The model arrives with the record within 0.4 ns. The records of the other four corners, and those of the Cs1 fault at all five, give the same fit as before to the last digit printed. The unit case holds the falling ss_hot record and fails on the fit before.
