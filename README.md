@@ -18,11 +18,11 @@ A hard macro on SKY130 (`sky130A`, 1.8 V devices): the audio front end of a wear
 
 ## Status
 
-This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 49 transistors in place of 221 and the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. Nothing here is signed off.
+This is the second cut, with every part of the specification built. Every analog block is transistors: the OTA, bias, reference divider, switch, clock generator and comparator are hand-wired xschem schematics, and the two integrators and the macro's top level are hand-written SPICE above them. The first OTA is drawn in Magic (`layout/dsm_ota.tcl`, see `doc/dsm_ota-layout.md`), DRC and LVS clean in its own configuration `signoff/dsm_ota.toml`, and every bench simulates its extracted layout. Magic extracts it for simulation with the parallel units of each device merged (`layout/extract.tcl`, see `doc/notes/dsm_ota-merged-extraction.md`), which gives the schematic's 49 transistors in place of 221 and the same figures. The real-number model (`model/`, see `doc/dsm_model.md`) takes its parameters from block simulations at each corner and carries the SNDR rows. The `modulator` bench runs the two half-scale records of the whole modulator and the model beside them at each corner. The sinc^3 decimator (`rtl/dsm_decimator.sv`, see `doc/dsm_decimator.md`) has a self-checking bench, a reset test and the stock OpenROAD flow on sky130hd. The datasheet is [`doc/datasheet.md`](doc/datasheet.md), with every row at each corner and its plots. Every open item stands in `signoff/pending` with its reason. The clean-clone CI at 758c8ae ended SIGNOFF PASS for both configurations, so the specification's rows and planted faults are signed off there; the crossings of supply, temperature and low resistors and capacitors outside the locked corners, and the CI's CPU budget, are still open in `signoff/pending`.
 
 ## Results
 
-The figures below come from the clean-clone run of `bash .ci/run` at 78c9b75 (the circuit of cefdbb0). That run ended SIGNOFF OPEN for `signoff/dsm.toml` and SIGNOFF PASS for `signoff/dsm_ota.toml`: every failing row stands in `signoff/pending`. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the decks' code, which the trim picks at every locked corner. At ss_hot the modulator and model benches printed no figure, because the model's step fit stops on the late-arriving settle record there, and at ff_cold the modulator bench ran past its 60-minute limit in this run, with its first record still running (both in `signoff/pending`). The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the corners that gave one, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`.
+The figures below come from the clean-clone run of `bash .ci/run` at 758c8ae (the circuit of cefdbb0). That run ended SIGNOFF PASS for both `signoff/dsm.toml` and `signoff/dsm_ota.toml`. Every transistor bench simulates the extracted layout of the first OTA and the schematics of the other cells, and every whole-modulator record and both model benches run at trim code 11, the decks' code, which the trim picks at every locked corner. The SNDR rows come from the real-number model with each corner's block parameters, as the mean over eight noise seeds. Each figure is the worst over the five corners, and the margin is the distance to the limit. The full table, with each corner, is in `doc/datasheet.md`. The project's own open items (`crossings`, `loop_deck_time`) stand in `signoff/pending`.
 
 | Row | Limit | Worst | Margin | Corner | Source | Status |
 |---|---|---|---|---|---|---|
@@ -34,25 +34,25 @@ The figures below come from the clean-clone run of `bash .ci/run` at 78c9b75 (th
 | Common-mode loop phase margin, 16 codes | 45 deg min | 80.04 deg | 35.0 deg | tt | extracted | met |
 | Bias start-up, 1 us and 1 ms ramps | 10 us max | 0.17 us | 9.8 us | ss_cold | schematic | met |
 | First integrator settling, worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 66.07 ns | 3.93 ns | ss_hot | extracted | met |
-| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.00 % | 1.5 pp | tt, ss_cold, ff_hot | extracted | met there; ss_hot, ff_cold pending |
-| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.39 % | 1.11 pp | ff_hot | extracted | met there; ss_hot, ff_cold pending |
-| Output CM error, end of each phase, +0.5 | 30 mV max | 4.88 mV (peak 122.7 mV) | 25.1 mV | ff_hot | extracted | met there; ss_hot, ff_cold pending |
-| Output CM error, end of each phase, -0.5 | 30 mV max | 8.76 mV (peak 47.3 mV; 31.32 mV at 4fe0e23) | 21.2 mV | ss_cold | extracted | met there; ss_hot, ff_cold pending |
+| Density at +0.5 of full scale | 73.5 to 76.5 % | 75.00 % | 1.5 pp | all five | extracted | met |
+| Density at -0.5 of full scale | 23.5 to 26.5 % | 25.39 % | 1.11 pp | ff_hot | extracted | met |
+| Output CM error, end of each phase, +0.5 | 30 mV max | 8.46 mV (peak 83.3 mV; 122.7 mV at ff_hot) | 21.5 mV | ss_hot | extracted | met |
+| Output CM error, end of each phase, -0.5 | 30 mV max | 8.76 mV (peak 47.3 mV; 31.32 mV at 4fe0e23) | 21.2 mV | ss_cold | extracted | met |
 | Power, supply and reference | 1.8 mW max | 0.935 mW | 0.865 mW | tt | extracted | met |
 | DC transfer, u = -0.75 to +0.75 | 1.5 pp max | 0.39 pp | 1.11 pp | tt | extracted | met |
-| SNDR at -6 dBFS, model, mean of 8 seeds | 80 dB min | 81.20 dB (spread 0.88 to 1.42 dB) | 1.20 dB | ss_cold | model | met there; ss_hot pending |
-| Model against transistors, density | 2 pp max | 0.39 pp | 1.61 pp | ss_cold, ff_hot | model and extracted | met there; ss_hot, ff_cold pending |
+| SNDR at -6 dBFS, model, mean of 8 seeds | 80 dB min | 81.16 dB (spread 0.74 to 1.42 dB) | 1.16 dB | ss_hot | model | met |
+| Model against transistors, density | 2 pp max | 0.39 pp | 1.61 pp | ss_cold, ss_hot, ff_hot | model and extracted | met |
 | Decimator bench failures | 0 | 0 | | | RTL | met |
 | Decimator outputs unknown after reset | 0 | 0 | | | RTL | met |
 | Decimator setup slack, slow and fast | 0 ns min | 61.30 ns | 61.30 ns | slow | routed | met |
 | Decimator hold slack, slow and fast | 0 ns min | 0.095 ns | 0.095 ns | fast | routed | met |
 | Decimator routing violations | 0 | 0 | | | routed | met |
 
-Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the settling at ss_hot (63 ns) and the model's SNDR (82 dB). The noise estimate reads 4.9e-10 to 5.4e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic), LVS and the phase margin on the extraction pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, and the 16-bit decimator registers fail its bench. The Cs1 fault (`tests/faults/integrator1_cs1_two_units.patch`) is pending, because signoff judges it only when the SNDR row has a figure at every corner without it.
+Several met rows hold less than the margins of the plan ("dsm: plan of the audio delta-sigma modulator", section Margins): the settling at ss_hot (63 ns) and the model's SNDR (82 dB). The noise estimate reads 4.9e-10 to 5.7e-10 V^2 against the plan's 3.2e-10 V^2. In `signoff/dsm_ota.toml` DRC (KLayout and Magic), LVS and the phase margin on the extraction pass, and the drawn cell is 80.4 um x 130.1 um (10457 um^2). The planted layout slip (`tests/faults/ota_pair_drain_crossed.patch`) fails LVS, the planted fault that removes the bias start-up device fails the start-up row, Cs1 drawn as two units in place of six (`tests/faults/integrator1_cs1_two_units.patch`) takes the model's SNDR to 74.78 to 75.36 dB at the five corners, and the 16-bit decimator registers fail its bench, so every planted fault is caught.
 
 ### CI time
 
-The clean-clone run at 78c9b75 took 94.6 minutes of wall time on 8 cores and 510 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`).
+The clean-clone run at 758c8ae took 46.7 minutes of wall time on 8 cores and 248 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`).
 
 ### Block budgets
 

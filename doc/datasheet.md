@@ -31,10 +31,8 @@ Production trim runs short AC measurements of the first OTA at 1.8 V and 27 C fo
 
 The rows table below is written by `tools/datasheet.py` from a whole `signoff run` of both configurations, with each figure at each corner, its source (model, extracted OTA, schematic, RTL or routed logic) and its status. The table names the run that made it.
 
-The rows table below is still the one written from the clean-clone CI run at 4fe0e23, on the circuit before the level shifter, the CM sense capacitors and the bias current changed (cefdbb0). On the run at 78c9b75 `tools/datasheet.py` stops with "no model SNDR at tt in the run", because the sndr row has no figure at ss_hot there and its values file holds no sndr line; that is not mended yet. The figures of the present circuit from the run at 78c9b75 are in the README's table.
-
 <!-- rows: begin -->
-The table is written by `tools/datasheet.py` from the clean-clone CI run at 78c9b75. Each figure is the worst of its corner; a blank corner is one that the row does not name.
+The table is written by `tools/datasheet.py` from the clean-clone CI run at 758c8ae. Each figure is the worst of its corner; a blank corner is one that the row does not name.
 
 | Row | Limit | tt | ss_cold | ss_hot | ff_cold | ff_hot | Source | Status |
 |---|---|---|---|---|---|---|---|---|
@@ -46,15 +44,15 @@ The table is written by `tools/datasheet.py` from the clean-clone CI run at 78c9
 | First OTA common-mode loop phase margin, worst over the 16 trim codes | 45 deg min | 80.04 | 81.68 | 80.58 | 80.97 | 81.31 | extracted OTA | met |
 | Bias start-up, from the supply reaching 90% to the bias current last rising through 90% of its final value, worse of a 1 us and a 1 ms ramp | 10 us max | 0.01502 | 0.1749 | 0.09399 | 0 | 0 | schematic | met |
 | First integrator worst step settles to 0.1%, from the start of the integration phase; worst step at DC inputs up to +-0.5 of full scale (u = +0.5 against v = -1) | 70 ns max | 48.34 | 61.5 | 66.07 | 39.31 | 28.82 | extracted OTA | met |
-| Mean of 256 output bits at +0.5 of full scale | 73.5 to 76.5 % |  |  |  |  |  | extracted OTA | not run, pending |
-| Mean of 256 output bits at -0.5 of full scale | 23.5 to 26.5 % |  |  |  |  |  | extracted OTA | not run, pending |
-| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, +0.5 of full scale | 30 mV max |  |  |  |  |  | extracted OTA | not run, pending |
-| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, -0.5 of full scale | 30 mV max |  |  |  |  |  | extracted OTA | not run, pending |
+| Mean of 256 output bits at +0.5 of full scale | 73.5 to 76.5 % | 75 | 75 | 75 | 75 | 75 | extracted OTA | met |
+| Mean of 256 output bits at -0.5 of full scale | 23.5 to 26.5 % | 25 | 25 | 25 | 25 | 25.39 | extracted OTA | met |
+| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, +0.5 of full scale | 30 mV max | 3.575 | 4.051 | 8.456 | 5.495 | 4.884 | extracted OTA | met |
+| Largest output common-mode error of either OTA from 0.9 V at the end of each phase, -0.5 of full scale | 30 mV max | 4.543 | 8.757 | 5.48 | 4.838 | 4.964 | extracted OTA | met |
 | Power from the supply and the reference, typical | 1.8 mW max | 0.9349 |  |  |  |  | extracted OTA | met |
 | Largest error of the mean of 256 output bits from (1 + u)/2, DC inputs u of -0.75 to +0.75 of full scale, typical | 1.5 pp max | 0.3906 |  |  |  |  | extracted OTA | met |
-| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min |  |  |  |  |  | model | not run, pending |
-| SNDR at -6 dBFS on the model, stretch | 85 dB min |  |  |  |  |  | model | stretch, not run |
-| Largest bit-density difference between model and transistors at +-0.5 of full scale | 2 pp max |  |  |  |  |  | model and extracted OTA | not run, pending |
+| SNDR at -6 dBFS, model with the corner's block parameters | 80 dB min | 81.21 | 81.2 | 81.16 | 81.7 | 81.28 | model | met |
+| SNDR at -6 dBFS on the model, stretch | 85 dB min | 81.21 | 81.2 | 81.16 | 81.7 | 81.28 | model | stretch, missed |
+| Largest bit-density difference between model and transistors at +-0.5 of full scale | 2 pp max | 0 | 0.3906 | 0.3906 | 0 | 0.3906 | model and extracted OTA | met |
 | Failed checks of the decimator bench around the model | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
 | Decimator outputs unknown after reset | 0 max | 0 |  |  |  |  | RTL, Icarus | met |
 | Worst setup slack of the routed decimator, slow and fast corners | 0 ns min | 61.3 |  |  |  |  | routed, OpenROAD | met |
@@ -63,18 +61,17 @@ The table is written by `tools/datasheet.py` from the clean-clone CI run at 78c9
 | First OTA phase margin after trim, 1 pF each output, on its extracted layout; the worse of the two CMFB switch states | 55 deg min | 58.9 | 60.04 | 60.06 | 58.35 | 59.43 | extracted OTA | met |
 <!-- rows: end -->
 
-The last row, the phase margin in `signoff/dsm_ota.toml`, is judged on the extracted layout of the drawn OTA, with the bias and reference divider included from their schematics. Every whole-modulator row and both model benches ran at trim code 11, the decks' code, which the trim picks at every locked corner. At ss_hot the modulator and model benches printed no figure: their step fit stops on the settle record there (see Known limits).
+The last row, the phase margin in `signoff/dsm_ota.toml`, is judged on the extracted layout of the drawn OTA, with the bias and reference divider included from their schematics. Every whole-modulator row and both model benches ran at trim code 11, the decks' code, which the trim picks at every locked corner. The run ended SIGNOFF PASS for both `signoff/dsm.toml` and `signoff/dsm_ota.toml`.
 
 ## Curves
 
-The same script draws the curves into `doc/plots/` from the run's folders: the model's output spectrum at -6 dBFS at tt and at the worst corner, SNDR against input level from -80 to 0 dBFS on the model at tt, gain and phase margin against trim code at each corner from this run's phase-1 records (PH1 high), the first OTA's open-loop response at code 11 with PH1 high from the run at 8301d97, the DC transfer of the transistor modulator at tt, and the drawn OTA (`doc/dsm_ota_layout.png`).
+The same script draws the curves into `doc/plots/` from the run's folders: the model's output spectrum at -6 dBFS at tt and at the worst corner, SNDR against input level from -80 to 0 dBFS on the model at tt, gain and phase margin against trim code at each corner from this run's phase-1 records (PH1 high), the first OTA's open-loop response at the trimmed code (11) with PH1 high from this run, the DC transfer of the transistor modulator at tt, and the drawn OTA (`doc/dsm_ota_layout.png`).
 
 ## Known limits
 
-These come from the clean-clone CI run at 78c9b75 unless another run is named.
+These come from the clean-clone CI run at 758c8ae unless another run is named.
 
-- At ss_hot the modulator and model benches give no figure: the model's step fit stops on the settle record of integrator 1, which comes within 10 % of its step only at 45.9 ns. The density, CM error, model agreement and SNDR rows are therefore not measured at ss_hot, and at ff_cold the modulator bench ran past its 60-minute limit in this run. All stand in `signoff/pending`.
-- Settling at ss_hot is 66.07 ns against 70 ns, beyond the plan's 63 ns margin. The step from u = +0.75 against v = -1 settles in 68.91 ns at ss_cold (`settle` with its u_step set to 0.75, extracted OTA, scratch copy at cefdbb0); it was not run at ss_hot.
-- SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at tt, ss_cold, ff_cold and ff_hot with 1.20 dB to spare at ss_cold, and the seeds spread over 0.88 to 1.42 dB. The in-band noise estimate, 4.9e-10 to 5.4e-10 V^2, is above the plan's total. The 85 dB stretch row is missed.
+- Settling at ss_hot is 66.07 ns against 70 ns, beyond the plan's 63 ns margin; ss_cold takes 61.50 ns. The step from u = +0.75 against v = -1 settles in 68.91 ns at ss_cold (`settle` with its u_step set to 0.75, extracted OTA, scratch copy at cefdbb0); it was not run at ss_hot.
+- SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 1.16 dB to spare at ss_hot, below the plan's 2 dB margin, and the seeds spread over 0.74 to 1.42 dB. The in-band noise estimate, 4.9e-10 to 5.7e-10 V^2, is above the plan's total. The 85 dB stretch row is missed.
 - At ss with low resistors and capacitors, 1.62 V and 85 C (`make crossings` at cefdbb0, outside CI) the gain after trim is 49.41 dB and 7 of 20 mismatch samples meet; see `doc/crossings.md`.
-- The run ended SIGNOFF OPEN for `signoff/dsm.toml` and SIGNOFF PASS for `signoff/dsm_ota.toml`; the Cs1 fault is pending while the sndr row has no figure at ss_hot.
+- The whole CI takes 248 CPU-minutes of user time against the budget of 220 (`loop_deck_time` in `signoff/pending`).

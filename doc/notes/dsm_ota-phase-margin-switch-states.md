@@ -70,6 +70,6 @@ The settling at ss_hot, 66.07 ns, holds the row but not the plan's 63 ns margin;
 
 ## After the clean-clone CI
 
-The CI at cefdbb0 met every row that it measured, but at ss_hot the modulator and model benches printed no figure: the model's step fit (`dsm.stepfit`) stopped on the settle record of integrator 1 there with "the residue changes sign from 50 ns on". The step comes within 10 % of its size only at 45.9 ns (44.1 ns falling), and its decay is still under way at 50 ns, where the fit's tail window starts. Where the decay taken out leaves a residue that changes sign in the tail window, the fit now reads the tail only where the decay is a tenth of the residue or less (doc/notes/model-step-fit-ringing.md), and on the tree of e80a0bb, whose fit at ss_hot is the same, `signoff sim signoff/dsm.toml modulator --corner ss_hot` read densities of 75 and 25 %, cm_pos 8.46 mV, cm_neg 5.48 mV and a model agreement of 0.39 pp.
+The CI at cefdbb0 met every row that it measured, but at ss_hot the modulator and model benches printed no figure: the model's step fit (`dsm.stepfit`) stopped on the settle record of integrator 1 there with "the residue changes sign from 50 ns on". The step comes within 10 % of its size only at 45.9 ns (44.1 ns falling), and its decay is still under way at 50 ns, where the fit's tail window starts. Where the decay taken out leaves a residue that changes sign in the tail window, the fit now reads the tail only where the decay is a tenth of the residue or less (doc/notes/model-step-fit-ringing.md), and on the tree of e80a0bb, whose fit at ss_hot is the same, `signoff sim signoff/dsm.toml modulator --corner ss_hot` read densities of 75 and 25 %, cm_pos 8.46 mV, cm_neg 5.48 mV and a model agreement of 0.39 pp. The clean-clone CI at 758c8ae gave the same figures at ss_hot and a model SNDR of 81.16 dB there, met every row at every corner, caught every planted fault, Cs1 included (74.78 to 75.36 dB), and ended SIGNOFF PASS for both configurations. The modulator bench, which at ff_cold had once run past its 60-minute limit under the load of a whole run, now has 90 minutes; it took 23 minutes there in that run.
 
 `make crossings` at cefdbb0: the trim keeps code 11 at tt, ss and ff over both supply and both temperature limits, with 58.29 to 61.68 deg and 52.38 to 58.31 dB. At ss with low resistors and capacitors, 1.62 V and 85 C, the gain after trim is 49.41 dB (49.66 dB at 84ff2ec), 7 of the 20 mismatch samples meet (5 before), and the start-up bench read a started bias (10.25 uA) as not started, because its window of 2.5 to 10 uA was set for the 5 uA tail unit. The window now reaches 15 uA (doc/notes/dsm_bias-startup-window.md), and the start-up bench at that crossing reads 0.0357 us at e80a0bb.

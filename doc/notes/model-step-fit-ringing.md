@@ -27,11 +27,11 @@ Where the first decay, taken out over the tail window, leaves a residue that cha
 
 We first moved the window for every record, wherever the decay was more than a tenth of the residue. That also gave the rising ss_cold step, whose ring crosses zero at 58 ns, a slow tail of the other sign (-0.026 of the travel, 17.3 ns). It met the record at the window end, but it left the model a settling error of about -0.1 % on every small step, which the transistors were not shown to have, and the model's SNDR at ss_cold fell from 81.20 to 79.95 dB in the clean-clone CI at e09f1fb. Moving the window only in the first round fits the rising ss_hot step, but the falling one runs away from 50 ns in the later rounds (a tail of 0.31 of the travel).
 
-On the settle records of the clean-clone CI at e09f1fb (extracted OTA, trim code 11):
+On the settle records of the clean-clone CI at e09f1fb (extracted OTA, trim code 11), fitted by the fit of 758c8ae:
 
 | Step at ss_hot | Before | After: tau, slew, tail, tail tau | Residue at 71.3 ns, record against model |
 |---|---|---|---|
 | rising | fit failed | 3.41 ns, 19.2 V/us, 0.046, 12.6 ns | -0.0469 % against -0.0469 % |
 | falling | fit failed | 2.92 ns, 18.8 V/us, 0.083, 11.1 ns | -0.0345 % against -0.0345 % |
 
-The model arrives with the record within 0.4 ns. The records of the other four corners, and those of the Cs1 fault at all five, give the same fit as before to the last digit printed. The unit case holds the falling ss_hot record and fails on the fit before.
+The model arrives with the record within 0.4 ns. The records of the other four corners, and those of the Cs1 fault at all five, give the same fit as before to the last digit printed. The unit case holds the falling ss_hot record and fails on the fit before. In the clean-clone CI at 758c8ae the model's SNDR reads 81.16 dB at ss_hot and 81.20 dB at ss_cold, and signoff ended SIGNOFF PASS.
