@@ -66,7 +66,7 @@ The block benches hold the plan's budgets, which carry no row of the specificati
 | Switch on-resistance at 0.9 V | 1 kohm max at ss_cold | 920 ohm | ss_cold |
 | Comparator, +-1 mV | resolves within 20 ns at ss_hot | 0.76 ns | ss_hot |
 
-The comparator has 67 transistors (81 before): one isolation inverter per side into a NOR latch, the DAC selects as before, and one DOUT latch behind the SR latch (`doc/notes/dsm_comparator-fewer-transistors.md`). DOUT changes 1.41 ns (ff_cold) to 2.91 ns (ss_cold) after CLK falls, which are the decimator flow's input delays. A clock generator of 54 transistors held every budget but was withdrawn, because the settle step's 0.5 ns step cap took seven times the Newton iterations with it (`doc/notes/dsm_clkgen-fewer-transistors.md`). The comparator's input offset over the 20 fixed-seed mismatch samples at tt, in the model bench's search, is 10.5 mV at worst. The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run before the cascoded output stage, on the schematic.
+The comparator has 67 transistors (81 before): one isolation inverter per side into a NOR latch, the DAC selects as before, and one DOUT latch behind the SR latch (`doc/notes/dsm_comparator-fewer-transistors.md`). DOUT changes 1.41 ns (ff_cold) to 2.91 ns (ss_cold) after CLK falls, which are the decimator flow's input delays. A clock generator of 54 transistors held every budget but was withdrawn, because the settle step's 0.5 ns step cap took seven times the Newton iterations with it (`doc/notes/dsm_clkgen-fewer-transistors.md`). The comparator's input offset over the 20 fixed-seed mismatch samples at tt, in the model bench's search, is 10.5 mV at worst. The crossings of the specification's ranges are run outside CI by `make crossings` and recorded in `doc/crossings.md` with the commit they came from. They were last run at cefdbb0, on the extracted OTA; the start-up bench's window has changed since, and that bench alone was run again at the crossing it had missed (see `signoff/pending`).
 
 The trim code is picked for each part once, at 1.8 V and 27 C, with 3 deg of guard band above the 55 deg phase margin, and then held at every corner. The trim reads the OTA with its CMFB switches held in phase 1 and again in phase 2, and each of its figures is the worse of the two switch states. Phase 2, when the refresh capacitors are off the NMOS output gates, is the worse state at every corner; the level shifter is the kit's smallest MIM capacitor so that the gate then takes only about 4 % of the mirror diode's swing (`doc/notes/dsm_ota-phase-margin-switch-states.md`). On the extracted OTA it is 11 for the tt, ss and ff processes, so 11 is the code of the whole-modulator decks (`spice/dsm_trim_code.sp`). The trim prints it as deck_code beside the code it picks, and stops with an error where the two differ in its unsampled run at a locked corner (`doc/notes/trim-deck-code-check.md`). The loop decks give phase 2 the short 75.0 ns clock half, take a 5 ns step cap and count 256 bits from cycle 96 on.
 
