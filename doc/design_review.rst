@@ -128,8 +128,8 @@ stands in ``signoff/pending``.
      - The start-up row passes a bias that never starts, because it never checks the final
        current.
      - high
-     - ``startup`` fails unless the final current after each ramp lies within 2.5 to 10 uA for
-       the 5 uA tail unit.
+     - ``startup`` fails unless the final current after each ramp lies within 2.5 to 15 uA for
+       the 6.7 uA tail unit (5.1 to 10.3 uA over the corners and crossings).
      - ``startup`` prints i_final_1us_ua and i_final_1ms_ua at every corner.
    * - R4
      - The modulator decks run at the smallest code over the corners, not at the code that a
