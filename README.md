@@ -52,7 +52,7 @@ Several met rows hold less than the margins of the plan ("dsm: plan of the audio
 
 ### CI time
 
-The clean-clone run at 758c8ae took 46.7 minutes of wall time on 8 cores and 248 CPU-minutes of user time (`times` at the end of `.ci/run`), against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`).
+The clean-clone run at 758c8ae took 46.7 minutes of wall time on 8 cores and 248 CPU-minutes of user time (`times` at the end of `.ci/run`), and the one at c9535fd, which gave the same figures, 41.8 minutes and 227 CPU-minutes, against the cut of 120 minutes and the budget of 220 CPU-minutes, aiming at 180, so that CI also lands on 2 cores. The budget is missed (`loop_deck_time` in `signoff/pending`).
 
 ### Block budgets
 

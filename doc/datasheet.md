@@ -74,4 +74,4 @@ These come from the clean-clone CI run at 758c8ae unless another run is named.
 - Settling at ss_hot is 66.07 ns against 70 ns, beyond the plan's 63 ns margin; ss_cold takes 61.50 ns. The step from u = +0.75 against v = -1 settles in 68.91 ns at ss_cold (`settle` with its u_step set to 0.75, extracted OTA, scratch copy at cefdbb0); it was not run at ss_hot.
 - SNDR at -6 dBFS on the model, the mean over eight noise seeds, meets 80 dB at every corner with 1.16 dB to spare at ss_hot, below the plan's 2 dB margin, and the seeds spread over 0.74 to 1.42 dB. The in-band noise estimate, 4.9e-10 to 5.7e-10 V^2, is above the plan's total. The 85 dB stretch row is missed.
 - At ss with low resistors and capacitors, 1.62 V and 85 C (`make crossings` at cefdbb0, outside CI) the gain after trim is 49.41 dB and 7 of 20 mismatch samples meet; see `doc/crossings.md`.
-- The whole CI takes 248 CPU-minutes of user time against the budget of 220 (`loop_deck_time` in `signoff/pending`).
+- The whole CI takes 227 to 248 CPU-minutes of user time (clean-clone runs at c9535fd and 758c8ae) against the budget of 220 (`loop_deck_time` in `signoff/pending`).
